@@ -5,7 +5,13 @@
 use std::fmt;
 use std::path::{Path, PathBuf};
 
-use crate::cells::CellSpec;
+use rayon::prelude::*;
+
+use crate::cells::{CellSpec, State};
+use crate::preset::Preset;
+use crate::progress::Progress;
+use crate::spice::{render, spice_num, Models, Records, Runner, Table};
+use crate::units;
 use crate::Context;
 
 // Chord points as a share of the supply (architecture section 4).
@@ -20,7 +26,7 @@ pub enum Level { High, Low, Open }
 
 impl fmt::Display for Level {
     fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
-        f.write_str(match self { Level::High => "high", Level::Low => "low", Level::Open => "open" })
+        f.pad(match self { Level::High => "high", Level::Low => "low", Level::Open => "open" })
     }
 }
 
@@ -172,10 +178,289 @@ pub fn weakest<'a>(rows: &'a [HoldRow], cell: &str, output: &str, level: Level) 
         .max_by(|a, b| a.r_kohm.unwrap()[0].total_cmp(&b.r_kohm.unwrap()[0]))
 }
 
+// ---------------------------------------------------------------- Levels
+
+// A held level lies within this share of the supply from its rail.
+pub const LEVEL_SHARE: f64 = 0.10;
+
+impl Level {
+    // The level that the cell's function gives a state, open where it floats.
+    pub fn of_state(state: &State) -> Level {
+        match state.level { Some(true) => Level::High, Some(false) => Level::Low, None => Level::Open }
+    }
+
+    pub fn rail(&self, vdd: f64) -> Option<f64> {
+        match self { Level::High => Some(vdd), Level::Low => Some(0.0), Level::Open => None }
+    }
+}
+
+// The level of a DC voltage, or None when it lies near neither rail.
+pub fn level_of(v: f64, vdd: f64) -> Option<Level> {
+    if (v - vdd).abs() <= LEVEL_SHARE * vdd { return Some(Level::High); }
+    if v.abs() <= LEVEL_SHARE * vdd { return Some(Level::Low); }
+    None
+}
+
+// ---------------------------------------------------------------- Curves
+
+// Linear interpolation of a curve whose abscissae increase. A point outside
+// the curve is an error, because the sweep is never extended.
+pub fn interpolate(points: &[(f64, f64)], x: f64) -> Result<f64, String> {
+    if points.len() < 2 {
+        return Err(format!("a curve of {} points cannot be interpolated", points.len()));
+    }
+    let (first, last) = (points[0].0, points[points.len() - 1].0);
+    if !(x >= first && x <= last) {
+        return Err(format!("{} V lies outside the curve, {} V to {} V", x, first, last));
+    }
+    for w in points.windows(2) {
+        let ((x0, y0), (x1, y1)) = (w[0], w[1]);
+        if !(x1 > x0) {
+            return Err(format!("curve abscissae do not increase at {} V", x1));
+        }
+        if x <= x1 {
+            return Ok(y0 + (y1 - y0) * (x - x0) / (x1 - x0));
+        }
+    }
+    Err(format!("{} V lies outside the curve", x))
+}
+
+// Chord resistances R(δ) = δ / |I| in kΩ at DELTAS, from a curve of
+// offsets in V and current magnitudes in mA.
+pub fn chords(points: &[(f64, f64)], vdd: f64) -> Result<[f64; 4], String> {
+    let mut r = [0.0; 4];
+    for (k, share) in DELTAS.iter().enumerate() {
+        let delta = share * vdd;
+        let current = interpolate(points, delta)?;
+        if !(current > 0.0) {
+            return Err(format!("current {} mA at {} V gives no resistance", current, delta));
+        }
+        r[k] = delta / current;
+    }
+    Ok(r)
+}
+
+// ---------------------------------------------------------------- Netlist
+
+// Nodes of one cell copy in the order of the subcircuit's ports: the output
+// on its own node, the inputs tied to the rails of the state.
+pub fn pins(ports: &[String], cell: &CellSpec, state: &State, out: &str) -> Result<String, String> {
+    let mut nodes = Vec::new();
+    for port in ports {
+        let node = if port == cell.output {
+            out
+        } else if port == "VDD" {
+            "vdd"
+        } else if port == "VSS" {
+            "0"
+        } else {
+            match state.inputs.iter().find(|(n, _)| n == port) {
+                Some((_, true))  => "vdd",
+                Some((_, false)) => "0",
+                None => return Err(format!("{}: port {} is neither output, supply nor input", cell.name, port)),
+            }
+        };
+        nodes.push(node);
+    }
+    Ok(nodes.join(" "))
+}
+
+// The record "key k=K ..." of a deck, then its named values.
+pub fn indexed(records: &Records, key: &str, k: &str, names: &[&str]) -> Result<Vec<f64>, String> {
+    let mark = format!("k={}", k);
+    let record = records.all(key).find(|r| r.fields.iter().any(|f| *f == mark))
+        .ok_or_else(|| format!("{}: no result '{} {}'", records.deck.display(), key, mark))?;
+    records.values(record, names)
+}
+
+// ---------------------------------------------------------------- Session
+
+const HOLD_DECK: &str = include_str!("../templates/hold.sp");
+
+// One small-signal point far below the cells' internal poles, so that
+// Im(Y) / ω is the output capacitance.
+pub const AC_FREQ_HZ: f64 = 10e6;
+
+// A disabled three-state output is measured at mid-supply, halfway between
+// the levels that its bus may hold. Its current there must stay below 0.1 µA.
+pub const OPEN_BIAS_SHARE: f64 = 0.5;
+pub const OPEN_LEAK_MA:    f64 = 1e-4;
+
+const CURVES_DATA: &str = "hold-dc.data";
+
+// One output and quiet state of the session, numbered k.
+struct Probe {
+    cell:  CellSpec,
+    ports: Vec<String>,
+    state: State,
+    level: Level,
+}
+
+// Rows and curves of one preset from one ngspice session. The level
+// that the function gives each state is checked against the DC solution.
+pub fn measure(runner: &Runner, preset: &Preset, cells: &[CellSpec], job: &str,
+               progress: &(dyn Fn(&str) + Sync)) -> Result<(Vec<HoldRow>, Vec<Curve>), String> {
+    let vdd = preset.vdd;
+    let kit = match &runner.models {
+        Models::Kit { kit, .. } => kit,
+        Models::Signoff { .. } => return Err("hold measures with the kit's models only".into()),
+    };
+
+    // Probes
+    let mut probes = Vec::new();
+    for cell in cells {
+        let subckt = kit.cell(cell.name)?;
+        for state in cell.states(&subckt.ports)? {
+            let level = Level::of_state(&state);
+            probes.push(Probe { cell: *cell, ports: subckt.ports.clone(), state, level });
+        }
+    }
+
+    // Cell copies
+    let mut instances    = format!("Vmid  mid  0  {}\n", spice_num(OPEN_BIAS_SHARE * vdd));
+    let mut levels       = String::new();
+    let mut currents     = Vec::new();
+    let mut capacitances = String::new();
+    for (k, probe) in probes.iter().enumerate() {
+        instances += &format!("\n* {} {} {}\n", probe.cell.name, probe.state.label(), probe.level);
+        match probe.level {
+            Level::Open => {
+                instances += &format!("Xo{k}  {}  {}\n", pins(&probe.ports, &probe.cell, &probe.state, &format!("f{k}"))?, probe.cell.name);
+                instances += &format!("Vm{k}  f{k}  mid  dc 0 ac 1\n");
+                levels    += &format!("echo \"OVX leak k={k} i=$&i(vm{k})\"\n");
+            }
+            Level::Low | Level::High => {
+                instances += &format!("Xu{k}  {}  {}\n", pins(&probe.ports, &probe.cell, &probe.state, &format!("u{k}"))?, probe.cell.name);
+                instances += &format!("Xf{k}  {}  {}\n", pins(&probe.ports, &probe.cell, &probe.state, &format!("f{k}"))?, probe.cell.name);
+                instances += &format!("Vm{k}  f{k}  g{k}  dc 0 ac 1\n");
+                instances += &if probe.level == Level::Low {
+                    format!("Ef{k}  g{k}  0    sw  0   1\n")
+                } else {
+                    format!("Ef{k}  g{k}  vdd  sw  0  -1\n")
+                };
+                levels += &format!("echo \"OVX level k={k} v=$&v(u{k})\"\n");
+                currents.push(format!("i(vm{k})"));
+            }
+        }
+        capacitances += &format!("let ci{k} = imag(i(vm{k}))\necho \"OVX cap k={k} im=$&ci{k}\"\n");
+    }
+
+    // Deck
+    let names: Vec<&str> = cells.iter().map(|c| c.name).collect();
+    let span = SWEEP_SPAN * vdd;
+    let deck = render(HOLD_DECK, "hold.sp", &[
+        ("models",       runner.models.header(&names)?),
+        ("vdd",          spice_num(vdd)),
+        ("instances",    instances),
+        ("levels",       levels),
+        ("span",         spice_num(span)),
+        ("step",         spice_num(span / SWEEP_STEPS as f64)),
+        ("curves",       CURVES_DATA.to_string()),
+        ("currents",     currents.join(" ")),
+        ("freq",         spice_num(AC_FREQ_HZ)),
+        ("capacitances", capacitances),
+    ])?;
+    let records = runner.run(job, "hold", &deck, progress)?;
+    let data = runner.folder(job).join(CURVES_DATA);
+    let table = Table::read(&data)?;
+
+    // Sweep
+    let sweep = table.column("v-sweep")?;
+    if sweep.len() != SWEEP_STEPS + 1 || (sweep[SWEEP_STEPS] - span).abs() > 1e-6 * vdd {
+        return Err(format!("{}: the sweep has {} points to {} V, expected {} points to {} V",
+            data.display(), sweep.len(), sweep.last().unwrap_or(&0.0), SWEEP_STEPS + 1, span));
+    }
+
+    // Rows and curves
+    let mut rows = Vec::new();
+    let mut curves = Vec::new();
+    for (k, probe) in probes.iter().enumerate() {
+        let key = k.to_string();
+        let what = format!("{} {} state {}", probe.cell.name, probe.cell.output, probe.state.label());
+        let im = indexed(&records, "cap", &key, &["im"])?[0];
+        let cout_ff = units::ff_from_f(-im / (2.0 * std::f64::consts::PI * AC_FREQ_HZ));
+        if !(cout_ff > 0.0) {
+            return Err(format!("{}: output capacitance {} fF is not positive", what, cout_ff));
+        }
+
+        if probe.level == Level::Open {
+            let leak = units::ma_from_a(indexed(&records, "leak", &key, &["i"])?[0]);
+            if leak.abs() > OPEN_LEAK_MA {
+                return Err(format!("{}: the disabled output conducts {} mA at mid-supply", what, leak));
+            }
+            rows.push(HoldRow { preset: preset.name.into(), cell: probe.cell.name.into(), output: probe.cell.output.into(),
+                                state: probe.state.label(), level: Level::Open, r_kohm: None, cout_ff });
+            continue;
+        }
+
+        // Held level
+        let v = indexed(&records, "level", &key, &["v"])?[0];
+        let rail = probe.level.rail(vdd).unwrap();
+        if (v - rail).abs() > LEVEL_SHARE * vdd {
+            return Err(format!("{}: the DC output is {:.4} V, the function gives {} ({} V)", what, v, probe.level, rail));
+        }
+
+        // Current curve, positive where the driver pulls toward its rail
+        let amperes = table.column(&format!("i(vm{k})"))?;
+        let sign = if probe.level == Level::Low { -1.0 } else { 1.0 };
+        let mut points = Vec::with_capacity(sweep.len());
+        for (j, (dv, i)) in sweep.iter().zip(&amperes).enumerate() {
+            let pull = units::ma_from_a(sign * i);
+            if j > 0 && !(pull > 0.0) {
+                return Err(format!("{}: current {} mA at {:.4} V from the rail does not pull toward the {} rail",
+                    what, units::ma_from_a(*i), dv, probe.level));
+            }
+            points.push((*dv, pull.abs()));
+        }
+        let r_kohm = chords(&points, vdd).map_err(|e| format!("{}: {}", what, e))?;
+
+        rows.push(HoldRow { preset: preset.name.into(), cell: probe.cell.name.into(), output: probe.cell.output.into(),
+                            state: probe.state.label(), level: probe.level, r_kohm: Some(r_kohm), cout_ff });
+        curves.push(Curve { preset: preset.name.into(), cell: probe.cell.name.into(), output: probe.cell.output.into(),
+                            state: probe.state.label(), level: probe.level, points });
+    }
+    Ok((rows, curves))
+}
+
 // ---------------------------------------------------------------- Command
 
-pub fn run(_ctx: &Context, _cells: &[CellSpec]) -> Result<(), String> {
-    Err("hold is not built yet".into())
+// Stages that the hold deck reports: op, dc and ac.
+const STAGES: usize = 3;
+
+pub fn run(ctx: &Context, cells: &[CellSpec]) -> Result<(), String> {
+    let progress = Progress::new("hold", ctx.presets.len() * STAGES);
+    let root = ctx.build.join("runs");
+
+    // One session a preset
+    let results: Vec<(Preset, Vec<HoldRow>)> = ctx.presets.par_iter().map(|preset| {
+        let runner = Runner::new(&root, Models::Kit { kit: ctx.kit.clone(), preset: *preset });
+        let job = format!("hold-{}", preset.name);
+        let (rows, curves) = measure(&runner, preset, cells, &job, &|_| progress.add(1))?;
+        write_holding(&holding_path(&ctx.build, preset.name), &rows)?;
+        write_curves(&curves_path(&ctx.build, preset.name), &curves)?;
+        Ok((*preset, rows))
+    }).collect::<Result<_, String>>()?;
+
+    // Tables
+    for (preset, rows) in &results {
+        print!("{}", table(preset, rows, &holding_path(&ctx.build, preset.name)));
+    }
+    Ok(())
+}
+
+// The printed table of one preset.
+pub fn table(preset: &Preset, rows: &[HoldRow], path: &Path) -> String {
+    let mut s = format!("\nHolding resistance at {}, written to {}\n\n", preset, path.display());
+    s += &format!("{:<16} {:<6} {:<16} {:<5} {:>9} {:>9} {:>9} {:>9} {:>8}\n",
+                  "cell", "output", "state", "level", "R002 kOhm", "R010 kOhm", "R020 kOhm", "R035 kOhm", "Cout fF");
+    for r in rows {
+        let res = match r.r_kohm {
+            Some(v) => v.iter().map(|x| format!("{:>9.3}", x)).collect::<Vec<_>>().join(" "),
+            None => " ".repeat(39),
+        };
+        s += &format!("{:<16} {:<6} {:<16} {:<5} {} {:>8.3}\n", r.cell, r.output, r.state, r.level.to_string(), res, r.cout_ff);
+    }
+    s
 }
 
 #[cfg(test)]
@@ -242,5 +527,120 @@ mod tests {
             assert_eq!(weakest(&rows, "sg13g2_nand3_1", "Y", Level::Low).unwrap().state, "A=1 B=1");
         }
         assert!(weakest(&[a], "sg13g2_nand3_1", "Y", Level::Low).is_none());
+    }
+
+    // ------------------------------------------------------------ Current step
+
+    const STEP_DECK: &str = include_str!("../templates/hold_step.sp");
+
+    // Small-signal resistance in kΩ of a quiet output, from the settled
+    // voltage change under a current step of step_ma pushed into it.
+    fn step_resistance(runner: &Runner, cell: &CellSpec, state: &State, step_ma: f64, job: &str) -> Result<f64, String> {
+        let vdd = runner.models.vdd();
+        let ports = match &runner.models {
+            Models::Kit { kit, .. } => kit.cell(cell.name)?.ports,
+            Models::Signoff { .. } => return Err("the current step runs with the kit's models only".into()),
+        };
+        let deck = render(STEP_DECK, "hold_step.sp", &[
+            ("models",   runner.models.header(&[cell.name])?),
+            ("vdd",      spice_num(vdd)),
+            ("instance", format!("X1  {}  {}", pins(&ports, cell, state, "y")?, cell.name)),
+            ("start",    spice_num(units::s_from_ps(100.0))),
+            ("rise",     spice_num(units::s_from_ps(110.0))),
+            ("current",  spice_num(units::a_from_ma(step_ma))),
+            ("tstep",    spice_num(units::s_from_ps(1.0))),
+            ("tmax",     spice_num(units::s_from_ps(5.0))),
+            ("before",   spice_num(units::s_from_ps(90.0))),
+            ("stop",     spice_num(units::s_from_ps(3000.0))),
+        ])?;
+        let records = runner.run(job, "step", &deck, &|_| {})?;
+        let record = records.all("step").next().ok_or_else(|| format!("{}: no step result", records.deck.display()))?;
+        let v = records.values(record, &["before", "after"])?;
+        Ok((v[1] - v[0]) / step_ma)
+    }
+
+    // ------------------------------------------------------------ Curves
+
+    #[test]
+    fn interpolation_off_points_and_in_last_interval() {
+        let c = [(0.0, 0.0), (0.1, 0.02), (0.2, 0.03), (0.3, 0.035)];
+        assert!((interpolate(&c, 0.05).unwrap() - 0.01).abs() < 1e-12);
+        assert!((interpolate(&c, 0.15).unwrap() - 0.025).abs() < 1e-12);
+        assert!((interpolate(&c, 0.28).unwrap() - 0.034).abs() < 1e-12);
+        assert!((interpolate(&c, 0.3).unwrap() - 0.035).abs() < 1e-12);
+        assert!((interpolate(&c, 0.0).unwrap()).abs() < 1e-12);
+    }
+
+    #[test]
+    fn interpolation_beyond_the_curve_fails() {
+        let c = [(0.0, 0.0), (0.1, 0.02), (0.2, 0.03)];
+        assert!(interpolate(&c, 0.2001).unwrap_err().contains("outside"));
+        assert!(interpolate(&c, -0.01).is_err());
+        assert!(interpolate(&c, f64::NAN).is_err());
+        assert!(interpolate(&c[..1], 0.0).is_err());
+        assert!(interpolate(&[(0.0, 0.0), (0.1, 1.0), (0.1, 2.0)], 0.15).is_err());
+    }
+
+    #[test]
+    fn chords_of_a_known_curve() {
+        // 4.59 kΩ up to 0.1 V, then saturating at 55 µA
+        let vdd = 1.08;
+        let points: Vec<(f64, f64)> = (0..=48).map(|j| {
+            let v = 0.95 * vdd * j as f64 / 48.0;
+            (v, (v / 4.59).min(0.055))
+        }).collect();
+        let r = chords(&points, vdd).unwrap();
+        assert!((r[0] - 4.59).abs() < 1e-9, "{r:?}");
+        assert!((r[3] - 0.35 * vdd / 0.055).abs() < 1e-9, "{r:?}");
+        assert!(chords(&[(0.0, 0.0), (0.1, 0.0)], 1.0).is_err());
+    }
+
+    #[test]
+    fn levels_near_rails_only() {
+        assert_eq!(level_of(1.07, 1.08), Some(Level::High));
+        assert_eq!(level_of(0.0001, 1.08), Some(Level::Low));
+        assert_eq!(level_of(0.2, 1.08), None);
+        assert_eq!(level_of(0.5, 1.08), None);
+        assert_eq!(Level::High.rail(1.2), Some(1.2));
+        assert_eq!(Level::Open.rail(1.2), None);
+    }
+
+    #[test]
+    fn pins_tie_the_state() {
+        let nand3 = CellSpec::by_name("sg13g2_nand3_1").unwrap();
+        let ports: Vec<String> = ["Y", "A", "B", "C", "VDD", "VSS"].iter().map(|s| s.to_string()).collect();
+        let state = &nand3.states(&ports).unwrap()[6];
+        assert_eq!(state.label(), "A=1 B=1 C=0");
+        assert_eq!(pins(&ports, &nand3, state, "f3").unwrap(), "f3 vdd vdd 0 vdd 0");
+        let extra: Vec<String> = ["Y", "A", "B", "C", "D", "VDD", "VSS"].iter().map(|s| s.to_string()).collect();
+        assert!(pins(&extra, &nand3, state, "f3").is_err());
+    }
+
+    // ------------------------------------------------------------ Second simulation
+
+    // Held-low R0 of sg13g2_nand3_1 at hot-slow from hold's sweep against the
+    // settled rise under a 4 µA step, about 18 mV, close to the 21.6 mV of R0.
+    // The held-high R0 lies far outside the 5 % so that a swap shows.
+    #[test]
+    fn nand3_low_r0_agrees_with_current_step() {
+        let kit = crate::kit::Kit::open(crate::kit::KIT).expect("kit");
+        let preset = Preset::by_name("hot-slow").unwrap();
+        let root = std::env::temp_dir().join(format!("ovnix-hold-step-{}", std::process::id()));
+        let runner = Runner::new(&root, Models::Kit { kit: kit.clone(), preset });
+        let nand3 = CellSpec::by_name("sg13g2_nand3_1").unwrap();
+        let (rows, curves) = measure(&runner, &preset, &[nand3], "hold", &|_| {}).unwrap();
+        assert_eq!((rows.len(), curves.len()), (8, 8));
+
+        let low  = weakest(&rows, nand3.name, "Y", Level::Low).unwrap();
+        let high = weakest(&rows, nand3.name, "Y", Level::High).unwrap();
+        assert_eq!(low.state, "A=1 B=1 C=1");
+        let r0_low  = low.r_kohm.unwrap()[0];
+        let r0_high = high.r_kohm.unwrap()[0];
+
+        let ports = kit.cell(nand3.name).unwrap().ports;
+        let state = nand3.states(&ports).unwrap().into_iter().find(|s| s.label() == "A=1 B=1 C=1").unwrap();
+        let r_step = step_resistance(&runner, &nand3, &state, 0.004, "step").unwrap();
+        assert!((r_step / r0_low - 1.0).abs() < 0.05, "sweep {r0_low} kOhm, step {r_step} kOhm");
+        assert!((r0_high / r0_low - 1.0).abs() > 0.05, "high {r0_high} kOhm, low {r0_low} kOhm");
     }
 }

@@ -55,7 +55,20 @@ impl Models {
         match self {
             Models::Kit { kit, .. } => std::fs::read_to_string(kit.spiceinit())
                 .map_err(|e| format!("{}: {}", kit.spiceinit().display(), e)),
-            Models::Signoff { .. } => Ok(String::new()),
+            // Sign-off's header carries the model sections only. The OSDI
+            // models come from the kit, as sign-off's own .spiceinit loads them.
+            Models::Signoff { .. } => {
+                let root = std::env::var("PDK_ROOT").map_err(|_| "PDK_ROOT is not set".to_string())?;
+                let mut s = String::from("set num_threads=1\nset ng_nomodcheck\n");
+                for name in ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"] {
+                    let path = Path::new(&root).join(crate::kit::KIT).join("libs.tech/ngspice/osdi").join(name);
+                    if !path.is_file() {
+                        return Err(format!("kit OSDI model {} is missing", path.display()));
+                    }
+                    s += &format!("osdi '{}'\n", path.display());
+                }
+                Ok(s)
+            }
         }
     }
 }

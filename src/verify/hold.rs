@@ -1,12 +1,891 @@
 // ----------------------------------------------------------------------------
-// verify/hold.rs    Holding model playback
+// verify/hold.rs    Holding model playback and fresh holding resistance
 // ----------------------------------------------------------------------------
+//
+// Runs as a sign-off bench. Three ngspice sessions on the netlist that
+// sign-off supplies, a fresh DC run and one transient a glitch, give two
+// figures:
+//
+//   playback_ratio    glitch peak of the playback model (the measured I(v)
+//                     curve and output capacitance) against the transistor
+//                     netlist, over the glitch allowance
+//   resistance_ratio  every resistance of holding.csv and of the Liberty
+//                     fragment against δ / |I| with the output forced to
+//                     rail ± δ·VDD, over RESISTANCE_LIMIT
 
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
-use crate::cells::CellSpec;
+use rayon::prelude::*;
+
+use crate::cells::{CellSpec, State};
+use crate::hold::{self, Curve, HoldRow, Level, DELTAS, LEVEL_SHARE};
+use crate::liberty::parse_liberty;
+use crate::preset::Preset;
+use crate::progress::Progress;
+use crate::spice::{render, spice_num, Models, Records, Runner, Table};
+use crate::units;
 use crate::Context;
 
-pub fn run(_ctx: &Context, _cell: &CellSpec, _fragments: &Path) -> Result<(), String> {
-    Err("verify hold is not built yet".into())
+// ---------------------------------------------------------------- Limits
+
+// Specification glitch limit: 5 % of the transistor-level peak or 5 mV.
+pub const PEAK_SHARE:   f64 = 0.05;
+pub const PEAK_FLOOR_V: f64 = 0.005;
+
+// Holding resistance against a fresh run, as a share of the fresh value.
+// Both sides are the same simulator and netlist, so only the sweep
+// interpolation of hold and the printed digits separate them.
+pub const RESISTANCE_LIMIT: f64 = 0.01;
+
+// ---------------------------------------------------------------- Glitches
+
+#[derive(Debug, Clone, Copy)]
+pub struct Glitch {
+    pub name:    &'static str,
+    pub cc_ff:   f64,
+    pub cg_ff:   f64,
+    pub ramp_ps: f64,
+}
+
+// The aggressor ramps toward the rail opposite the held one, over ramp_ps
+// from rail to rail.
+pub const GLITCHES: [Glitch; 2] = [
+    Glitch { name: "small", cc_ff:  5.0, cg_ff: 10.0, ramp_ps: 200.0 },
+    Glitch { name: "large", cc_ff: 50.0, cg_ff:  2.0, ramp_ps: 100.0 },
+];
+
+// Each glitch has its own transient. The peak comes by the end of the ramp,
+// so the run stops one ramp later, with a maximum step of a two-hundredth of
+// the ramp (architecture section 3).
+const START_PS:     f64 = 20.0;
+const SETTLE_RAMPS: f64 = 1.0;
+const STEP_SHARE:   f64 = 1.0 / 200.0;
+
+const FRESH_DECK:    &str = include_str!("../../templates/playback_fresh.sp");
+const PLAYBACK_DECK: &str = include_str!("../../templates/playback.sp");
+
+// OSDI device models of the kit, loaded by the deck itself because the
+// runner writes an empty .spiceinit for sign-off's models.
+
+// ---------------------------------------------------------------- Sign-off
+
+pub const SIGNOFF_VARS: [&str; 6] = [
+    "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+];
+
+#[derive(Debug, Clone)]
+pub struct Signoff {
+    pub header:  PathBuf,
+    pub netlist: PathBuf,
+    pub dir:     PathBuf,
+    pub preset:  Preset,
+    pub vdd:     f64,
+}
+
+impl Signoff {
+    // Reads the bench's variables through get, which is std::env::var in use.
+    pub fn from_env(get: &dyn Fn(&str) -> Option<String>) -> Result<Signoff, String> {
+        let var = |name: &str| {
+            get(name).filter(|v| !v.trim().is_empty())
+                .ok_or_else(|| format!("{} is not set: verify hold runs as a sign-off bench", name))
+        };
+        for name in SIGNOFF_VARS { var(name)?; }
+
+        // Files
+        let header  = PathBuf::from(var("SIGNOFF_HEADER")?);
+        let netlist = PathBuf::from(var("SIGNOFF_NETLIST")?);
+        let dir     = PathBuf::from(var("SIGNOFF_DIR")?);
+        for (name, path) in [("SIGNOFF_HEADER", &header), ("SIGNOFF_NETLIST", &netlist)] {
+            if !path.is_file() { return Err(format!("{}: no file {}", name, path.display())); }
+        }
+        if !dir.is_dir() { return Err(format!("SIGNOFF_DIR: no folder {}", dir.display())); }
+
+        // Corner
+        let preset = Preset::by_name(var("SIGNOFF_CORNER")?.trim())?;
+        let number = |name: &str| -> Result<f64, String> {
+            let text = var(name)?;
+            text.trim().parse::<f64>().ok().filter(|x| x.is_finite())
+                .ok_or_else(|| format!("{} is '{}', not a number", name, text))
+        };
+        let vdd  = number("SIGNOFF_VDD")?;
+        let temp = number("SIGNOFF_TEMP")?;
+        if (vdd - preset.vdd).abs() > 1e-6 {
+            return Err(format!("SIGNOFF_VDD {} V differs from preset {}", vdd, preset));
+        }
+        if (temp - preset.temp).abs() > 1e-6 {
+            return Err(format!("SIGNOFF_TEMP {} C differs from preset {}", temp, preset));
+        }
+        Ok(Signoff { header, netlist, dir, preset, vdd })
+    }
+}
+
+// ---------------------------------------------------------------- Figures
+
+// The largest |v(t) - v(0)| kept with its sign.
+pub fn peak(wave: &[f64]) -> Result<f64, String> {
+    let v0 = *wave.first().ok_or("an empty waveform has no peak")?;
+    let (mut high, mut low) = (0.0f64, 0.0f64);
+    for v in wave {
+        if !v.is_finite() { return Err("the waveform holds a value that is not finite".into()); }
+        high = high.max(v - v0);
+        low  = low.min(v - v0);
+    }
+    Ok(if -low > high { low } else { high })
+}
+
+// The peak of a glitch that has turned back before the run ends. A wave
+// still at its peak on its last point has no peak yet.
+pub fn settled_peak(wave: &[f64]) -> Result<f64, String> {
+    let top = peak(wave)?;
+    let last = wave[wave.len() - 1] - wave[0];
+    if top != 0.0 && last.abs() >= 0.99 * top.abs() {
+        return Err(format!("the glitch is still at {:.4} V of its {:.4} V peak when the run ends", last, top));
+    }
+    Ok(top)
+}
+
+pub fn allowance(peak_netlist: f64) -> f64 {
+    (PEAK_SHARE * peak_netlist.abs()).max(PEAK_FLOOR_V)
+}
+
+pub fn playback_ratio(peak_model: f64, peak_netlist: f64) -> f64 {
+    (peak_model - peak_netlist).abs() / allowance(peak_netlist)
+}
+
+pub fn resistance_ratio(r_kohm: f64, fresh_kohm: f64) -> f64 {
+    (r_kohm - fresh_kohm).abs() / fresh_kohm / RESISTANCE_LIMIT
+}
+
+// A row that names the other level: the fresh held voltage against the
+// row's rail, over the level tolerance of hold.
+pub fn level_ratio(v_fresh: f64, row_level: Level, vdd: f64) -> Result<f64, String> {
+    let rail = row_level.rail(vdd).ok_or("an open row has no rail")?;
+    Ok((v_fresh - rail).abs() / (LEVEL_SHARE * vdd))
+}
+
+// The largest ratio. No ratio at all, or one that is not a number, is an error.
+pub fn worst(ratios: &[f64]) -> Result<f64, String> {
+    if ratios.is_empty() { return Err("no figure to judge".into()); }
+    let mut largest = 0.0f64;
+    for ratio in ratios {
+        if !(ratio.is_finite() && *ratio >= 0.0) { return Err(format!("figure {} is not a ratio", ratio)); }
+        largest = largest.max(*ratio);
+    }
+    Ok(largest)
+}
+
+// One printed line and its ratio.
+#[derive(Debug, Clone)]
+pub struct Figure {
+    pub text:  String,
+    pub ratio: f64,
+}
+
+// ---------------------------------------------------------------- Holding inputs
+
+// A quiet state with its holding row and, where it drives, its curve.
+#[derive(Debug, Clone)]
+pub struct Held {
+    pub state: State,
+    pub row:   HoldRow,
+    pub curve: Option<Curve>,
+}
+
+// Pairs each state of the cell with its one row and curve. A missing,
+// doubled or unknown row, and an open row on a driven state or the reverse,
+// stop the check. A row at the other driven level is kept for its figure.
+pub fn match_rows(cell: &CellSpec, states: &[State], rows: &[HoldRow], curves: &[Curve], source: &Path) -> Result<Vec<Held>, String> {
+    let mine: Vec<&HoldRow> = rows.iter().filter(|r| r.cell == cell.name).collect();
+    if mine.is_empty() {
+        return Err(format!("{}: no rows for {}", source.display(), cell.name));
+    }
+    for r in &mine {
+        if r.output != cell.output || !states.iter().any(|s| s.label() == r.state) {
+            return Err(format!("{}: {} {} state {} is not a state of the cell", source.display(), r.cell, r.output, r.state));
+        }
+    }
+    let mut out = Vec::new();
+    for state in states {
+        let label = state.label();
+        let found: Vec<&&HoldRow> = mine.iter().filter(|r| r.state == label).collect();
+        let row = match found.as_slice() {
+            [one] => (**one).clone(),
+            []    => return Err(format!("{}: no row for {} state {}", source.display(), cell.name, label)),
+            _     => return Err(format!("{}: {} rows for {} state {}", source.display(), found.len(), cell.name, label)),
+        };
+        let expected = Level::of_state(state);
+        if (expected == Level::Open) != (row.level == Level::Open) {
+            return Err(format!("{}: {} state {} is {}, the cell's function gives {}",
+                source.display(), cell.name, label, row.level, expected));
+        }
+        let curve = if row.level == Level::Open { None } else {
+            let c = curves.iter().find(|c| c.cell == row.cell && c.output == row.output && c.state == row.state && c.level == row.level)
+                .ok_or_else(|| format!("no curve for {} {} state {} {}", row.cell, row.output, row.state, row.level))?;
+            Some(c.clone())
+        };
+        out.push(Held { state: state.clone(), row, curve });
+    }
+    Ok(out)
+}
+
+// ---------------------------------------------------------------- Fresh run
+
+// A driven state of sign-off's netlist: held voltage and δ / |I| at DELTAS.
+#[derive(Debug, Clone)]
+pub struct Fresh {
+    pub state:  String,
+    pub level:  Level,
+    pub held_v: f64,
+    pub r_kohm: [f64; 4],
+}
+
+// Every holding row against the fresh run of its state.
+pub fn resistance_figures(held: &[Held], fresh: &[Fresh], vdd: f64) -> Result<Vec<Figure>, String> {
+    let mut out = Vec::new();
+    for entry in held {
+        let row = &entry.row;
+        if row.level == Level::Open { continue; }
+        let head = format!("{:<16} {:<6} {:<16} {:<5}", row.cell, row.output, row.state, row.level.to_string());
+        let run = fresh.iter().find(|f| f.state == row.state)
+            .ok_or_else(|| format!("no fresh run for {} state {}", row.cell, row.state))?;
+
+        // Level
+        if run.level != row.level {
+            let ratio = level_ratio(run.held_v, row.level, vdd)?;
+            out.push(Figure { ratio, text: format!("{} holding.csv  {:<18} {:>10} {:>10} {:>10.2}",
+                head, "level", row.level.to_string(), format!("{:.4} V", run.held_v), ratio) });
+            continue;
+        }
+
+        // Resistances
+        let written = row.r_kohm.ok_or_else(|| format!("{} state {} has no resistance", row.cell, row.state))?;
+        for point in 0..DELTAS.len() {
+            let ratio = resistance_ratio(written[point], run.r_kohm[point]);
+            out.push(Figure { ratio, text: format!("{} holding.csv  {:<18} {:>10.4} {:>10.4} {:>10.2}",
+                head, format!("d={}", DELTAS[point]), written[point], run.r_kohm[point], ratio) });
+        }
+    }
+    Ok(out)
+}
+
+// ---------------------------------------------------------------- Liberty
+
+#[derive(Debug, Clone)]
+pub struct LibertyValue {
+    pub timing: String,
+    pub level:  Level,
+    pub r_kohm: f64,
+}
+
+// steady_state_resistance_high and _low of the output pin's timing groups.
+pub fn liberty_resistances(text: &str, source: &str, cell: &CellSpec) -> Result<Vec<LibertyValue>, String> {
+    let lib = parse_liberty(text, source)?;
+    if let Some(unit) = lib.attr("pulling_resistance_unit") {
+        if unit != "1kohm" {
+            return Err(format!("{}: pulling_resistance_unit is {}, expected 1kohm", source, unit));
+        }
+    }
+    let group = lib.group("cell", cell.name).ok_or_else(|| format!("{}: no cell {}", source, cell.name))?;
+    let pin = group.group("pin", cell.output).ok_or_else(|| format!("{}: cell {} has no pin {}", source, cell.name, cell.output))?;
+    let mut out = Vec::new();
+    for timing in pin.groups("timing") {
+        let label = format!("{} {}", timing.attr("related_pin").unwrap_or("?"), timing.attr("timing_type").unwrap_or("combinational"));
+        for (name, level) in [("steady_state_resistance_high", Level::High), ("steady_state_resistance_low", Level::Low)] {
+            if let Some(text) = timing.attr(name) {
+                let r: f64 = text.parse().ok().filter(|x: &f64| x.is_finite() && *x > 0.0)
+                    .ok_or_else(|| format!("{}: {} {} is '{}', not a resistance", source, label, name, text))?;
+                out.push(LibertyValue { timing: label.clone(), level, r_kohm: r });
+            }
+        }
+    }
+    for (name, level) in [("steady_state_resistance_high", Level::High), ("steady_state_resistance_low", Level::Low)] {
+        if !out.iter().any(|v| v.level == level) {
+            return Err(format!("{}: pin {} of {} carries no {}", source, cell.output, cell.name, name));
+        }
+    }
+    Ok(out)
+}
+
+// Each Liberty value against the fresh R0 of the weakest state at its level.
+pub fn liberty_figures(cell: &CellSpec, values: &[LibertyValue], fresh: &[Fresh]) -> Result<Vec<Figure>, String> {
+    let mut out = Vec::new();
+    for value in values {
+        let weakest = fresh.iter().filter(|f| f.level == value.level)
+            .max_by(|a, b| a.r_kohm[0].total_cmp(&b.r_kohm[0]))
+            .ok_or_else(|| format!("{} has no {} state in the fresh run", cell.name, value.level))?;
+        let ratio = resistance_ratio(value.r_kohm, weakest.r_kohm[0]);
+        let head = format!("{:<16} {:<6} {:<16} {:<5}", cell.name, cell.output, weakest.state, value.level.to_string());
+        out.push(Figure { ratio, text: format!("{} Liberty      {:<18} {:>10.4} {:>10.4} {:>10.2}",
+            head, value.timing, value.r_kohm, weakest.r_kohm[0], ratio) });
+    }
+    Ok(out)
+}
+
+// ---------------------------------------------------------------- Decks
+
+// Current source of the playback model between the output and the held rail.
+fn model_source(name: &str, node: &str, level: Level, curve: &Curve) -> Result<String, String> {
+    let (plus, minus, delta) = match level {
+        Level::Low  => (node.to_string(), "0".to_string(), format!("v({})", node)),
+        Level::High => ("vdd".to_string(), node.to_string(), format!("v(vdd,{})", node)),
+        Level::Open => return Err("an open output has no playback model".into()),
+    };
+    let mut s = format!("{}  {}  {}  I = pwl({}", name, plus, minus, delta);
+    for (k, (dv, ma)) in curve.points.iter().enumerate() {
+        if k % 4 == 0 { s += "\n+ "; }
+        s += &format!(", {}, {}", spice_num(*dv), spice_num(units::a_from_ma(*ma)));
+    }
+    s += ")\n";
+    Ok(s)
+}
+
+// The fresh DC deck: held levels and currents at rail ± δ·VDD.
+fn fresh_deck(cell: &CellSpec, ports: &[String], held: &[Held], models: &Models, vdd: f64) -> Result<String, String> {
+    let mut copies = String::new();
+    let mut levels = String::new();
+    for (k, entry) in held.iter().enumerate() {
+        let level = Level::of_state(&entry.state);
+        let rail = match level.rail(vdd) { Some(r) => r, None => continue };
+        let sign = if level == Level::Low { 1.0 } else { -1.0 };
+        copies += &format!("\n* {} {}\n", entry.state.label(), level);
+        copies += &format!("Xu{k}  {}  {}\n", hold::pins(ports, cell, &entry.state, &format!("u{k}"))?, cell.name);
+        levels += &format!("echo \"OVX level k={k} v=$&v(u{k})\"\n");
+        for (j, share) in DELTAS.iter().enumerate() {
+            copies += &format!("Xr{k}_{j}  {}  {}\n", hold::pins(ports, cell, &entry.state, &format!("r{k}_{j}"))?, cell.name);
+            copies += &format!("Vr{k}_{j}  r{k}_{j}  0  dc {}\n", spice_num(rail + sign * share * vdd));
+            levels += &format!("echo \"OVX force k={k}_{j} i=$&i(vr{k}_{j})\"\n");
+        }
+    }
+    render(FRESH_DECK, "playback_fresh.sp", &[
+        ("models", models.header(&[cell.name])?),
+        ("vdd",    spice_num(vdd)),
+        ("copies", copies),
+        ("levels", levels),
+    ])
+}
+
+// Waveform columns of one state: transistor copy and playback copy.
+struct Columns {
+    k:       usize,
+    netlist: String,
+    model:   String,
+}
+
+// The glitch deck of one glitch over every driven state.
+fn glitch_deck(cell: &CellSpec, ports: &[String], held: &[Held], glitch: &Glitch, models: &Models, vdd: f64)
+               -> Result<(String, Vec<Columns>), String> {
+    // Aggressors
+    let t0 = spice_num(units::s_from_ps(START_PS));
+    let t1 = spice_num(units::s_from_ps(START_PS + glitch.ramp_ps));
+    let v = spice_num(vdd);
+    let aggressors = format!("Vaup  aup  0  pwl(0 0 {t0} 0 {t1} {v})\nVadn  adn  0  pwl(0 {v} {t0} {v} {t1} 0)\n");
+
+    // Copies
+    let cg = spice_num(units::f_from_ff(glitch.cg_ff));
+    let cc = spice_num(units::f_from_ff(glitch.cc_ff));
+    let mut copies = String::new();
+    let mut columns = Vec::new();
+    for (k, entry) in held.iter().enumerate() {
+        let level = Level::of_state(&entry.state);
+        if level == Level::Open { continue; }
+        let curve = entry.curve.as_ref().ok_or_else(|| format!("{} state {} has no curve", cell.name, entry.row.state))?;
+        let agg = if level == Level::Low { "aup" } else { "adn" };
+        let (t, m) = (format!("t{k}"), format!("m{k}"));
+        copies += &format!("\n* {} {}\n", entry.state.label(), level);
+        copies += &format!("X{t}  {}  {}\n", hold::pins(ports, cell, &entry.state, &t)?, cell.name);
+        copies += &format!("Cg{t}  {t}  0  {cg}\nCc{t}  {t}  {agg}  {cc}\n");
+        copies += &model_source(&format!("B{m}"), &m, entry.row.level, curve)?;
+        copies += &format!("Co{m}  {m}  0  {}\n", spice_num(units::f_from_ff(entry.row.cout_ff)));
+        copies += &format!("Cg{m}  {m}  0  {cg}\nCc{m}  {m}  {agg}  {cc}\n");
+        columns.push(Columns { k, netlist: format!("v({t})"), model: format!("v({m})") });
+    }
+
+    // Transient
+    let tmax = units::s_from_ps(glitch.ramp_ps * STEP_SHARE);
+    let stop = units::s_from_ps(START_PS + glitch.ramp_ps * (1.0 + SETTLE_RAMPS));
+    let nodes: Vec<String> = columns.iter().flat_map(|c| [c.netlist.clone(), c.model.clone()]).collect();
+    let deck = render(PLAYBACK_DECK, "playback.sp", &[
+        ("models",     models.header(&[cell.name])?),
+        ("vdd",        spice_num(vdd)),
+        ("aggressors", aggressors),
+        ("copies",     copies),
+        ("tstep",      spice_num(tmax)),
+        ("stop",       spice_num(stop)),
+        ("tmax",       spice_num(tmax)),
+        ("waves",      waves_data(glitch)),
+        ("nodes",      nodes.join(" ")),
+    ])?;
+    Ok((deck, columns))
+}
+
+fn waves_data(glitch: &Glitch) -> String { format!("playback-{}.data", glitch.name) }
+
+// Held levels and resistances of the fresh run.
+fn fresh_results(records: &Records, cell: &CellSpec, held: &[Held], vdd: f64) -> Result<Vec<Fresh>, String> {
+    let mut out = Vec::new();
+    for (k, entry) in held.iter().enumerate() {
+        let level = Level::of_state(&entry.state);
+        if level == Level::Open { continue; }
+        let label = entry.state.label();
+        let v = hold::indexed(records, "level", &k.to_string(), &["v"])?[0];
+        if hold::level_of(v, vdd) != Some(level) {
+            return Err(format!("{} state {}: sign-off's netlist holds the output at {:.4} V, the function gives {}",
+                cell.name, label, v, level));
+        }
+        let sign = if level == Level::Low { -1.0 } else { 1.0 };
+        let mut r_kohm = [0.0; 4];
+        for (j, share) in DELTAS.iter().enumerate() {
+            let i = hold::indexed(records, "force", &format!("{k}_{j}"), &["i"])?[0];
+            let pull = units::ma_from_a(sign * i);
+            if !(pull > 0.0) {
+                return Err(format!("{} state {}: current {} mA at d={} does not pull toward the {} rail",
+                    cell.name, label, units::ma_from_a(i), share, level));
+            }
+            r_kohm[j] = share * vdd / pull;
+        }
+        out.push(Fresh { state: label, level, held_v: v, r_kohm });
+    }
+    Ok(out)
+}
+
+// ---------------------------------------------------------------- Command
+
+// Sessions of one bench: the fresh DC run, then one transient a glitch.
+enum Session { Fresh, Glitch(usize) }
+
+enum Outcome { Fresh(Vec<Fresh>), Glitch(usize, Vec<(usize, Figure)>) }
+
+pub fn run(ctx: &Context, cell: &CellSpec, fragments: &Path) -> Result<(), String> {
+    let signoff = Signoff::from_env(&|name| std::env::var(name).ok())?;
+    let report = evaluate(&ctx.build, &signoff, cell, fragments)?;
+    print!("{}", report.text()?);
+    Ok(())
+}
+
+// Both figures of one cell with their printed lines.
+pub struct Report {
+    pub title:      String,
+    pub playback:   Vec<Figure>,
+    pub resistance: Vec<Figure>,
+    pub fragment:   PathBuf,
+    pub liberty:    bool,
+    pub open:       Vec<String>,
+}
+
+impl Report {
+    pub fn playback_ratio(&self) -> Result<f64, String> {
+        worst(&self.playback.iter().map(|f| f.ratio).collect::<Vec<_>>())
+    }
+
+    pub fn resistance_ratio(&self) -> Result<f64, String> {
+        worst(&self.resistance.iter().map(|f| f.ratio).collect::<Vec<_>>())
+    }
+
+    // Per-row lines, then the two sign-off figures as name = number.
+    pub fn text(&self) -> Result<String, String> {
+        let mut s = format!("{}\n\n", self.title);
+        s += "Glitch peaks in mV on sign-off's netlist and on the playback model, and their ratio to the allowance.\n\n";
+        s += &format!("{:<16} {:<6} {:<16} {:<5} {:<6} {:>10} {:>10} {:>8}\n",
+                      "cell", "output", "state", "level", "glitch", "netlist", "model", "ratio");
+        for f in &self.playback { s += &format!("{}\n", f.text); }
+        s += &format!("playback_ratio = {:.4}\n\n", self.playback_ratio()?);
+        s += &format!("Holding resistance in kOhm against a fresh run on sign-off's netlist, and its ratio to the {} % limit.\n",
+                      RESISTANCE_LIMIT * 100.0);
+        s += &if self.liberty {
+            format!("Liberty fragment {} compared as well.\n\n", self.fragment.display())
+        } else {
+            format!("No Liberty fragment at {}: holding.csv compared alone.\n\n", self.fragment.display())
+        };
+        s += &format!("{:<16} {:<6} {:<16} {:<5} {:<12} {:<18} {:>10} {:>10} {:>10}\n",
+                      "cell", "output", "state", "level", "source", "point", "written", "fresh", "ratio");
+        for f in &self.resistance { s += &format!("{}\n", f.text); }
+        for line in &self.open { s += &format!("{}\n", line); }
+        s += &format!("resistance_ratio = {:.4}\n", self.resistance_ratio()?);
+        Ok(s)
+    }
+}
+
+// Runs the bench's sessions and computes every figure.
+pub fn evaluate(build: &Path, signoff: &Signoff, cell: &CellSpec, fragments: &Path) -> Result<Report, String> {
+    let preset = signoff.preset;
+    let vdd = signoff.vdd;
+
+    // Sign-off's netlist
+    let text = std::fs::read_to_string(&signoff.netlist)
+        .map_err(|e| format!("{}: {}", signoff.netlist.display(), e))?;
+    let subckt = crate::kit::find_subckt(&text, cell.name, &signoff.netlist)?
+        .ok_or_else(|| format!("cell '{}' is not in {}", cell.name, signoff.netlist.display()))?;
+    let states = cell.states(&subckt.ports)?;
+
+    // Holding results
+    let holding = hold::holding_path(build, preset.name);
+    let rows = hold::read_holding(&holding)?;
+    if let Some(r) = rows.iter().find(|r| r.preset != preset.name) {
+        return Err(format!("{}: row of preset {} in the file of {}", holding.display(), r.preset, preset.name));
+    }
+    let curves = hold::read_curves(&hold::curves_path(build, preset.name))?;
+    let held = match_rows(cell, &states, &rows, &curves, &holding)?;
+
+    // Liberty fragment
+    let fragment = fragments.join(preset.name).join(format!("{}.lib", cell.name));
+    let liberty = if fragment.is_file() {
+        let text = std::fs::read_to_string(&fragment).map_err(|e| format!("{}: {}", fragment.display(), e))?;
+        Some(liberty_resistances(&text, &fragment.display().to_string(), cell)?)
+    } else {
+        None
+    };
+
+    // Sessions in parallel, one run folder a worker
+    let models = Models::Signoff { header: signoff.header.clone(), netlist: signoff.netlist.clone(), vdd };
+    let runner = Runner::new(&signoff.dir.join("runs"), models.clone());
+    let job = format!("verify-hold-{}", cell.name);
+    let sessions: Vec<Session> = std::iter::once(Session::Fresh).chain((0..GLITCHES.len()).map(Session::Glitch)).collect();
+    let progress = Progress::new(&format!("verify hold {}", cell.name), sessions.len());
+    let outcomes: Vec<Outcome> = sessions.par_iter().map(|session| -> Result<Outcome, String> {
+        match session {
+            Session::Fresh => {
+                let deck = fresh_deck(cell, &subckt.ports, &held, &models, vdd)?;
+                let records = runner.run(&job, "fresh", &deck, &|_| progress.add(1))?;
+                let param = records.all("param").next()
+                    .ok_or_else(|| format!("{}: no header supply", records.deck.display()))?;
+                let v_param = records.values(param, &["vdd"])?[0];
+                if (v_param - vdd).abs() > 1e-6 {
+                    return Err(format!("{}: .param vdd is {} V, SIGNOFF_VDD {} V", signoff.header.display(), v_param, vdd));
+                }
+                Ok(Outcome::Fresh(fresh_results(&records, cell, &held, vdd)?))
+            }
+            Session::Glitch(g) => {
+                let glitch = &GLITCHES[*g];
+                let (deck, columns) = glitch_deck(cell, &subckt.ports, &held, glitch, &models, vdd)?;
+                runner.run(&job, glitch.name, &deck, &|_| progress.add(1))?;
+                let data = runner.folder(&job).join(waves_data(glitch));
+                let waves = Table::read(&data)?;
+                let mut figures = Vec::new();
+                for pair in &columns {
+                    let entry = &held[pair.k];
+                    let settled = |name: &str| -> Result<f64, String> {
+                        settled_peak(&waves.column(name)?).map_err(|e| format!("{}: {}: {}", data.display(), name, e))
+                    };
+                    let peak_netlist = settled(&pair.netlist)?;
+                    let peak_model   = settled(&pair.model)?;
+                    let ratio = playback_ratio(peak_model, peak_netlist);
+                    figures.push((pair.k, Figure { ratio, text: format!("{:<16} {:<6} {:<16} {:<5} {:<6} {:>10.2} {:>10.2} {:>8.2}",
+                        cell.name, cell.output, entry.row.state, Level::of_state(&entry.state).to_string(), glitch.name,
+                        peak_netlist * 1e3, peak_model * 1e3, ratio) }));
+                }
+                Ok(Outcome::Glitch(*g, figures))
+            }
+        }
+    }).collect::<Result<_, String>>()?;
+
+    // Figures
+    let mut fresh = Vec::new();
+    let mut ordered = Vec::new();
+    for o in outcomes {
+        match o {
+            Outcome::Fresh(f) => fresh = f,
+            Outcome::Glitch(g, f) => ordered.extend(f.into_iter().map(|(k, figure)| (k, g, figure))),
+        }
+    }
+    ordered.sort_by_key(|(k, g, _)| (*k, *g));
+    let playback: Vec<Figure> = ordered.into_iter().map(|(_, _, f)| f).collect();
+    let mut resistance = resistance_figures(&held, &fresh, vdd)?;
+    if let Some(values) = &liberty {
+        resistance.extend(liberty_figures(cell, values, &fresh)?);
+    }
+
+    // Report
+    let open = held.iter().filter(|h| h.row.level == Level::Open).map(|h| {
+        format!("{:<16} {:<6} {:<16} {:<5} holding.csv  open, no resistance", cell.name, cell.output, h.row.state, "open")
+    }).collect();
+    Ok(Report { title: format!("verify hold {} at {}", cell.name, preset), playback, resistance,
+                fragment, liberty: liberty.is_some(), open })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::collections::BTreeMap;
+
+    fn nand3() -> (CellSpec, Vec<State>) {
+        let cell = CellSpec::by_name("sg13g2_nand3_1").unwrap();
+        let ports: Vec<String> = ["Y", "A", "B", "C", "VDD", "VSS"].iter().map(|s| s.to_string()).collect();
+        let states = cell.states(&ports).unwrap();
+        (cell, states)
+    }
+
+    fn row(state: &State, level: Level, r0: f64) -> HoldRow {
+        HoldRow { preset: "hot-slow".into(), cell: "sg13g2_nand3_1".into(), output: "Y".into(), state: state.label(),
+                  level, r_kohm: Some([r0, r0 * 1.1, r0 * 1.3, r0 * 1.7]), cout_ff: 4.6 }
+    }
+
+    fn curve(r: &HoldRow) -> Curve {
+        Curve { preset: r.preset.clone(), cell: r.cell.clone(), output: r.output.clone(), state: r.state.clone(),
+                level: r.level, points: vec![(0.0, 0.0), (0.1, 0.02), (1.0, 0.05)] }
+    }
+
+    // Rows of hot-slow: low 4.59 kΩ, high 2.55 kΩ, with fresh runs that agree.
+    fn case() -> (CellSpec, Vec<State>, Vec<HoldRow>, Vec<Fresh>) {
+        let (cell, states) = nand3();
+        let mut rows = Vec::new();
+        let mut fresh = Vec::new();
+        for s in &states {
+            let level = Level::of_state(s);
+            let r0 = if level == Level::Low { 4.59 } else { 2.55 };
+            let r = row(s, level, r0);
+            fresh.push(Fresh { state: s.label(), level, held_v: level.rail(1.08).unwrap(), r_kohm: r.r_kohm.unwrap() });
+            rows.push(r);
+        }
+        (cell, states, rows, fresh)
+    }
+
+    // ------------------------------------------------------------ Figures
+
+    #[test]
+    fn peaks_keep_their_sign() {
+        // Held high at 1.08 V, dipping 240 mV with a small overshoot
+        let high = [1.08, 1.07, 0.95, 0.84, 0.90, 1.00, 1.09, 1.08];
+        assert!((peak(&high).unwrap() + 0.240).abs() < 1e-12);
+        // Held low at 6 µV, rising 451 mV with a small undershoot
+        let low = [6e-6, 0.1, 0.451006, 0.2, -0.01, 6e-6];
+        assert!((peak(&low).unwrap() - 0.451).abs() < 1e-12);
+        assert!(peak(&[]).is_err());
+        assert!((settled_peak(&high).unwrap() + 0.240).abs() < 1e-12);
+        assert!(settled_peak(&[0.0, 0.1, 0.2, 0.3]).unwrap_err().contains("still"));
+        assert!(peak(&[0.0, f64::NAN]).is_err());
+    }
+
+    #[test]
+    fn ratio_just_past_and_under_one() {
+        // 5 mV floor below 100 mV, 5 % above it
+        assert!((allowance(0.02) - 0.005).abs() < 1e-15);
+        assert!((allowance(-0.4) - 0.02).abs() < 1e-15);
+        let past  = playback_ratio(0.0251, 0.02);
+        let under = playback_ratio(0.0249, 0.02);
+        assert!(past > 1.0 && past < 1.03, "{past}");
+        assert!(under < 1.0 && under > 0.97, "{under}");
+        // A held-high peak of the wrong sign is far off
+        assert!(playback_ratio(0.24, -0.24) > 20.0);
+        assert!(resistance_ratio(4.64, 4.59) > 1.0);
+        assert!(resistance_ratio(4.63, 4.59) < 1.0);
+    }
+
+    #[test]
+    fn worst_in_both_orders() {
+        assert_eq!(worst(&[0.4, 1.02, 0.7]).unwrap(), 1.02);
+        assert_eq!(worst(&[0.7, 1.02, 0.4]).unwrap(), 1.02);
+        assert_eq!(worst(&[0.98, 0.3]).unwrap(), 0.98);
+        assert_eq!(worst(&[0.3, 0.98]).unwrap(), 0.98);
+        assert!(worst(&[]).is_err());
+        assert!(worst(&[0.5, f64::NAN]).is_err());
+    }
+
+    #[test]
+    fn worst_resistance_figure_in_both_orders() {
+        let (cell, states, rows, fresh) = case();
+        let curves: Vec<Curve> = rows.iter().map(curve).collect();
+        let mut a = rows.clone();
+        a[1].r_kohm.as_mut().unwrap()[2] *= 1.02;
+        a[7].r_kohm.as_mut().unwrap()[0] *= 1.005;
+        let mut b = a.clone();
+        b.reverse();
+        for rows in [a, b] {
+            let held = match_rows(&cell, &states, &rows, &curves, Path::new("h.csv")).unwrap();
+            let figures = resistance_figures(&held, &fresh, 1.08).unwrap();
+            assert_eq!(figures.len(), 32);
+            let w = worst(&figures.iter().map(|f| f.ratio).collect::<Vec<_>>()).unwrap();
+            assert!((w - 2.0).abs() < 1e-9, "{w}");
+        }
+    }
+
+    // ------------------------------------------------------------ Faults
+
+    // Case 5 of the second review: high and low resistances swapped on
+    // sg13g2_nand3_1 while the curves stay right.
+    #[test]
+    fn swapped_resistances_fail() {
+        let (cell, states, mut rows, fresh) = case();
+        let curves: Vec<Curve> = rows.iter().map(curve).collect();
+        for r in rows.iter_mut() {
+            let r0 = if r.level == Level::Low { 2.55 } else { 4.59 };
+            r.r_kohm = Some([r0, r0 * 1.1, r0 * 1.3, r0 * 1.7]);
+        }
+        let held = match_rows(&cell, &states, &rows, &curves, Path::new("h.csv")).unwrap();
+        let figures = resistance_figures(&held, &fresh, 1.08).unwrap();
+        assert!(worst(&figures.iter().map(|f| f.ratio).collect::<Vec<_>>()).unwrap() > 40.0);
+    }
+
+    #[test]
+    fn row_at_the_other_level_is_a_failing_figure() {
+        let (cell, states, mut rows, fresh) = case();
+        rows[7].level = Level::High;
+        let curves: Vec<Curve> = rows.iter().map(curve).collect();
+        let held = match_rows(&cell, &states, &rows, &curves, Path::new("h.csv")).unwrap();
+        let figures = resistance_figures(&held, &fresh, 1.08).unwrap();
+        let level = figures.iter().find(|f| f.text.contains("A=1 B=1 C=1")).unwrap();
+        assert!(level.ratio > 9.0 && level.text.contains("level"), "{:?}", level);
+    }
+
+    #[test]
+    fn garbled_holding_inputs_fail() {
+        let (cell, states, rows, _) = case();
+        let curves: Vec<Curve> = rows.iter().map(curve).collect();
+        let h = Path::new("h.csv");
+
+        // Missing row, doubled row, unknown state, no rows, missing curve
+        assert!(match_rows(&cell, &states, &rows[1..], &curves, h).unwrap_err().contains("no row"));
+        let mut doubled = rows.clone();
+        doubled.push(rows[3].clone());
+        assert!(match_rows(&cell, &states, &doubled, &curves, h).is_err());
+        let mut unknown = rows.clone();
+        unknown[0].state = "A=1 B=1".into();
+        assert!(match_rows(&cell, &states, &unknown, &curves, h).is_err());
+        assert!(match_rows(&cell, &states, &[], &curves, h).is_err());
+        assert!(match_rows(&cell, &states, &rows, &curves[1..], h).unwrap_err().contains("no curve"));
+
+        // An open row on a driven state
+        let mut open = rows.clone();
+        open[0].level = Level::Open;
+        open[0].r_kohm = None;
+        assert!(match_rows(&cell, &states, &open, &curves, h).is_err());
+
+        // A missing holding.csv
+        let e = hold::read_holding(Path::new("/nonexistent/build/hold/hot-slow/holding.csv")).unwrap_err();
+        assert!(e.contains("holding.csv"), "{e}");
+    }
+
+    #[test]
+    fn missing_signoff_variable_fails() {
+        let dir = std::env::temp_dir().join(format!("ovnix-signoff-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let header = dir.join("header.sp");
+        let netlist = dir.join("netlist.sp");
+        std::fs::write(&header, ".temp 125\n").unwrap();
+        std::fs::write(&netlist, ".subckt x\n.ends\n").unwrap();
+        let full: BTreeMap<&str, String> = [
+            ("SIGNOFF_HEADER",  header.display().to_string()),
+            ("SIGNOFF_NETLIST", netlist.display().to_string()),
+            ("SIGNOFF_DIR",     dir.display().to_string()),
+            ("SIGNOFF_CORNER",  "hot-slow".to_string()),
+            ("SIGNOFF_VDD",     "1.08".to_string()),
+            ("SIGNOFF_TEMP",    "125".to_string()),
+        ].into_iter().collect();
+        let s = Signoff::from_env(&|k| full.get(k).cloned()).unwrap();
+        assert_eq!((s.preset.name, s.vdd), ("hot-slow", 1.08));
+
+        for name in SIGNOFF_VARS {
+            let mut less = full.clone();
+            less.remove(name);
+            let e = Signoff::from_env(&|k| less.get(k).cloned()).unwrap_err();
+            assert!(e.contains(name), "{e}");
+        }
+        for (name, bad) in [("SIGNOFF_NETLIST", "/nonexistent.sp"), ("SIGNOFF_CORNER", "slow"),
+                            ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_VDD", "x"), ("SIGNOFF_TEMP", "27"), ("SIGNOFF_DIR", "/nonexistent")] {
+            let mut wrong = full.clone();
+            wrong.insert(name, bad.to_string());
+            assert!(Signoff::from_env(&|k| wrong.get(k).cloned()).is_err(), "{name}={bad}");
+        }
+    }
+
+    // ------------------------------------------------------------ Liberty
+
+    const FRAGMENT: &str = "library (f) {\n  pulling_resistance_unit : \"1kohm\";\n  cell (sg13g2_nand3_1) {\n    pin (Y) {\n      direction : output;\n      timing () {\n        related_pin : \"A\";\n        steady_state_resistance_high : 2.55;\n        steady_state_resistance_low : 4.59;\n      }\n    }\n  }\n}\n";
+
+    #[test]
+    fn liberty_values_against_weakest_fresh_state() {
+        let (cell, _, _, fresh) = case();
+        let values = liberty_resistances(FRAGMENT, "f.lib", &cell).unwrap();
+        assert_eq!(values.len(), 2);
+        let figures = liberty_figures(&cell, &values, &fresh).unwrap();
+        assert!(figures.iter().all(|f| f.ratio < 1e-9));
+
+        // Swapped in the Liberty
+        let swapped = FRAGMENT.replace("high : 2.55", "high : 4.59").replace("low : 4.59", "low : 2.55");
+        let figures = liberty_figures(&cell, &liberty_resistances(&swapped, "f.lib", &cell).unwrap(), &fresh).unwrap();
+        assert!(figures.iter().all(|f| f.ratio > 40.0));
+
+        // Missing attribute, wrong unit, garbled value
+        assert!(liberty_resistances(&FRAGMENT.replace("        steady_state_resistance_low : 4.59;\n", ""), "f.lib", &cell).is_err());
+        assert!(liberty_resistances(&FRAGMENT.replace("1kohm", "1ohm"), "f.lib", &cell).is_err());
+        assert!(liberty_resistances(&FRAGMENT.replace("4.59", "x"), "f.lib", &cell).is_err());
+    }
+
+    // ------------------------------------------------------------ Playback model
+
+    #[test]
+    fn model_source_pulls_toward_its_rail() {
+        let (_, states, rows, _) = case();
+        let c = curve(&rows[7]);
+        let low = model_source("Bm", "m", Level::Low, &c).unwrap();
+        assert!(low.starts_with("Bm  m  0  I = pwl(v(m)"), "{low}");
+        assert!(low.contains("1.000000000e0, 5.000000000e-5"), "{low}");
+        let high = model_source("Bm", "m", Level::High, &c).unwrap();
+        assert!(high.starts_with("Bm  vdd  m  I = pwl(v(vdd,m)"), "{high}");
+        assert!(model_source("Bm", "m", Level::Open, &c).is_err());
+        assert_eq!(states.len(), 8);
+    }
+
+    // ------------------------------------------------------------ Bench
+
+    // The whole bench on sg13g2_buf_8 at hot-slow with sign-off emulated from
+    // the kit, then with its high and low resistances swapped in holding.csv
+    // while its curves stay right (case 5 of the second review).
+    #[test]
+    fn buf8_bench_and_swapped_resistances() {
+        let kit = crate::kit::Kit::open(crate::kit::KIT).expect("kit");
+        let preset = Preset::by_name("hot-slow").unwrap();
+        let buf8 = CellSpec::by_name("sg13g2_buf_8").unwrap();
+        let dir = std::env::temp_dir().join(format!("ovnix-verify-bench-{}", std::process::id()));
+        let build = dir.join("build");
+        std::fs::create_dir_all(&dir).unwrap();
+
+        // Holding results
+        let runner = Runner::new(&build.join("runs"), Models::Kit { kit: kit.clone(), preset });
+        let (mut rows, curves) = hold::measure(&runner, &preset, &[buf8], "hold", &|_| {}).unwrap();
+        hold::write_holding(&hold::holding_path(&build, preset.name), &rows).unwrap();
+        hold::write_curves(&hold::curves_path(&build, preset.name), &curves).unwrap();
+
+        // Sign-off files
+        let header = dir.join("header.sp");
+        let netlist = dir.join("netlist.sp");
+        std::fs::write(&header, format!(".lib '{}' {}\n.temp {}\n.param vdd={}\n",
+            kit.models_dir().join("cornerMOSlv.lib").display(), preset.mos_section, preset.temp, preset.vdd)).unwrap();
+        std::fs::write(&netlist, kit.cell(buf8.name).unwrap().text).unwrap();
+        let vars: BTreeMap<&str, String> = [
+            ("SIGNOFF_HEADER",  header.display().to_string()),
+            ("SIGNOFF_NETLIST", netlist.display().to_string()),
+            ("SIGNOFF_DIR",     dir.display().to_string()),
+            ("SIGNOFF_CORNER",  preset.name.to_string()),
+            ("SIGNOFF_VDD",     preset.vdd.to_string()),
+            ("SIGNOFF_TEMP",    preset.temp.to_string()),
+        ].into_iter().collect();
+        let signoff = Signoff::from_env(&|k| vars.get(k).cloned()).unwrap();
+
+        // Liberty fragment from the weakest states
+        let fragments = dir.join("lib");
+        let high = hold::weakest(&rows, buf8.name, "X", Level::High).unwrap().r_kohm.unwrap()[0];
+        let low  = hold::weakest(&rows, buf8.name, "X", Level::Low).unwrap().r_kohm.unwrap()[0];
+        std::fs::create_dir_all(fragments.join(preset.name)).unwrap();
+        std::fs::write(fragments.join(preset.name).join("sg13g2_buf_8.lib"), format!(
+            "library (f) {{\n  cell (sg13g2_buf_8) {{\n    pin (X) {{\n      timing () {{\n        related_pin : \"A\";\n        steady_state_resistance_high : {:.6};\n        steady_state_resistance_low : {:.6};\n      }}\n    }}\n  }}\n}}\n",
+            high, low)).unwrap();
+
+        // Right files pass
+        let report = evaluate(&build, &signoff, &buf8, &fragments).unwrap();
+        assert!(report.liberty);
+        assert_eq!((report.playback.len(), report.resistance.len()), (4, 10));
+        assert!(report.playback_ratio().unwrap() < 1.0, "{}", report.text().unwrap());
+        assert!(report.resistance_ratio().unwrap() < 1.0, "{}", report.text().unwrap());
+        let text = report.text().unwrap();
+        assert_eq!(text.lines().filter(|l| l.contains(" = ")).count(), 2);
+
+        // Swapped resistances: the playback still passes, the resistance fails
+        let (a, b) = (rows[0].r_kohm, rows[1].r_kohm);
+        rows[0].r_kohm = b;
+        rows[1].r_kohm = a;
+        hold::write_holding(&hold::holding_path(&build, preset.name), &rows).unwrap();
+        let report = evaluate(&build, &signoff, &buf8, &fragments).unwrap();
+        assert!(report.playback_ratio().unwrap() < 1.0);
+        assert!(report.resistance_ratio().unwrap() > 1.0);
+    }
 }

@@ -1,0 +1,157 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst    Known design faults, fixes and covering tests
+.. ---------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1. Scope
+========
+
+This table keeps every finding of the design reviews of Ovnix. Each row gives
+the failing case, its severity, the fix now in the design or the reason for
+none, and the test or run that covers it. A row whose part is not built yet
+says so, and its part stands in ``signoff/pending``.
+
+The first review read the plan in three independent passes: ordinary
+operation, limits and errors, and budgets. The second review read the plan
+and the specification without simulating. Its cases were checked here by the
+shortest run that would show them, where their part is built.
+
+2. First review
+===============
+
+The findings of the first review are listed below in its order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Chord-resistance glitch model on sg13g2_nand3_1 held low at
+       hot-slow misses ngspice by 59 mV at Cc 50 fF, S 450 ps, Cg 2 fF.
+     - High
+     - Surrogate base on the whole DC current curve I(v) from ``hold``.
+     - Not built yet (``predict``). The curve it needs is built and
+       played back by ``verify hold``.
+   * - 2
+     - Delta delay from glitch peak over slope gives 337 ps where ngspice
+       gives at least 934 ps.
+     - High
+     - One-node model of the switching victim on the output-stage DC table.
+     - Not built yet (delta delay).
+   * - 3
+     - Delta delay undefined once the quiet glitch reaches the threshold.
+     - High
+     - Such points are noise failures, kept out of fit, unseen points and SDF.
+     - Not built yet (delta delay).
+   * - 4
+     - Each SPEF coupling capacitor stamped twice doubles z1.
+     - High
+     - Each unordered node pair taken once, disagreeing listings stop the run.
+     - Not built yet (SPEF reader).
+   * - 5
+     - CI cannot finish in 60 minutes with a full characterisation.
+     - High
+     - CI rebuilds a fixed sample, held to the committed fragments by
+       ``[[rebuilt]]``. One ngspice session per arc with a control loop.
+     - ``.ci/run`` under its own 55-minute limit, and ``doc/budget.md``.
+   * - 6
+     - Three-moment forms do not fit ideal ramps.
+     - Medium
+     - Aggressors driven through their driver's resistance.
+     - Not built yet (moment estimates).
+   * - 7
+     - The doubled-NMOS fault had nothing to act on, since both sides read
+       the kit netlist.
+     - Medium
+     - ``--netlist CELL=FILE`` replaces a cell's netlist for ``hold`` and
+       ``char``. Verification simulates sign-off's netlist.
+     - Fault ``nand3_xn2_long`` in ``signoff/ovnix.toml``, and the test
+       ``kit::tests::override_needs_file``.
+   * - 8
+     - Backward-Euler start step from the smallest RC needs 4.6e8 steps.
+     - Medium
+     - Start step from the sources and the slowest Elmore constant.
+     - Not built yet (``solve``).
+   * - 9
+     - Padé systems singular on one-node victims.
+     - Medium
+     - Order from the numerical rank of the scaled Hankel matrix, then Routh.
+     - Not built yet (Padé model).
+   * - 10
+     - Peaks taken as maximum voltage hide a held-high glitch.
+     - Medium
+     - Every peak is the largest abs(v(t) - v(0)) with its sign.
+     - ``verify hold`` playback peaks, and its signed-peak test.
+   * - 11
+     - A missed model had no place to go but an accuracy row on the
+       pending list.
+     - Medium
+     - Figures per cell and preset. A missed table or cell is not written
+       and is listed by name with its error.
+     - ``ovnix char`` leaves a cell with a missed table out of Liberty.
+
+3. Second review
+================
+
+The cases of the second review are listed below by their number.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The delay window ends when the quiet output reaches 90 %, so an
+       opposing aggressor that moves the crossing past it is cut to about
+       520 ps where the true increase is about 770 ps.
+     - High
+     - The window may end at the 90 % point only while the aggressor can
+       still start. The last crossing is sought until the aggressor has
+       ended and the victim has settled.
+     - Case held. The run ``tests/cases/review2_case1_window.sp`` at
+       hot-slow gives a quiet crossing 583 ps after a 40 ps input, the
+       90 % point 480 ps after it, and a last crossing up to 913 ps later
+       than quiet over nine alignments. Not built yet (delta delay). Row
+       ``case/delay-window`` in ``signoff/pending``.
+   * - 2
+     - Surrogate tables of four cells and two corners are never checked
+       by sign-off, so a wrong table can ship.
+     - High
+     - Surrogate tables are committed like Liberty fragments. Sign-off
+       checks unseen points for every cell and corner, and no table is
+       released unchecked.
+     - Not built yet (``predict``). Row ``case/surrogate-coverage``.
+   * - 3
+     - The plan allows a limit twice as wide for a class of arcs, so a 9 %
+       delta-delay error passes against a 10 % limit.
+     - High
+     - Ovnix uses no wider limit. Every allowance in ``verify`` is a
+       constant at the specification's value, and ``signoff/ovnix.toml``
+       sets no ``wider`` key.
+     - ``verify hold`` allowances of 5 % or 5 mV and 1 %.
+   * - 4
+     - Delta-delay tables hold for one victim input slew only.
+     - High
+     - Victim input slew is an axis of the delta-delay tables and varies
+       in the unseen points.
+     - Not built yet (delta delay). Row ``case/victim-slew-axis``.
+   * - 5
+     - Swapped high and low holding resistances pass the playback, which
+       uses the separate and correct current curve.
+     - High
+     - ``verify hold`` also compares every resistance of ``holding.csv``
+       and of the Liberty with δ/abs(I) from a fresh ngspice run on
+       sign-off's netlist, within 1 %.
+     - Spec rows ``resistance_*`` and fault ``hold_swapped_nand3``.

@@ -1,0 +1,64 @@
+# Ovnix
+
+Crosstalk glitch and delta-delay predictor for IHP SG13G2 standard cells.
+
+## 1. What it is
+
+Ovnix predicts the noise that a quiet net picks up from its switching neighbours, and the delay shift of a switching net, for six cells of the IHP SG13G2 library. Its users must know that noise when the chip runs hot and slow, so `hot-slow` is the default preset. Every number Ovnix reports comes from its own ngspice 45 runs on the kit's transistor netlists and device models. No table is copied from a kit Liberty file.
+
+This release builds the first part of the design.
+
+| Command | What it does |
+|---|---|
+| `ovnix hold` | holding resistance, DC current curve and output capacitance of every quiet state of the six cells |
+| `ovnix char` | NLDM delay and slew tables, pin capacitance and a Liberty fragment per cell and preset |
+| `ovnix lib` | merges the committed Liberty fragments of a preset into one library for the tools |
+| `ovnix verify hold` | plays the holding model back in ngspice against the netlist that sign-off supplies |
+
+What is not built yet stands in `signoff/pending`, one row an item with its reason.
+
+## 2. Commands
+
+Two commands cover a fresh machine. The first sets up, builds, runs `hold` at the three presets, characterises the CI sample, merges the Liberty and reads it in OpenSTA and Yosys. The second runs the tests.
+
+```
+make setup all
+make test
+```
+
+A full characterisation of the Liberty cells at every preset, committed under `lib/`, is `make models`.
+
+## 3. Presets
+
+The presets follow section 2.3 of the architecture. Each names a process section of the kit's `cornerMOSlv.lib`, a temperature and a supply.
+
+| Preset | MOS section | Temperature | Supply |
+|---|---|---|---|
+| `hot-slow` | `mos_ss` | 125 C | 1.08 V |
+| `typical` | `mos_tt` | 27 C | 1.20 V |
+| `cold-fast` | `mos_ff` | -40 C | 1.32 V |
+
+## 4. Tools it needs
+
+Ovnix needs Rust, ngspice 45, OpenSTA (`sta`), Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `scripts/setup.sh` installs the Debian packages it uses and stops with a plain message when another tool is missing.
+
+`signoff run signoff/ovnix.toml` is the project's sign-off. It simulates the written Liberty again in ngspice, compares it with the kit's tables, runs the `verify` benches and plants the faults under `tests/faults/`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+## 5. Results
+
+The files below are written on each run. Only Liberty fragments and pin capacitance files are committed, under `lib/<preset>/`.
+
+| File | Holds |
+|---|---|
+| `build/hold/<preset>/holding.csv` | chord resistance at 0.02, 0.10, 0.20 and 0.35 of the supply, and output capacitance |
+| `build/hold/<preset>/curves.csv` | DC current curve of every quiet state, 49 points |
+| `build/char/<preset>/<cell>.lib` | Liberty fragment just built |
+| `build/lib/<preset>/ovnix_sg13g2_<preset>.lib` | merged library that the tools read |
+| `build/runs/<job>/<worker>/` | ngspice decks and logs, one folder a worker |
+
+## 6. Documents
+
+| Document | Holds |
+|---|---|
+| `doc/design_review.rst` | known faults of the design, their fixes and the tests that cover them |
+| `doc/budget.md` | measured run counts and times |
