@@ -63,6 +63,9 @@ enum Command {
         /// Folder of committed fragments
         #[arg(long, default_value = "lib")]
         fragments: PathBuf,
+        /// Folder of fragments just rebuilt, taken before committed ones of the same name
+        #[arg(long)]
+        fresh: Option<PathBuf>,
     },
     /// Play models back in ngspice against the netlist that sign-off supplies
     Verify {
@@ -109,9 +112,9 @@ fn run(cli: Cli) -> Result<(), String> {
             let ctx = context(&cli)?;
             nldm::run(&ctx, &CellSpec::list(cells)?)
         }
-        Command::Lib { fragments } => {
+        Command::Lib { fragments, fresh } => {
             let ctx = context(&cli)?;
-            nldm::merge(&ctx, fragments)
+            nldm::merge(&ctx, fragments, fresh.as_deref())
         }
         Command::Verify { what: VerifyCommand::Hold { cell, fragments } } => {
             let ctx = context(&cli)?;

@@ -2,15 +2,541 @@
 // nldm/mod.rs    NLDM characterisation and Liberty
 // ----------------------------------------------------------------------------
 
-use std::path::Path;
+pub mod arcs;
+pub mod grid;
+pub mod merge;
+pub mod session;
+pub mod table;
+
+use std::path::{Path, PathBuf};
+use std::time::Instant;
+
+use rayon::prelude::*;
 
 use crate::cells::CellSpec;
+use crate::hold::{self, Level};
+use crate::kit::Kit;
+use crate::liberty::parse::{numbers, parse_header};
+use crate::liberty::write::{self, Header};
+use crate::preset::Preset;
+use crate::progress::Progress;
+use crate::spice::{Models, Runner};
+use crate::units::{ff_from_pf, ps_from_ns};
 use crate::Context;
 
-pub fn run(_ctx: &Context, _cells: &[CellSpec]) -> Result<(), String> {
-    Err("char is not built yet".into())
+use arcs::{Arc, Edge};
+use grid::{Kind, Refiner, Value};
+use session::Stimulus;
+
+pub const PINCAP_HEADER: &str = "preset,cell,pin,rise_ff,fall_ff";
+pub const CHECK_HEADER:  &str = "preset,cell,pin,edge,table,slews,loads,rounds,points_added,slew_ps,load_ff,measured_ps,table_ps,error_ps,ratio,status";
+pub const POINTS_HEADER: &str = "preset,cell,pin,edge,slew_ps,load_ff,on_grid,delay_ps,slew_out_ps";
+
+pub fn library_name(preset: &str) -> String { format!("ovnix_sg13g2_{}", preset) }
+
+pub fn char_dir(build: &Path, preset: &str) -> PathBuf { build.join("char").join(preset) }
+
+// ---------------------------------------------------------------- Kit inputs
+
+// The kit's delay-table axes in ps and fF: the one lu_table_template over
+// input_net_transition and total_output_net_capacitance.
+pub fn kit_grid(kit: &Kit, preset: &Preset) -> Result<(Vec<f64>, Vec<f64>), String> {
+    let path = kit.kit_liberty(preset);
+    let source = path.display().to_string();
+    let text = std::fs::read_to_string(&path).map_err(|e| format!("{}: cannot read Liberty: {}", source, e))?;
+    let lib = parse_header(&text, &source)?;
+    if lib.attr("time_unit") != Some("1ns") {
+        return Err(format!("{}: time_unit is not 1ns", source));
+    }
+    if lib.complex("capacitive_load_unit").map(|v| v.join(",")) != Some("1,pf".to_string()) {
+        return Err(format!("{}: capacitive_load_unit is not (1,pf)", source));
+    }
+    let found: Vec<_> = lib.groups("lu_table_template").filter(|g| {
+        g.attr("variable_1") == Some("input_net_transition") && g.attr("variable_2") == Some("total_output_net_capacitance")
+    }).collect();
+    if found.len() != 1 {
+        return Err(format!("{}: {} delay-table templates over input_net_transition and total_output_net_capacitance, one expected",
+            source, found.len()));
+    }
+    let axis = |name: &str| -> Result<Vec<f64>, String> {
+        let v = found[0].complex(name).ok_or_else(|| format!("{}: template {} has no {}", source, found[0].name(), name))?;
+        numbers(v).map_err(|e| format!("{}: template {} {}: {}", source, found[0].name(), name, e))
+    };
+    let slews: Vec<f64> = axis("index_1")?.into_iter().map(ps_from_ns).collect();
+    let loads: Vec<f64> = axis("index_2")?.into_iter().map(ff_from_pf).collect();
+    for (name, a) in [("index_1", &slews), ("index_2", &loads)] {
+        if a.len() < 2 || a.windows(2).any(|w| !(w[1] > w[0])) || !(a[0] > 0.0) {
+            return Err(format!("{}: template {} {} does not increase from above zero", source, found[0].name(), name));
+        }
+    }
+    Ok((slews, loads))
 }
 
-pub fn merge(_ctx: &Context, _fragments: &Path) -> Result<(), String> {
-    Err("lib is not built yet".into())
+// ---------------------------------------------------------------- Holding
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Holding {
+    // Held high, held low
+    pub r_stop_kohm: [f64; 2],
+    pub r_high_kohm: f64,
+    pub r_low_kohm:  f64,
+}
+
+// The output's R0 of the weakest state at each level, and the largest chord
+// resistance held high and held low for the stop-time rule.
+pub fn holding(build: &Path, preset: &str, cell: &CellSpec) -> Result<Holding, String> {
+    let path = hold::holding_path(build, preset);
+    let rows = hold::read_holding(&path)?;
+    let mine: Vec<_> = rows.iter().filter(|r| r.cell == cell.name && r.output == cell.output).collect();
+    if mine.is_empty() {
+        return Err(format!("{}: no rows for {} output {} (run ovnix hold --cells {} --use {} first)",
+            path.display(), cell.name, cell.output, cell.name, preset));
+    }
+    if let Some(r) = mine.iter().find(|r| r.preset != preset) {
+        return Err(format!("{}: row of {} names preset {}, not {}", path.display(), cell.name, r.preset, preset));
+    }
+    let largest = |level: Level| mine.iter().filter(|r| r.level == level).filter_map(|r| r.r_kohm).flatten().fold(0.0f64, f64::max);
+    let r_stop_kohm = [largest(Level::High), largest(Level::Low)];
+    let r0 = |level: Level| -> Result<f64, String> {
+        hold::weakest(&rows, cell.name, cell.output, level).and_then(|r| r.r_kohm).map(|r| r[0])
+            .ok_or_else(|| format!("{}: {} output {} has no {} state with a resistance", path.display(), cell.name, cell.output, level))
+    };
+    Ok(Holding { r_stop_kohm, r_high_kohm: r0(Level::High)?, r_low_kohm: r0(Level::Low)? })
+}
+
+// ---------------------------------------------------------------- Plans
+
+// One cell at one preset.
+struct Plan {
+    preset:   Preset,
+    spec:     CellSpec,
+    inputs:   Vec<String>,
+    arcs:     Vec<Arc>,
+    stimulus: Stimulus,
+    slews:    Vec<f64>,
+    loads:    Vec<f64>,
+    holding:  Holding,
+    area_um2: f64,
+    pincaps:  Vec<(String, f64, f64)>,
+    sessions: usize,
+}
+
+// One arc and output edge of a plan.
+struct Task {
+    plan:    usize,
+    arc:     usize,
+    edge:    Edge,
+    refiner: Refiner,
+    done:    bool,
+}
+
+enum Session {
+    Arc    { task: usize, points: Vec<(f64, f64)> },
+    Pincap { plan: usize },
+}
+
+enum Outcome {
+    Arc    { task: usize, points: Vec<(f64, f64)>, values: Vec<Value> },
+    Pincap { plan: usize, pincaps: Vec<(String, f64, f64)> },
+}
+
+fn job(plan: &Plan) -> String { format!("char-{}-{}", plan.preset.name, plan.spec.name) }
+
+fn plan(ctx: &Context, preset: Preset, spec: CellSpec) -> Result<Plan, String> {
+    let subckt = ctx.kit.cell(spec.name)?;
+    let inputs = spec.inputs(&subckt.ports);
+    let arcs = arcs::arcs(&spec, &inputs)?;
+    let thresholds = ctx.kit.thresholds(&preset)?;
+    let (slews, loads) = kit_grid(&ctx.kit, &preset)?;
+    let holding = holding(&ctx.build, preset.name, &spec)?;
+    let area_um2 = ctx.kit.area_um2(spec.name)?;
+    let stimulus = Stimulus {
+        cell: spec, ports: subckt.ports.clone(), vdd: preset.vdd, thresholds, r_stop_kohm: holding.r_stop_kohm,
+    };
+    Ok(Plan { preset, spec, inputs, arcs, stimulus, slews, loads, holding, area_um2, pincaps: Vec::new(), sessions: 0 })
+}
+
+// ---------------------------------------------------------------- Command
+
+pub fn run(ctx: &Context, cells: &[CellSpec]) -> Result<(), String> {
+    let start = Instant::now();
+
+    // Every cell is checked before the first run
+    for spec in cells {
+        let subckt = ctx.kit.cell(spec.name)?;
+        arcs::arcs(spec, &spec.inputs(&subckt.ports))?;
+    }
+    let mut plans = Vec::new();
+    for preset in &ctx.presets {
+        for spec in cells {
+            plans.push(plan(ctx, *preset, *spec)?);
+        }
+    }
+    let runners: Vec<Runner> = ctx.presets.iter().map(|preset| {
+        Runner::new(&ctx.build.join("runs"), Models::Kit { kit: ctx.kit.clone(), preset: *preset })
+    }).collect();
+    let runner_of = |plan: &Plan| -> &Runner {
+        &runners[ctx.presets.iter().position(|preset| preset.name == plan.preset.name).unwrap()]
+    };
+
+    // Tasks: every arc and output edge
+    let mut tasks = Vec::new();
+    for (index, plan) in plans.iter().enumerate() {
+        for arc in 0..plan.arcs.len() {
+            for edge in Edge::BOTH {
+                let refiner = Refiner::new(plan.slews.clone(), plan.loads.clone());
+                tasks.push(Task { plan: index, arc, edge, refiner, done: false });
+            }
+        }
+    }
+    eprintln!("char: {} cell(s) at {} preset(s), {} arc sessions a round, {} rayon threads",
+        cells.len(), ctx.presets.len(), tasks.len(), rayon::current_num_threads());
+
+    // Rounds: the first grid with its centres, then at most MAX_ROUNDS refinements
+    let mut round = 0;
+    while tasks.iter().any(|task| !task.done) {
+        let mut sessions: Vec<Session> = tasks.iter().enumerate()
+            .filter(|(_, task)| !task.done)
+            .map(|(index, task)| Session::Arc { task: index, points: task.refiner.wanted() })
+            .filter(|session| matches!(session, Session::Arc { points, .. } if !points.is_empty()))
+            .collect();
+        if round == 0 {
+            sessions.extend((0..plans.len()).map(|plan| Session::Pincap { plan }));
+        }
+        let total: usize = sessions.iter().map(|session| match session {
+            Session::Arc { points, .. } => points.len(),
+            Session::Pincap { .. }      => 1,
+        }).sum();
+        let progress = Progress::new(&format!("char round {}", round), total);
+        let tick = |_: &str| progress.add(1);
+
+        let outcomes: Vec<Outcome> = sessions.into_par_iter().map(|session| match session {
+            Session::Arc { task, points } => {
+                let plan = &plans[tasks[task].plan];
+                let (arc, edge) = (&plan.arcs[tasks[task].arc], tasks[task].edge);
+                let values = plan.stimulus.run_arc(runner_of(plan), &job(plan), arc, edge, &points, &tick, round)?;
+                Ok(Outcome::Arc { task, points, values })
+            }
+            Session::Pincap { plan } => {
+                let p = &plans[plan];
+                let pincaps = p.stimulus.run_pincap(runner_of(p), &job(p), &p.arcs, &tick)?;
+                Ok(Outcome::Pincap { plan, pincaps })
+            }
+        }).collect::<Result<Vec<_>, String>>()?;
+
+        for outcome in outcomes {
+            match outcome {
+                Outcome::Arc { task, points, values } => {
+                    for ((slew, load), value) in points.iter().zip(values) {
+                        tasks[task].refiner.record(*slew, *load, value);
+                    }
+                    plans[tasks[task].plan].sessions += 1;
+                }
+                Outcome::Pincap { plan, pincaps } => {
+                    plans[plan].pincaps = pincaps;
+                    plans[plan].sessions += 1;
+                }
+            }
+        }
+        for task in tasks.iter_mut().filter(|task| !task.done) {
+            if task.refiner.passes()? || !task.refiner.refine()? { task.done = true; }
+        }
+        round += 1;
+    }
+
+    // Results of each cell and preset
+    for (index, plan) in plans.iter().enumerate() {
+        let mine: Vec<&Task> = tasks.iter().filter(|task| task.plan == index).collect();
+        report(&ctx.build, plan, &mine)?;
+    }
+    eprintln!("char: {} rounds, {:.0} s", round, start.elapsed().as_secs_f64());
+    Ok(())
+}
+
+// ---------------------------------------------------------------- Results
+
+fn report(build: &Path, plan: &Plan, tasks: &[&Task]) -> Result<(), String> {
+    let dir = char_dir(build, plan.preset.name);
+    let (preset, cell) = (plan.preset.name, plan.spec.name);
+
+    // Pin capacitance is written whether or not the arcs pass
+    let mut pincap = format!("{}\n", PINCAP_HEADER);
+    for (pin, rise, fall) in &plan.pincaps {
+        pincap += &format!("{},{},{},{:.6},{:.6}\n", preset, cell, pin, rise, fall);
+    }
+    let pincap_path = dir.join(format!("{}.pincap.csv", cell));
+    write_file(&pincap_path, &pincap)?;
+
+    // Arcs and side states
+    let transients = tasks.iter().map(|task| task.refiner.measured).sum::<usize>() + 1;
+    println!("char {} {}: {} transients in {} sessions, pin capacitance in {}",
+        preset, cell, transients, plan.sessions, pincap_path.display());
+    for arc in &plan.arcs {
+        let sides: Vec<String> = arc.sides.iter().map(|side| arcs::side_label(side)).collect();
+        println!("  arc {} -> {} {}, side states: {}", arc.pin, plan.spec.output, arc.sense.liberty(), sides.join(", "));
+    }
+
+    // Measured points and worst centre check of every table
+    let mut points = format!("{}\n", POINTS_HEADER);
+    let mut checks = format!("{}\n", CHECK_HEADER);
+    let mut missed = Vec::new();
+    println!("  {:<4} {:<4} {:<5} {:>6} {:>6} {:>5} {:>9} {:>9} {:>9} {:>9} {:>6}  {}",
+        "pin", "edge", "table", "grid", "rounds", "added", "slew_ps", "load_ff", "error_ps", "allow_ps", "ratio", "status");
+    for task in tasks {
+        let pin = &plan.arcs[task.arc].pin;
+        let refiner = &task.refiner;
+        for (slew, load, value) in refiner.points() {
+            points += &format!("{},{},{},{},{:.6},{:.6},{},{:.6},{:.6}\n", preset, cell, pin, task.edge,
+                slew, load, refiner.is_grid(slew, load) as u8, value.delay, value.slew);
+        }
+        for (kind, worst) in Kind::BOTH.iter().zip(refiner.worst()?) {
+            let status = if worst.miss { "miss" } else { "pass" };
+            if worst.miss { missed.push((pin.clone(), task.edge, *kind, worst)); }
+            checks += &format!("{},{},{},{},{},{},{},{},{},{:.6},{:.6},{:.6},{:.6},{:.6},{:.6},{}\n",
+                preset, cell, pin, task.edge, kind.name(), refiner.slews.len(), refiner.loads.len(), refiner.rounds,
+                refiner.added, worst.slew, worst.load, worst.measured, worst.table, worst.error_ps(), worst.ratio, status);
+            println!("  {:<4} {:<4} {:<5} {:>6} {:>6} {:>5} {:>9.2} {:>9.2} {:>9.3} {:>9.3} {:>6.3}  {}",
+                pin, task.edge, kind.name(), format!("{}x{}", refiner.slews.len(), refiner.loads.len()),
+                refiner.rounds, refiner.added, worst.slew, worst.load, worst.error_ps(),
+                table::allowance_ps(worst.measured), worst.ratio, status);
+        }
+    }
+    write_file(&dir.join(format!("{}.points.csv", cell)), &points)?;
+    write_file(&dir.join(format!("{}.check.csv", cell)), &checks)?;
+
+    // The fragment only when every table meets its limit; a stale one goes
+    let lib = dir.join(format!("{}.lib", cell));
+    if !missed.is_empty() {
+        if lib.exists() {
+            std::fs::remove_file(&lib).map_err(|e| format!("{}: {}", lib.display(), e))?;
+        }
+        for (pin, edge, kind, worst) in &missed {
+            println!("  missed: {} {} {} -> {} {} {}: worst error {:.3} ps, {:.3} of its allowance, at {:.2} ps and {:.2} fF",
+                preset, cell, pin, plan.spec.output, edge, kind.name(), worst.error_ps(), worst.ratio, worst.slew, worst.load);
+        }
+        println!("  {} at {} is NOT written to Liberty: {} table(s) miss their limit", cell, preset, missed.len());
+        return Ok(());
+    }
+    write_file(&lib, &write::fragment(&header(plan), &liberty_cell(plan, tasks)?))?;
+    println!("  written: {}", lib.display());
+    Ok(())
+}
+
+fn header(plan: &Plan) -> Header {
+    Header {
+        library:           library_name(plan.preset.name),
+        conditions:        plan.preset.name.replace('-', "_"),
+        temperature:       plan.preset.temp,
+        voltage:           plan.preset.vdd,
+        thresholds:        plan.stimulus.thresholds,
+        max_transition_ps: *plan.slews.last().unwrap(),
+        template:          "ovnix_delay".to_string(),
+    }
+}
+
+fn timing_table(refiner: &Refiner, kind: Kind) -> Result<write::TimingTable, String> {
+    let table = refiner.table(kind)?;
+    Ok(write::TimingTable { slews_ps: table.slews, loads_ff: table.loads, values_ps: table.values })
+}
+
+fn liberty_cell(plan: &Plan, tasks: &[&Task]) -> Result<write::Cell, String> {
+    let mut inputs = Vec::new();
+    for name in &plan.inputs {
+        let (_, rise, fall) = plan.pincaps.iter().find(|(pin, _, _)| pin == name)
+            .ok_or_else(|| format!("{}: no pin capacitance for {}", plan.spec.name, name))?;
+        inputs.push(write::InputPin { name: name.clone(), rise_ff: *rise, fall_ff: *fall });
+    }
+    let mut timings = Vec::new();
+    for (index, arc) in plan.arcs.iter().enumerate() {
+        let find = |edge: Edge| tasks.iter().find(|task| task.arc == index && task.edge == edge).map(|task| &task.refiner)
+            .ok_or_else(|| format!("{}: arc {} has no {} tables", plan.spec.name, arc.pin, edge));
+        let (rise, fall) = (find(Edge::Rise)?, find(Edge::Fall)?);
+        timings.push(write::Timing {
+            related_pin:          arc.pin.clone(),
+            sense:                arc.sense.liberty().to_string(),
+            resistance_high_kohm: plan.holding.r_high_kohm,
+            resistance_low_kohm:  plan.holding.r_low_kohm,
+            cell_rise:            timing_table(rise, Kind::Delay)?,
+            rise_transition:      timing_table(rise, Kind::Slew)?,
+            cell_fall:            timing_table(fall, Kind::Delay)?,
+            fall_transition:      timing_table(fall, Kind::Slew)?,
+        });
+    }
+    // Max capacitance is the top of the kit's load axis
+    Ok(write::Cell {
+        name:     plan.spec.name.to_string(),
+        area_um2: plan.area_um2,
+        inputs,
+        output:   write::OutputPin {
+            name:               plan.spec.output.to_string(),
+            function:           plan.spec.function.to_string(),
+            max_capacitance_ff: *plan.loads.last().unwrap(),
+            timings,
+        },
+    })
+}
+
+pub fn write_file(path: &Path, text: &str) -> Result<(), String> {
+    if let Some(dir) = path.parent() {
+        std::fs::create_dir_all(dir).map_err(|e| format!("{}: {}", dir.display(), e))?;
+    }
+    std::fs::write(path, text).map_err(|e| format!("{}: {}", path.display(), e))
+}
+
+// ---------------------------------------------------------------- Lib command
+
+pub fn merge(ctx: &Context, fragments: &Path, fresh: Option<&Path>) -> Result<(), String> {
+    merge::run(ctx, fragments, fresh)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::hold::{write_holding, HoldRow, HOLDING_HEADER};
+
+    fn temp(tag: &str) -> PathBuf {
+        let d = std::env::temp_dir().join(format!("ovnix-nldm-{}-{}", tag, std::process::id()));
+        let _ = std::fs::remove_dir_all(&d);
+        d
+    }
+
+    fn row(state: &str, level: Level, r0: f64) -> HoldRow {
+        HoldRow { preset: "hot-slow".into(), cell: "sg13g2_nand3_1".into(), output: "Y".into(), state: state.into(),
+                  level, r_kohm: Some([r0, r0 * 1.2, r0 * 1.5, r0 * 2.0]), cout_ff: 2.0 }
+    }
+
+    #[test]
+    fn holding_from_weakest_states() {
+        let build = temp("hold");
+        let nand3 = CellSpec::by_name("sg13g2_nand3_1").unwrap();
+        write_holding(&hold::holding_path(&build, "hot-slow"), &[
+            row("A=0 B=0 C=0", Level::High, 2.0), row("A=0 B=1 C=1", Level::High, 6.5), row("A=1 B=1 C=1", Level::Low, 4.59),
+        ]).unwrap();
+        let h = holding(&build, "hot-slow", &nand3).unwrap();
+        assert_eq!((h.r_high_kohm, h.r_low_kohm, h.r_stop_kohm), (6.5, 4.59, [13.0, 9.18]));
+        // A preset whose rows name another preset is refused.
+        std::fs::create_dir_all(hold::holding_path(&build, "typical").parent().unwrap()).unwrap();
+        std::fs::copy(hold::holding_path(&build, "hot-slow"), hold::holding_path(&build, "typical")).unwrap();
+        assert!(holding(&build, "typical", &nand3).unwrap_err().contains("hot-slow"));
+        let _ = std::fs::remove_dir_all(&build);
+    }
+
+    #[test]
+    fn missing_holding_stops() {
+        let build = temp("nohold");
+        let nand3 = CellSpec::by_name("sg13g2_nand3_1").unwrap();
+        let e = holding(&build, "hot-slow", &nand3).unwrap_err();
+        assert!(e.contains("holding.csv") && e.contains("ovnix hold"), "{e}");
+        // A file with no row for the cell, or no held-low state, stops too.
+        let path = hold::holding_path(&build, "hot-slow");
+        let mut other = row("A=0", Level::High, 1.0);
+        other.cell = "sg13g2_buf_8".into();
+        other.output = "X".into();
+        write_holding(&path, &[other]).unwrap();
+        assert!(holding(&build, "hot-slow", &nand3).unwrap_err().contains("no rows"));
+        write_holding(&path, &[row("A=0 B=0 C=0", Level::High, 2.0)]).unwrap();
+        assert!(holding(&build, "hot-slow", &nand3).unwrap_err().contains("low"));
+        std::fs::write(&path, format!("{}\nhot-slow,sg13g2_nand3_1,Y,A=1,low,1,2\n", HOLDING_HEADER)).unwrap();
+        assert!(holding(&build, "hot-slow", &nand3).is_err());
+        let _ = std::fs::remove_dir_all(&build);
+    }
+
+    // A nand3 plan on a small grid, with tables from a formula instead of ngspice.
+    fn synthetic(slow_miss: bool) -> (Plan, Vec<Task>) {
+        let spec = CellSpec::by_name("sg13g2_nand3_1").unwrap();
+        let ports: Vec<String> = ["Y", "A", "B", "C", "VDD", "VSS"].iter().map(|s| s.to_string()).collect();
+        let inputs = spec.inputs(&ports);
+        let thresholds = crate::liberty::Thresholds {
+            input_rise: 0.5, input_fall: 0.5, output_rise: 0.5, output_fall: 0.5,
+            slew_lower_rise: 0.2, slew_lower_fall: 0.2, slew_upper_rise: 0.8, slew_upper_fall: 0.8,
+        };
+        let plan = Plan {
+            preset: Preset::by_name("hot-slow").unwrap(), spec, arcs: arcs::arcs(&spec, &inputs).unwrap(), inputs,
+            stimulus: Stimulus { cell: spec, ports, vdd: 1.08, thresholds, r_stop_kohm: [4.0, 8.0] },
+            slews: vec![18.6, 96.6, 2507.4], loads: vec![1.0, 23.4, 300.0],
+            holding: Holding { r_stop_kohm: [4.0, 8.0], r_high_kohm: 2.547659, r_low_kohm: 4.586391 },
+            area_um2: 9.072, pincaps: vec![("A".into(), 2.75, 3.24), ("B".into(), 2.88, 3.01), ("C".into(), 2.97, 2.92)],
+            sessions: 7,
+        };
+        let mut tasks = Vec::new();
+        for arc in 0..3 {
+            for edge in Edge::BOTH {
+                let mut refiner = Refiner::new(plan.slews.clone(), plan.loads.clone());
+                let hopeless = slow_miss && arc == 1 && edge == Edge::Fall;
+                loop {
+                    for (slew, load) in refiner.wanted() {
+                        let step = if hopeless && (slew * 3.0).sin() > 0.0 { 400.0 } else { 0.0 };
+                        refiner.record(slew, load, Value { delay: 20.0 + 0.2 * slew + 5.0 * load + step, slew: 15.0 + 0.4 * slew + 9.0 * load });
+                    }
+                    if refiner.passes().unwrap() || !refiner.refine().unwrap() { break; }
+                }
+                tasks.push(Task { plan: 0, arc, edge, refiner, done: true });
+            }
+        }
+        (plan, tasks)
+    }
+
+    #[test]
+    fn passing_cell_written() {
+        let build = temp("written");
+        let (plan, tasks) = synthetic(false);
+        let mine: Vec<&Task> = tasks.iter().collect();
+        report(&build, &plan, &mine).unwrap();
+        let path = char_dir(&build, "hot-slow").join("sg13g2_nand3_1.lib");
+        let text = std::fs::read_to_string(&path).unwrap();
+        let lib = crate::liberty::parse_liberty(&text, "fragment").unwrap();
+        assert_eq!(lib.name(), "ovnix_sg13g2_hot-slow");
+        assert_eq!(lib.attr("nom_voltage"), Some("1.08"));
+        let y = lib.group("cell", "sg13g2_nand3_1").unwrap().group("pin", "Y").unwrap();
+        let timing: Vec<_> = y.groups("timing").collect();
+        assert_eq!(timing.len(), 3);
+        assert_eq!(timing[1].attr("related_pin"), Some("B"));
+        assert_eq!(timing[1].attr("steady_state_resistance_low"), Some("4.58639"));
+        assert_eq!(timing[1].attr("steady_state_resistance_high"), Some("2.54766"));
+        // 20 + 0.2 × 18.6 + 5 × 1 = 28.72 ps is 0.02872 ns.
+        let fall = timing[0].groups("cell_fall").next().unwrap();
+        assert_eq!(numbers(fall.complex("values").unwrap()).unwrap()[0], 0.02872);
+        let checks = std::fs::read_to_string(char_dir(&build, "hot-slow").join("sg13g2_nand3_1.check.csv")).unwrap();
+        assert_eq!(checks.lines().count(), 1 + 12);
+        assert!(!checks.contains("miss"));
+        let _ = std::fs::remove_dir_all(&build);
+    }
+
+    #[test]
+    fn missed_table_leaves_cell_out() {
+        let build = temp("missed");
+        let dir = char_dir(&build, "hot-slow");
+        write_file(&dir.join("sg13g2_nand3_1.lib"), "stale").unwrap();
+        let (plan, tasks) = synthetic(true);
+        let mine: Vec<&Task> = tasks.iter().collect();
+        report(&build, &plan, &mine).unwrap();
+        assert!(!dir.join("sg13g2_nand3_1.lib").exists());
+        let pincap = std::fs::read_to_string(dir.join("sg13g2_nand3_1.pincap.csv")).unwrap();
+        assert_eq!(pincap.lines().next(), Some(PINCAP_HEADER));
+        assert!(pincap.contains("hot-slow,sg13g2_nand3_1,B,2.880000,3.010000"));
+        let checks = std::fs::read_to_string(dir.join("sg13g2_nand3_1.check.csv")).unwrap();
+        let miss: Vec<&str> = checks.lines().filter(|l| l.ends_with(",miss")).collect();
+        assert_eq!(miss.len(), 1, "{checks}");
+        assert!(miss[0].starts_with("hot-slow,sg13g2_nand3_1,B,fall,delay,"), "{}", miss[0]);
+        let error: f64 = miss[0].split(',').nth(13).unwrap().parse().unwrap();
+        assert!(error > 1.6, "{}", miss[0]);
+        let _ = std::fs::remove_dir_all(&build);
+    }
+
+    #[test]
+    fn unknown_cell_refused() {
+        let e = CellSpec::list("sg13g2_nand3_1,sg13g2_inv_1").unwrap_err();
+        assert!(e.contains("sg13g2_inv_1"), "{e}");
+    }
+
+    #[test]
+    fn kit_grid_is_7_by_7() {
+        let kit = Kit::open(crate::kit::KIT).expect("kit");
+        for p in crate::preset::PRESETS {
+            let (s, c) = kit_grid(&kit, &p).unwrap();
+            assert_eq!((s.len(), c.len()), (7, 7));
+            assert!((s[0] - 18.6).abs() < 1e-9 && (s[6] - 2507.4).abs() < 1e-9, "{s:?}");
+            assert!((c[0] - 1.0).abs() < 1e-9 && (c[6] - 300.0).abs() < 1e-9, "{c:?}");
+        }
+    }
 }

@@ -1,0 +1,295 @@
+// ----------------------------------------------------------------------------
+// nldm/session.rs    ngspice sessions for arcs and pin capacitance
+// ----------------------------------------------------------------------------
+
+use crate::cells::CellSpec;
+use crate::liberty::Thresholds;
+use crate::spice::{render, spice_num, Records, Runner};
+use crate::units::{f_from_ff, ff_from_f, ps_from_s, s_from_ps};
+
+use super::arcs::{Arc, Edge};
+use super::grid::Value;
+
+const ARC_TEMPLATE:    &str = include_str!("../../templates/char_arc.sp");
+const PINCAP_TEMPLATE: &str = include_str!("../../templates/char_pincap.sp");
+
+// ---------------------------------------------------------------- Stimulus
+
+// Input ramps start here, after the initial operating point.
+pub const START_PS: f64 = 10.0;
+
+// Maximum time step as a share of the input ramp.
+pub const STEPS_PER_RAMP: f64 = 200.0;
+
+// Stop time: ramp end plus STOP_RC_FACTOR R (C + STOP_CELL_CAP_FF) plus
+// STOP_EXTRA_PS, with R the largest chord resistance in holding.csv of the
+// states that hold the output at the edge's final level. Once the input has
+// switched, the chord curve bounds the time from the far rail to the far
+// slew threshold by 2.4 R C (0.65/0.35 above δ = 0.35 and ln(0.35/0.2)
+// below it), so a factor of 5 leaves room for the cell's own and internal
+// capacitance. The extra time covers an internal stage.
+pub const STOP_RC_FACTOR:   f64 = 5.0;
+pub const STOP_CELL_CAP_FF: f64 = 20.0;
+pub const STOP_EXTRA_PS:    f64 = 200.0;
+
+// Pin capacitance: input slew and output load of its transient.
+pub const PINCAP_SLEW_PS: f64 = 100.0;
+pub const PINCAP_LOAD_FF: f64 = 1.0;
+
+// What every session of one cell at one preset shares.
+#[derive(Debug, Clone)]
+pub struct Stimulus {
+    pub cell:        CellSpec,
+    pub ports:       Vec<String>,
+    pub vdd:         f64,
+    pub thresholds:  Thresholds,
+    // Held high, held low
+    pub r_stop_kohm: [f64; 2],
+}
+
+impl Stimulus {
+    // Full-swing time of a ramp whose slew-threshold time is slew.
+    pub fn ramp_ps(&self, slew_ps: f64, input: Edge) -> f64 {
+        match input {
+            Edge::Rise => slew_ps / self.thresholds.slew_span_rise(),
+            Edge::Fall => slew_ps / self.thresholds.slew_span_fall(),
+        }
+    }
+
+    // Largest chord resistance of the states held at an output edge's final level.
+    pub fn r_stop(&self, output: Edge) -> f64 {
+        match output { Edge::Rise => self.r_stop_kohm[0], Edge::Fall => self.r_stop_kohm[1] }
+    }
+
+    pub fn stop_ps(&self, ramp_ps: f64, load_ff: f64, output: Edge) -> f64 {
+        START_PS + ramp_ps + STOP_RC_FACTOR * self.r_stop(output) * (load_ff + STOP_CELL_CAP_FF) + STOP_EXTRA_PS
+    }
+
+    fn levels(&self, input: Edge) -> (f64, f64) {
+        match input { Edge::Rise => (0.0, self.vdd), Edge::Fall => (self.vdd, 0.0) }
+    }
+
+    // Instance line: output, switching pin and side inputs tied to the rails.
+    fn instance(&self, name: &str, output: &str, pin: &str, input: &str, side: &[(String, bool)]) -> Result<String, String> {
+        let mut nodes = Vec::new();
+        for port in &self.ports {
+            let node = if port == self.cell.output { output.to_string() }
+                else if port == pin { input.to_string() }
+                else if port == "VDD" { "vdd".to_string() }
+                else if port == "VSS" { "0".to_string() }
+                else if let Some((_, high)) = side.iter().find(|(name, _)| name == port) {
+                    if *high { "vdd".to_string() } else { "0".to_string() }
+                }
+                else { return Err(format!("{}: port {} has no connection in the deck", self.cell.name, port)); };
+            nodes.push(node);
+        }
+        Ok(format!("{} {} {}", name, nodes.join(" "), self.cell.name))
+    }
+
+    // ------------------------------------------------------------ Arc sessions
+
+    pub fn arc_deck(&self, header: &str, arc: &Arc, edge: Edge, points: &[(f64, f64)]) -> Result<String, String> {
+        if points.is_empty() { return Err("an arc session needs at least one point".into()); }
+        let input = edge.input_edge(arc.sense);
+        let limits = &self.thresholds;
+        let (v_from, v_to) = self.levels(input);
+        let input_threshold = match input { Edge::Rise => limits.input_rise, Edge::Fall => limits.input_fall };
+        let (output_threshold, first, second) = match edge {
+            Edge::Rise => (limits.output_rise, limits.slew_lower_rise, limits.slew_upper_rise),
+            Edge::Fall => (limits.output_fall, limits.slew_upper_fall, limits.slew_lower_fall),
+        };
+
+        let mut instances = Vec::new();
+        let mut alters = Vec::new();
+        let mut measures = Vec::new();
+        let mut fields = Vec::new();
+        for (k, side) in arc.sides.iter().enumerate() {
+            instances.push(self.instance(&format!("X{}", k), &format!("y{}", k), &arc.pin, "in", side)?);
+            instances.push(format!("C{} y{} 0 {}", k, k, spice_num(f_from_ff(points[0].1))));
+            alters.push(format!("  alter c{} = $&cl", k));
+            measures.push(format!("  meas tran delay{k} trig v(in) val={} {}=1 targ v(y{k}) val={} {}=1",
+                spice_num(input_threshold * self.vdd), input, spice_num(output_threshold * self.vdd), edge));
+            measures.push(format!("  meas tran slew{k} trig v(y{k}) val={} {}=1 targ v(y{k}) val={} {}=1",
+                spice_num(first * self.vdd), edge, spice_num(second * self.vdd), edge));
+            fields.push(format!("delay{k}=$&delay{k} slew{k}=$&slew{k}"));
+        }
+
+        let column = |value: &dyn Fn(f64, f64) -> f64| -> String {
+            points.iter().map(|&(slew, load)| spice_num(value(slew, load))).collect::<Vec<_>>().join(" ")
+        };
+        let values = [
+            ("models",         header.to_string()),
+            ("vdd",            spice_num(self.vdd)),
+            ("v_from",         spice_num(v_from)),
+            ("v_to",           spice_num(v_to)),
+            ("instances",      instances.join("\n")),
+            ("slews",          column(&|slew, _| s_from_ps(slew))),
+            ("loads",          column(&|_, load| f_from_ff(load))),
+            ("ramps",          column(&|slew, _| s_from_ps(self.ramp_ps(slew, input)))),
+            ("stops",          column(&|slew, load| s_from_ps(self.stop_ps(self.ramp_ps(slew, input), load, edge)))),
+            ("start",          spice_num(s_from_ps(START_PS))),
+            ("steps_per_ramp", format!("{}", STEPS_PER_RAMP)),
+            ("alters",         alters.join("\n")),
+            ("measures",       measures.join("\n")),
+            ("fields",         fields.join(" ")),
+        ];
+        render(ARC_TEMPLATE, "char_arc.sp", &values)
+    }
+
+    // One value a point, the slowest side state of each table: the largest
+    // delay and, separately, the largest output slew.
+    pub fn arc_values(&self, records: &Records, arc: &Arc, count: usize) -> Result<Vec<Value>, String> {
+        let found: Vec<_> = records.all("point").collect();
+        if found.len() != count {
+            return Err(format!("{}: {} points reported, {} run", records.deck.display(), found.len(), count));
+        }
+        let mut out = Vec::new();
+        for (index, record) in found.iter().enumerate() {
+            let k = records.values(record, &["k"])?[0];
+            if k != index as f64 {
+                return Err(format!("{}: point {} reported as k={} in '{}'", records.deck.display(), index, k, record.line));
+            }
+            let mut worst = Value { delay: f64::NEG_INFINITY, slew: f64::NEG_INFINITY };
+            for side in 0..arc.sides.len() {
+                let pair = records.values(record, &[&format!("delay{}", side), &format!("slew{}", side)])?;
+                let (delay, slew) = (ps_from_s(pair[0]), ps_from_s(pair[1]));
+                if !(slew > 0.0) {
+                    return Err(format!("{}: output slew {} ps is not positive in '{}'", records.deck.display(), slew, record.line));
+                }
+                worst.delay = worst.delay.max(delay);
+                worst.slew = worst.slew.max(slew);
+            }
+            out.push(worst);
+        }
+        Ok(out)
+    }
+
+    pub fn run_arc(&self, runner: &Runner, job: &str, arc: &Arc, edge: Edge, points: &[(f64, f64)],
+                   progress: &(dyn Fn(&str) + Sync), round: usize) -> Result<Vec<Value>, String> {
+        let header = runner.models.header(&[self.cell.name])?;
+        let deck = self.arc_deck(&header, arc, edge, points)?;
+        let session = format!("{}-{}-r{}", arc.pin, edge, round);
+        let records = runner.run(job, &session, &deck, progress)?;
+        self.arc_values(&records, arc, points.len())
+    }
+
+    // ------------------------------------------------------------ Pin capacitance
+
+    // Every input rises, settles and falls. The source current is integrated
+    // over each ramp, so the charge is what the input takes while it swings.
+    fn pincap_times(&self) -> [f64; 5] {
+        let ramp = PINCAP_SLEW_PS / self.thresholds.slew_span_rise().min(self.thresholds.slew_span_fall());
+        let settle = Edge::BOTH.iter().map(|edge| self.stop_ps(0.0, PINCAP_LOAD_FF, *edge)).fold(0.0, f64::max) - START_PS;
+        let t0 = START_PS;
+        let t1 = t0 + ramp;
+        let t2 = t1 + settle;
+        let t3 = t2 + ramp;
+        [t0, t1, t2, t3, t3 + settle]
+    }
+
+    pub fn pincap_deck(&self, header: &str, arcs: &[Arc]) -> Result<String, String> {
+        let [t0, t1, t2, t3, stop] = self.pincap_times();
+        let ramp = t1 - t0;
+        let mut instances = Vec::new();
+        let mut measures = Vec::new();
+        for (k, arc) in arcs.iter().enumerate() {
+            let side = arc.sides.first().ok_or_else(|| format!("{}: pin {} has no side state", self.cell.name, arc.pin))?;
+            let pwl = [(0.0, 0.0), (t0, 0.0), (t1, self.vdd), (t2, self.vdd), (t3, 0.0)].iter()
+                .map(|(time, volts)| format!("{} {}", spice_num(s_from_ps(*time)), spice_num(*volts)))
+                .collect::<Vec<_>>().join(" ");
+            instances.push(format!("Vp{k} p{k} 0 pwl({pwl})"));
+            instances.push(self.instance(&format!("Xp{}", k), &format!("q{}", k), &arc.pin, &format!("p{}", k), side)?);
+            instances.push(format!("Cp{k} q{k} 0 {}", spice_num(f_from_ff(PINCAP_LOAD_FF))));
+            measures.push(format!("meas tran qrise{k} integ i(vp{k}) from={} to={}", spice_num(s_from_ps(t0)), spice_num(s_from_ps(t1))));
+            measures.push(format!("meas tran qfall{k} integ i(vp{k}) from={} to={}", spice_num(s_from_ps(t2)), spice_num(s_from_ps(t3))));
+            measures.push(format!("echo \"OVX pincap k={k} pin={} q_rise=$&qrise{k} q_fall=$&qfall{k}\"", arc.pin));
+        }
+        let values = [
+            ("models",    header.to_string()),
+            ("vdd",       spice_num(self.vdd)),
+            ("instances", instances.join("\n")),
+            ("tmax",      spice_num(s_from_ps(ramp / STEPS_PER_RAMP))),
+            ("stop",      spice_num(s_from_ps(stop))),
+            ("measures",  measures.join("\n")),
+        ];
+        render(PINCAP_TEMPLATE, "char_pincap.sp", &values)
+    }
+
+    // Rise and fall capacitance in fF of each arc's pin, in arc order.
+    pub fn pincap_values(&self, records: &Records, arcs: &[Arc]) -> Result<Vec<(String, f64, f64)>, String> {
+        let found: Vec<_> = records.all("pincap").collect();
+        if found.len() != arcs.len() {
+            return Err(format!("{}: {} pins reported, {} run", records.deck.display(), found.len(), arcs.len()));
+        }
+        let mut out = Vec::new();
+        for (arc, record) in arcs.iter().zip(found) {
+            if !record.fields.iter().any(|field| *field == format!("pin={}", arc.pin)) {
+                return Err(format!("{}: expected pin {} in '{}'", records.deck.display(), arc.pin, record.line));
+            }
+            let charge = records.values(record, &["q_rise", "q_fall"])?;
+            // The source delivers the rising charge, so its current is negative.
+            let rise = ff_from_f(-charge[0] / self.vdd);
+            let fall = ff_from_f(charge[1] / self.vdd);
+            if !(rise > 0.0 && fall > 0.0) {
+                return Err(format!("{}: pin {} capacitance is not positive (rise {} fF, fall {} fF)",
+                    records.deck.display(), arc.pin, rise, fall));
+            }
+            out.push((arc.pin.clone(), rise, fall));
+        }
+        Ok(out)
+    }
+
+    pub fn run_pincap(&self, runner: &Runner, job: &str, arcs: &[Arc], progress: &(dyn Fn(&str) + Sync))
+                      -> Result<Vec<(String, f64, f64)>, String> {
+        let header = runner.models.header(&[self.cell.name])?;
+        let deck = self.pincap_deck(&header, arcs)?;
+        let records = runner.run(job, "pincap", &deck, progress)?;
+        self.pincap_values(&records, arcs)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::kit::Kit;
+    use crate::preset::Preset;
+    use crate::spice::Models;
+
+    fn stimulus(kit: &Kit, preset: &Preset) -> Stimulus {
+        let cell = CellSpec::by_name("sg13g2_nand3_1").unwrap();
+        Stimulus {
+            cell, ports: kit.cell(cell.name).unwrap().ports, vdd: preset.vdd,
+            thresholds: kit.thresholds(preset).unwrap(), r_stop_kohm: [4.0, 8.0],
+        }
+    }
+
+    #[test]
+    fn ramp_and_stop_rule() {
+        let kit = Kit::open(crate::kit::KIT).expect("kit");
+        let s = stimulus(&kit, &crate::preset::PRESETS[0]);
+        assert!((s.ramp_ps(60.0, Edge::Rise) - 100.0).abs() < 1e-9);
+        assert!((s.stop_ps(100.0, 10.0, Edge::Fall) - (10.0 + 100.0 + 5.0 * 8.0 * 30.0 + 200.0)).abs() < 1e-9);
+        assert!((s.stop_ps(100.0, 10.0, Edge::Rise) - (10.0 + 100.0 + 5.0 * 4.0 * 30.0 + 200.0)).abs() < 1e-9);
+    }
+
+    // Two points of the A to Y fall arc at hot-slow. The ranges stand about
+    // a factor of 1.5 either side of the expected delay and slew, so a unit
+    // slip, a wrong threshold or a wrong edge falls outside them.
+    #[test]
+    fn nand3_fall_two_points() {
+        let kit = Kit::open(crate::kit::KIT).expect("kit");
+        let preset = Preset::by_name("hot-slow").unwrap();
+        let s = stimulus(&kit, &preset);
+        let inputs = s.cell.inputs(&s.ports);
+        let arcs = super::super::arcs::arcs(&s.cell, &inputs).unwrap();
+        let root = std::env::temp_dir().join(format!("ovnix-char-session-{}", std::process::id()));
+        let runner = Runner::new(&root, Models::Kit { kit: kit.clone(), preset });
+        let points = [(18.6, 1.0), (96.6, 23.4)];
+        let v = s.run_arc(&runner, "test", &arcs[0], Edge::Fall, &points, &|_| {}, 0).unwrap();
+        assert!(v[0].delay > 45.0  && v[0].delay < 105.0, "{:?}", v[0]);
+        assert!(v[0].slew  > 40.0  && v[0].slew  < 90.0,  "{:?}", v[0]);
+        assert!(v[1].delay > 215.0 && v[1].delay < 480.0, "{:?}", v[1]);
+        assert!(v[1].slew  > 235.0 && v[1].slew  < 525.0, "{:?}", v[1]);
+        let _ = std::fs::remove_dir_all(&root);
+    }
+}

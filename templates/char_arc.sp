@@ -1,0 +1,40 @@
+* ----------------------------------------------------------------------------
+* char_arc.sp    One timing arc and edge over its grid points
+* ----------------------------------------------------------------------------
+* Rendered by ovnix char. Each point is one transient: a straight input ramp,
+* an ideal load on every instance, one instance for each side state.
+
+{{models}}
+Vdd vdd 0 {{vdd}}
+Vin in  0 pwl(0 {{v_from}} 1e-12 {{v_from}} 2e-12 {{v_to}})
+{{instances}}
+
+.control
+set num_threads=1
+
+* Points: input slew, load, full-swing ramp and stop time, SI units
+compose pt_slew values {{slews}}
+compose pt_load values {{loads}}
+compose pt_ramp values {{ramps}}
+compose pt_stop values {{stops}}
+let start = {{start}}
+
+let k = 0
+while k < length(pt_slew)
+  let ramp_end = start + pt_ramp[k]
+  let cl       = pt_load[k]
+  let tstop    = pt_stop[k]
+  let tmax     = pt_ramp[k] / {{steps_per_ramp}}
+  alter @vin[pwl] = [ 0 {{v_from}} $&start {{v_from}} $&ramp_end {{v_to}} ]
+{{alters}}
+  tran $&tmax $&tstop 0 $&tmax
+{{measures}}
+  echo "OVX point k=$&k {{fields}}"
+  echo "OVX progress 1"
+  destroy all
+  let k = k + 1
+end
+
+echo "OVX done"
+.endc
+.end
