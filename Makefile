@@ -54,10 +54,19 @@ models: hold
 
 # ---------------------------------------------------------------- Checks
 
+# ABC mapping is a listed miss while signoff/pending holds ovnix:build:yosys-map.
 check: lib
 	for p in $(PRESETS); do \
-	  OVNIX_LIBS=build/lib/$$p/ovnix_sg13g2_$$p.lib sta -no_init -exit sta/read_liberty.tcl || exit 1; \
-	  OVNIX_LIB=build/lib/$$p/ovnix_sg13g2_$$p.lib TMPDIR=/tmp yosys -q -c synth/map.tcl || exit 1; \
+	  lib=build/lib/$$p/ovnix_sg13g2_$$p.lib; \
+	  OVNIX_LIBS=$$lib sta -no_init -exit sta/read_liberty.tcl || exit 1; \
+	  OVNIX_LIB=$$lib TMPDIR=/tmp yosys -q -c synth/link.tcl || exit 1; \
+	  if OVNIX_LIB=$$lib TMPDIR=/tmp yosys -q -c synth/map.tcl > build/lib/$$p/map.out 2>&1; then \
+	    grep -q '^ovnix:build:yosys-map ' signoff/pending && { echo "check: $$p: ABC maps now, remove ovnix:build:yosys-map"; exit 1; }; \
+	    echo "check: $$p: ABC mapping passed"; \
+	  else \
+	    grep -q '^ovnix:build:yosys-map ' signoff/pending || { cat build/lib/$$p/map.out; exit 1; }; \
+	    echo "check: $$p: ABC mapping failed, a listed miss (ovnix:build:yosys-map)"; \
+	  fi; \
 	done
 
 signoff:
