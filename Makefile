@@ -13,7 +13,7 @@ SAMPLE_PRESET := hot-slow
 # Netlist replacements, as --netlist CELL=FILE
 NETLISTS      :=
 
-.PHONY: all setup build test hold sample lib models check signoff clean
+.PHONY: all setup build test misses hold sample lib models check signoff clean
 
 # ---------------------------------------------------------------- Main job
 
@@ -28,44 +28,56 @@ build:
 test: build
 	cargo test --release --locked
 
+# Listed misses: ignored tests of known failing cases, each with its row in
+# signoff/pending. They are run and printed, and never gate.
+misses: build
+	-cargo test --release --locked -- --ignored
+
 # ---------------------------------------------------------------- Models
 
 hold: build
 	$(OVNIX) hold --cells $(HOLD_CELLS) --use $(ALL_PRESETS) $(NETLISTS)
 
 # The CI sample: rebuilt fragments beside the committed ones.
+# A sample cell that missed its tables has no fragment, and fails here.
 sample: hold
 	$(OVNIX) char --cells $(SAMPLE_CELLS) --use $(SAMPLE_PRESET) $(NETLISTS)
+	for c in $$(echo $(SAMPLE_CELLS) | tr , ' '); do \
+	  test -f build/char/$(SAMPLE_PRESET)/$$c.lib || { echo "sample: $$c missed its tables at $(SAMPLE_PRESET), see build/char/$(SAMPLE_PRESET)/$$c.check.csv"; exit 1; }; \
+	done
 	$(MAKE) lib
 
 lib: build
 	for p in $(PRESETS); do $(OVNIX) lib --use $$p --fragments lib --fresh build/char || exit 1; done
 
-# Full characterisation, committed under lib/.
+# Full characterisation, committed under lib/. A cell that missed its tables
+# is left out of lib/ and must be listed in signoff/pending with its error.
 models: hold
 	$(OVNIX) char --cells $(LIB_CELLS) --use $(ALL_PRESETS) $(NETLISTS)
 	for p in $(PRESETS); do \
 	  mkdir -p lib/$$p && \
 	  for c in $$(echo $(LIB_CELLS) | tr , ' '); do \
-	    cp build/char/$$p/$$c.lib build/char/$$p/$$c.pincap.csv lib/$$p/ || exit 1; \
+	    cp build/char/$$p/$$c.pincap.csv lib/$$p/ || exit 1; \
+	    if [ -f build/char/$$p/$$c.lib ]; then cp build/char/$$p/$$c.lib lib/$$p/; \
+	    else rm -f lib/$$p/$$c.lib; echo "models: $$c left out at $$p, list it in signoff/pending"; fi; \
 	  done; \
 	done
 	$(MAKE) lib
 
 # ---------------------------------------------------------------- Checks
 
-# ABC mapping is a listed miss while signoff/pending holds ovnix:build:yosys-map.
+# ABC mapping is a listed miss while signoff/pending holds plan:yosys-map.
 check: lib
 	for p in $(PRESETS); do \
 	  lib=build/lib/$$p/ovnix_sg13g2_$$p.lib; \
 	  OVNIX_LIBS=$$lib sta -no_init -exit sta/read_liberty.tcl || exit 1; \
 	  OVNIX_LIB=$$lib TMPDIR=/tmp yosys -q -c synth/link.tcl || exit 1; \
 	  if OVNIX_LIB=$$lib TMPDIR=/tmp yosys -q -c synth/map.tcl > build/lib/$$p/map.out 2>&1; then \
-	    grep -q '^ovnix:build:yosys-map ' signoff/pending && { echo "check: $$p: ABC maps now, remove ovnix:build:yosys-map"; exit 1; }; \
+	    grep -q '^plan:yosys-map ' signoff/pending && { echo "check: $$p: ABC maps now, remove plan:yosys-map"; exit 1; }; \
 	    echo "check: $$p: ABC mapping passed"; \
 	  else \
-	    grep -q '^ovnix:build:yosys-map ' signoff/pending || { cat build/lib/$$p/map.out; exit 1; }; \
-	    echo "check: $$p: ABC mapping failed, a listed miss (ovnix:build:yosys-map)"; \
+	    grep -q '^plan:yosys-map ' signoff/pending || { cat build/lib/$$p/map.out; exit 1; }; \
+	    echo "check: $$p: ABC mapping failed, a listed miss (plan:yosys-map)"; \
 	  fi; \
 	done
 

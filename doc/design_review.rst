@@ -89,14 +89,15 @@ The findings of the first review are listed below in its order.
      - Peaks taken as maximum voltage hide a held-high glitch.
      - Medium
      - Every peak is the largest abs(v(t) - v(0)) with its sign.
-     - ``verify hold`` playback peaks, and its signed-peak test.
+     - ``verify hold`` playback peaks, and the test
+       ``verify::hold::tests::peaks_keep_their_sign``.
    * - 11
      - A missed model had no place to go but an accuracy row on the
        pending list.
      - Medium
      - Figures per cell and preset. A missed table or cell is not written
        and is listed by name with its error.
-     - ``ovnix char`` leaves a cell with a missed table out of Liberty.
+     - Test ``nldm::tests::missed_table_leaves_cell_out``.
 
 3. Second review
 ================
@@ -154,4 +155,113 @@ The cases of the second review are listed below by their number.
      - ``verify hold`` also compares every resistance of ``holding.csv``
        and of the Liberty with δ/abs(I) from a fresh ngspice run on
        sign-off's netlist, within 1 %.
-     - Spec rows ``resistance_*`` and fault ``hold_swapped_nand3``.
+     - Spec rows ``resistance_*`` and fault ``hold_swapped_nand3``. The
+       playback rows cannot catch this fault, since they read the curves.
+       Test ``verify::hold::tests::buf8_bench_and_swapped_resistances``.
+
+4. Review of the first build
+============================
+
+The first build of ``hold``, ``verify hold``, ``char`` and ``lib`` was read
+by one fresh reviewer in the same three passes, with short ngspice runs where
+a case needed one. Its findings, and one found while fixing them, are listed
+below, most severe first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Yosys cannot map ``synth/map.v`` on any written Liberty. ABC needs
+       an inverter and a buffer, and none of the six cells is an inverter.
+       ABC also stops on templates that name variables only.
+     - High
+     - No fix while the cell list has no inverter. Yosys links the
+       structural ``synth/link.v`` with ``stat -liberty`` in its place.
+     - ``make check``, with the ABC run kept as the listed miss
+       ``plan:yosys-map``.
+   * - 2
+     - ``verify hold`` passed a nand3 held-low curve cut to 0.6 of its
+       current above 0.15 V, because the two fixed glitches stay near R0
+       or are set by the capacitance ratio.
+     - High
+     - Two more glitches per state, with Cc sized by the state's R0 so
+       that VDD·R0·Cc/Δ is 0.3 and 0.6 of the supply at a 200 ps ramp.
+     - Test ``verify::hold::tests::cut_curve_fails_playback``.
+   * - 3
+     - A 32 ps aggressor ramp with Cc 50 fF on sg13g2_buf_8 held low at
+       hot-slow gives 426.4 mV in ngspice and 461.7 mV played back, a
+       ratio of 1.65. The output stage's gate moves with the output
+       through its Miller capacitance, which a DC curve leaves out.
+     - Medium
+     - None in ``hold``. The holding model is quasi-static by design. The
+       correction of the ``predict`` surrogates must cover it.
+     - Ignored test ``verify::hold::tests::fast_aggressor_on_buf8``, run by
+       ``make misses``, and the listed miss ``plan:case/hold-fast-buf8``.
+   * - 4
+     - Committed fragments were missing from git and older than the writer.
+     - High
+     - Fragments rebuilt by ``make models`` and committed.
+     - Sign-off's ``[[rebuilt]]`` check in ``.ci/run`` on a clean clone.
+   * - 5
+     - ``ovnix lib --fresh`` took the committed fragment where a sample cell
+       had missed its tables, so the XN2 fault could pass.
+     - Medium
+     - ``make sample`` fails when a sample cell has no fragment.
+       ``make models`` leaves a missed cell out of ``lib/`` and says so.
+     - The sample step of ``.ci/run``. No planted miss tests it yet.
+   * - 6
+     - Three refinement rounds left A→Y rise delay at 0.991 of its limit
+       at typical.
+     - Medium
+     - Four rounds.
+     - ``nldm::grid`` tests, and the ratios of ``check.csv`` in
+       ``doc/budget.md``.
+   * - 7
+     - A maximum step of a two-hundredth of the input ramp over a 12.7 ns
+       window took 13.4 s for one point at 18.6 ps and 300 fF.
+     - Medium
+     - The step is a two-hundredth of the longer of the input ramp and the
+       output's R (C + 20 fF).
+     - Test ``nldm::session::tests::step_rule_agrees_with_fine_step``
+       (within 0.1 %).
+   * - 8
+     - CI time was not measured.
+     - Medium
+     - Measured on a clean clone limited to 2 cores.
+     - ``doc/budget.md``.
+   * - 9
+     - Pin capacitance counted over the input ramp gives rise 2.75 fF and
+       fall 3.24 fF on pin A at hot-slow, where counting until the output
+       settles gives 3.56 fF for both.
+     - Low
+     - None. NLDM pin capacitance is the load a driving stage sees during
+       its own edge. Charge that the Miller capacitance takes after the
+       input has settled does not slow that edge. The receiver capacitance
+       of the noise model is a separate figure of ``glitch``.
+     - Sign-off's arcs check on capacitance, within its factor of 1.35.
+   * - 10
+     - The disabled sg13g2_ebufn_2 output is measured at mid-supply only,
+       5.09 fF against 2.42 fF to 7.40 fF at the rails.
+     - Low
+     - Not built yet. The three-state Liberty of sg13g2_ebufn_2 will
+       measure at both rails and mid-supply and add an open-state figure.
+     - Row ``liberty/sg13g2_ebufn_2`` in ``signoff/pending``.
+   * - 11
+     - ``verify hold`` compared the committed fragment, not the merged
+       Liberty the tools read, and passed when the fragment was missing.
+     - Low
+     - It reads the merged Liberty of the preset. A missing file stops it,
+       and a library without the cell is said in its report.
+     - Test ``verify::hold::tests::buf8_bench_and_swapped_resistances``.
+   * - 12
+     - An arc session of one point fails in ngspice, whose ``compose``
+       makes a scalar of one value.
+     - Low
+     - Sessions of fewer than two points are refused.
+     - Test ``nldm::session::tests::one_point_session_refused``.

@@ -81,9 +81,9 @@ enum VerifyCommand {
         /// The cell whose netlist sign-off supplies
         #[arg(long)]
         cell: String,
-        /// Committed Liberty fragments, for steady_state_resistance
-        #[arg(long, default_value = "lib")]
-        fragments: PathBuf,
+        /// Written Liberty, for steady_state_resistance (default: the merged library of the preset)
+        #[arg(long)]
+        liberty: Option<PathBuf>,
     },
 }
 
@@ -116,9 +116,9 @@ fn run(cli: Cli) -> Result<(), String> {
             let ctx = context(&cli)?;
             nldm::merge(&ctx, fragments, fresh.as_deref())
         }
-        Command::Verify { what: VerifyCommand::Hold { cell, fragments } } => {
+        Command::Verify { what: VerifyCommand::Hold { cell, liberty } } => {
             let ctx = context(&cli)?;
-            verify::hold::run(&ctx, &CellSpec::by_name(cell)?, fragments)
+            verify::hold::run(&ctx, &CellSpec::by_name(cell)?, liberty.as_deref())
         }
     }
 }

@@ -12,11 +12,12 @@ Vin in  0 pwl(0 {{v_from}} 1e-12 {{v_from}} 2e-12 {{v_to}})
 .control
 set num_threads=1
 
-* Points: input slew, load, full-swing ramp and stop time, SI units
+* Points: input slew, load, full-swing ramp, stop time and maximum step, SI units
 compose pt_slew values {{slews}}
 compose pt_load values {{loads}}
 compose pt_ramp values {{ramps}}
 compose pt_stop values {{stops}}
+compose pt_step values {{steps}}
 let start = {{start}}
 
 let k = 0
@@ -24,7 +25,7 @@ while k < length(pt_slew)
   let ramp_end = start + pt_ramp[k]
   let cl       = pt_load[k]
   let tstop    = pt_stop[k]
-  let tmax     = pt_ramp[k] / {{steps_per_ramp}}
+  let tmax     = pt_step[k]
   alter @vin[pwl] = [ 0 {{v_from}} $&start {{v_from}} $&ramp_end {{v_to}} ]
 {{alters}}
   tran $&tmax $&tstop 0 $&tmax

@@ -18,7 +18,11 @@ const PINCAP_TEMPLATE: &str = include_str!("../../templates/char_pincap.sp");
 // Input ramps start here, after the initial operating point.
 pub const START_PS: f64 = 10.0;
 
-// Maximum time step as a share of the input ramp.
+// Maximum time step: a two-hundredth of the longer of the input ramp and
+// the output's R (C + STOP_CELL_CAP_FF). A step tied to the input ramp alone
+// takes 0.155 ps over a 12.7 ns window at 18.6 ps and 300 fF, 27 times the
+// run time of this rule for 0.004 % in delay (design review of this change,
+// finding 6).
 pub const STEPS_PER_RAMP: f64 = 200.0;
 
 // Stop time: ramp end plus STOP_RC_FACTOR R (C + STOP_CELL_CAP_FF) plus
@@ -61,6 +65,10 @@ impl Stimulus {
         match output { Edge::Rise => self.r_stop_kohm[0], Edge::Fall => self.r_stop_kohm[1] }
     }
 
+    pub fn step_ps(&self, ramp_ps: f64, load_ff: f64, output: Edge) -> f64 {
+        ramp_ps.max(self.r_stop(output) * (load_ff + STOP_CELL_CAP_FF)) / STEPS_PER_RAMP
+    }
+
     pub fn stop_ps(&self, ramp_ps: f64, load_ff: f64, output: Edge) -> f64 {
         START_PS + ramp_ps + STOP_RC_FACTOR * self.r_stop(output) * (load_ff + STOP_CELL_CAP_FF) + STOP_EXTRA_PS
     }
@@ -89,7 +97,8 @@ impl Stimulus {
     // ------------------------------------------------------------ Arc sessions
 
     pub fn arc_deck(&self, header: &str, arc: &Arc, edge: Edge, points: &[(f64, f64)]) -> Result<String, String> {
-        if points.is_empty() { return Err("an arc session needs at least one point".into()); }
+        // ngspice's compose makes a scalar of one value, which cannot be indexed.
+        if points.len() < 2 { return Err(format!("an arc session needs at least two points, not {}", points.len())); }
         let input = edge.input_edge(arc.sense);
         let limits = &self.thresholds;
         let (v_from, v_to) = self.levels(input);
@@ -128,7 +137,7 @@ impl Stimulus {
             ("ramps",          column(&|slew, _| s_from_ps(self.ramp_ps(slew, input)))),
             ("stops",          column(&|slew, load| s_from_ps(self.stop_ps(self.ramp_ps(slew, input), load, edge)))),
             ("start",          spice_num(s_from_ps(START_PS))),
-            ("steps_per_ramp", format!("{}", STEPS_PER_RAMP)),
+            ("steps",          column(&|slew, load| s_from_ps(self.step_ps(self.ramp_ps(slew, input), load, edge)))),
             ("alters",         alters.join("\n")),
             ("measures",       measures.join("\n")),
             ("fields",         fields.join(" ")),
@@ -270,6 +279,45 @@ mod tests {
         assert!((s.ramp_ps(60.0, Edge::Rise) - 100.0).abs() < 1e-9);
         assert!((s.stop_ps(100.0, 10.0, Edge::Fall) - (10.0 + 100.0 + 5.0 * 8.0 * 30.0 + 200.0)).abs() < 1e-9);
         assert!((s.stop_ps(100.0, 10.0, Edge::Rise) - (10.0 + 100.0 + 5.0 * 4.0 * 30.0 + 200.0)).abs() < 1e-9);
+        assert!((s.step_ps(100.0, 10.0, Edge::Fall) - 8.0 * 30.0 / 200.0).abs() < 1e-9);
+        assert!((s.step_ps(3000.0, 10.0, Edge::Fall) - 3000.0 / 200.0).abs() < 1e-9);
+    }
+
+    // The step rule against a step of a two-hundredth of the input ramp.
+    #[test]
+    fn step_rule_agrees_with_fine_step() {
+        let kit = Kit::open(crate::kit::KIT).expect("kit");
+        let preset = Preset::by_name("hot-slow").unwrap();
+        let mut s = stimulus(&kit, &preset);
+        s.r_stop_kohm = [2.6, 4.6];
+        let inputs = s.cell.inputs(&s.ports);
+        let arcs = super::super::arcs::arcs(&s.cell, &inputs).unwrap();
+        let root = std::env::temp_dir().join(format!("ovnix-char-step-{}", std::process::id()));
+        let runner = Runner::new(&root, Models::Kit { kit: kit.clone(), preset });
+        let header = runner.models.header(&[s.cell.name]).unwrap();
+        let points = [(18.6, 64.8), (96.6, 64.8)];
+        let input = Edge::Fall.input_edge(arcs[0].sense);
+        let deck = s.arc_deck(&header, &arcs[0], Edge::Fall, &points).unwrap();
+        let fine: Vec<String> = points.iter().map(|(slew, _)| spice_num(s_from_ps(s.ramp_ps(*slew, input) / STEPS_PER_RAMP))).collect();
+        let fine_deck: String = deck.lines().map(|l| {
+            if l.starts_with("compose pt_step") { format!("compose pt_step values {}\n", fine.join(" ")) } else { format!("{}\n", l) }
+        }).collect();
+        assert_ne!(deck, fine_deck);
+        let rule = s.arc_values(&runner.run("test", "rule", &deck, &|_| {}).unwrap(), &arcs[0], 2).unwrap();
+        let fine = s.arc_values(&runner.run("test", "fine", &fine_deck, &|_| {}).unwrap(), &arcs[0], 2).unwrap();
+        for (a, b) in rule.iter().zip(&fine) {
+            assert!((a.delay - b.delay).abs() <= 1e-3 * b.delay, "{:?} {:?}", a, b);
+            assert!((a.slew - b.slew).abs() <= 1e-3 * b.slew, "{:?} {:?}", a, b);
+        }
+        let _ = std::fs::remove_dir_all(&root);
+    }
+
+    #[test]
+    fn one_point_session_refused() {
+        let kit = Kit::open(crate::kit::KIT).expect("kit");
+        let s = stimulus(&kit, &crate::preset::PRESETS[0]);
+        let arcs = super::super::arcs::arcs(&s.cell, &s.cell.inputs(&s.ports)).unwrap();
+        assert!(s.arc_deck("", &arcs[0], Edge::Fall, &[(18.6, 1.0)]).is_err());
     }
 
     // Two points of the A to Y fall arc at hot-slow. The ranges stand about

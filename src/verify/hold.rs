@@ -39,20 +39,46 @@ pub const RESISTANCE_LIMIT: f64 = 0.01;
 
 // ---------------------------------------------------------------- Glitches
 
+// Coupling capacitance of a glitch.
+#[derive(Debug, Clone, Copy)]
+pub enum Coupling {
+    // The same for every state, in fF.
+    Fixed(f64),
+    // Set per state so that the linear peak bound VDD·R0·Cc/Δ is this share
+    // of the supply. Such glitches reach deep into each state's own curve,
+    // where a wrong current would show, whatever the driver's strength.
+    Share(f64),
+}
+
 #[derive(Debug, Clone, Copy)]
 pub struct Glitch {
     pub name:    &'static str,
-    pub cc_ff:   f64,
+    pub cc:      Coupling,
     pub cg_ff:   f64,
     pub ramp_ps: f64,
 }
 
 // The aggressor ramps toward the rail opposite the held one, over ramp_ps
-// from rail to rail.
-pub const GLITCHES: [Glitch; 2] = [
-    Glitch { name: "small", cc_ff:  5.0, cg_ff: 10.0, ramp_ps: 200.0 },
-    Glitch { name: "large", cc_ff: 50.0, cg_ff:  2.0, ramp_ps: 100.0 },
+// from rail to rail. The small and large glitches are fixed. The medium and
+// deep ones size the coupling by each state's R0, so a strong driver is
+// tested above the 5 mV floor too (design review of this change, finding 2:
+// a curve cut to 0.6 of its current above 0.15 V passed the fixed glitches).
+pub const GLITCHES: [Glitch; 4] = [
+    Glitch { name: "small",  cc: Coupling::Fixed(5.0),  cg_ff: 10.0, ramp_ps: 200.0 },
+    Glitch { name: "large",  cc: Coupling::Fixed(50.0), cg_ff:  2.0, ramp_ps: 100.0 },
+    Glitch { name: "medium", cc: Coupling::Share(0.3),  cg_ff:  2.0, ramp_ps: 200.0 },
+    Glitch { name: "deep",   cc: Coupling::Share(0.6),  cg_ff:  2.0, ramp_ps: 200.0 },
 ];
+
+impl Glitch {
+    // Coupling capacitance for a state of small-signal resistance r0.
+    pub fn cc_ff(&self, r0_kohm: f64) -> f64 {
+        match self.cc {
+            Coupling::Fixed(c) => c,
+            Coupling::Share(share) => share * self.ramp_ps / r0_kohm,
+        }
+    }
+}
 
 // Each glitch has its own transient. The peak comes by the end of the ramp,
 // so the run stops one ramp later, with a maximum step of a two-hundredth of
@@ -380,9 +406,7 @@ fn glitch_deck(cell: &CellSpec, ports: &[String], held: &[Held], glitch: &Glitch
     let v = spice_num(vdd);
     let aggressors = format!("Vaup  aup  0  pwl(0 0 {t0} 0 {t1} {v})\nVadn  adn  0  pwl(0 {v} {t0} {v} {t1} 0)\n");
 
-    // Copies
     let cg = spice_num(units::f_from_ff(glitch.cg_ff));
-    let cc = spice_num(units::f_from_ff(glitch.cc_ff));
     let mut copies = String::new();
     let mut columns = Vec::new();
     for (k, entry) in held.iter().enumerate() {
@@ -390,6 +414,12 @@ fn glitch_deck(cell: &CellSpec, ports: &[String], held: &[Held], glitch: &Glitch
         if level == Level::Open { continue; }
         let curve = entry.curve.as_ref().ok_or_else(|| format!("{} state {} has no curve", cell.name, entry.row.state))?;
         let agg = if level == Level::Low { "aup" } else { "adn" };
+
+        // Coupling of this state
+        let r0 = entry.row.r_kohm.ok_or_else(|| format!("{} state {} has no resistance", cell.name, entry.row.state))?[0];
+        let cc = spice_num(units::f_from_ff(glitch.cc_ff(r0)));
+
+        // Copies
         let (t, m) = (format!("t{k}"), format!("m{k}"));
         copies += &format!("\n* {} {}\n", entry.state.label(), level);
         copies += &format!("X{t}  {}  {}\n", hold::pins(ports, cell, &entry.state, &t)?, cell.name);
@@ -401,6 +431,9 @@ fn glitch_deck(cell: &CellSpec, ports: &[String], held: &[Held], glitch: &Glitch
     }
 
     // Transient
+    if columns.is_empty() {
+        return Err(format!("{}: no driven state to play back", cell.name));
+    }
     let tmax = units::s_from_ps(glitch.ramp_ps * STEP_SHARE);
     let stop = units::s_from_ps(START_PS + glitch.ramp_ps * (1.0 + SETTLE_RAMPS));
     let nodes: Vec<String> = columns.iter().flat_map(|c| [c.netlist.clone(), c.model.clone()]).collect();
@@ -455,9 +488,9 @@ enum Session { Fresh, Glitch(usize) }
 
 enum Outcome { Fresh(Vec<Fresh>), Glitch(usize, Vec<(usize, Figure)>) }
 
-pub fn run(ctx: &Context, cell: &CellSpec, fragments: &Path) -> Result<(), String> {
+pub fn run(ctx: &Context, cell: &CellSpec, library: Option<&Path>) -> Result<(), String> {
     let signoff = Signoff::from_env(&|name| std::env::var(name).ok())?;
-    let report = evaluate(&ctx.build, &signoff, cell, fragments)?;
+    let report = evaluate(&ctx.build, &signoff, cell, library)?;
     print!("{}", report.text()?);
     Ok(())
 }
@@ -465,6 +498,7 @@ pub fn run(ctx: &Context, cell: &CellSpec, fragments: &Path) -> Result<(), Strin
 // Both figures of one cell with their printed lines.
 pub struct Report {
     pub title:      String,
+    pub cell:       String,
     pub playback:   Vec<Figure>,
     pub resistance: Vec<Figure>,
     pub fragment:   PathBuf,
@@ -492,9 +526,9 @@ impl Report {
         s += &format!("Holding resistance in kOhm against a fresh run on sign-off's netlist, and its ratio to the {} % limit.\n",
                       RESISTANCE_LIMIT * 100.0);
         s += &if self.liberty {
-            format!("Liberty fragment {} compared as well.\n\n", self.fragment.display())
+            format!("Liberty {} compared as well.\n\n", self.fragment.display())
         } else {
-            format!("No Liberty fragment at {}: holding.csv compared alone.\n\n", self.fragment.display())
+            format!("Liberty {} does not hold {}: holding.csv compared alone.\n\n", self.fragment.display(), self.cell)
         };
         s += &format!("{:<16} {:<6} {:<16} {:<5} {:<12} {:<18} {:>10} {:>10} {:>10}\n",
                       "cell", "output", "state", "level", "source", "point", "written", "fresh", "ratio");
@@ -506,7 +540,13 @@ impl Report {
 }
 
 // Runs the bench's sessions and computes every figure.
-pub fn evaluate(build: &Path, signoff: &Signoff, cell: &CellSpec, fragments: &Path) -> Result<Report, String> {
+pub fn evaluate(build: &Path, signoff: &Signoff, cell: &CellSpec, library: Option<&Path>) -> Result<Report, String> {
+    evaluate_with(build, signoff, cell, library, &GLITCHES)
+}
+
+// The same with a given set of glitches.
+pub fn evaluate_with(build: &Path, signoff: &Signoff, cell: &CellSpec, library: Option<&Path>, glitches: &[Glitch])
+                     -> Result<Report, String> {
     let preset = signoff.preset;
     let vdd = signoff.vdd;
 
@@ -526,10 +566,15 @@ pub fn evaluate(build: &Path, signoff: &Signoff, cell: &CellSpec, fragments: &Pa
     let curves = hold::read_curves(&hold::curves_path(build, preset.name))?;
     let held = match_rows(cell, &states, &rows, &curves, &holding)?;
 
-    // Liberty fragment
-    let fragment = fragments.join(preset.name).join(format!("{}.lib", cell.name));
-    let liberty = if fragment.is_file() {
-        let text = std::fs::read_to_string(&fragment).map_err(|e| format!("{}: {}", fragment.display(), e))?;
+    // Written Liberty, as the tools read it
+    let fragment = match library {
+        Some(p) => p.to_path_buf(),
+        None => crate::nldm::merge::lib_dir(build, preset.name).join(format!("{}.lib", crate::nldm::library_name(preset.name))),
+    };
+    let text = std::fs::read_to_string(&fragment)
+        .map_err(|e| format!("{}: cannot read the written Liberty: {} (run ovnix lib first)", fragment.display(), e))?;
+    let written = parse_liberty(&text, &fragment.display().to_string())?;
+    let liberty = if written.group("cell", cell.name).is_some() {
         Some(liberty_resistances(&text, &fragment.display().to_string(), cell)?)
     } else {
         None
@@ -539,7 +584,7 @@ pub fn evaluate(build: &Path, signoff: &Signoff, cell: &CellSpec, fragments: &Pa
     let models = Models::Signoff { header: signoff.header.clone(), netlist: signoff.netlist.clone(), vdd };
     let runner = Runner::new(&signoff.dir.join("runs"), models.clone());
     let job = format!("verify-hold-{}", cell.name);
-    let sessions: Vec<Session> = std::iter::once(Session::Fresh).chain((0..GLITCHES.len()).map(Session::Glitch)).collect();
+    let sessions: Vec<Session> = std::iter::once(Session::Fresh).chain((0..glitches.len()).map(Session::Glitch)).collect();
     let progress = Progress::new(&format!("verify hold {}", cell.name), sessions.len());
     let outcomes: Vec<Outcome> = sessions.par_iter().map(|session| -> Result<Outcome, String> {
         match session {
@@ -555,7 +600,7 @@ pub fn evaluate(build: &Path, signoff: &Signoff, cell: &CellSpec, fragments: &Pa
                 Ok(Outcome::Fresh(fresh_results(&records, cell, &held, vdd)?))
             }
             Session::Glitch(g) => {
-                let glitch = &GLITCHES[*g];
+                let glitch = &glitches[*g];
                 let (deck, columns) = glitch_deck(cell, &subckt.ports, &held, glitch, &models, vdd)?;
                 runner.run(&job, glitch.name, &deck, &|_| progress.add(1))?;
                 let data = runner.folder(&job).join(waves_data(glitch));
@@ -598,7 +643,7 @@ pub fn evaluate(build: &Path, signoff: &Signoff, cell: &CellSpec, fragments: &Pa
     let open = held.iter().filter(|h| h.row.level == Level::Open).map(|h| {
         format!("{:<16} {:<6} {:<16} {:<5} holding.csv  open, no resistance", cell.name, cell.output, h.row.state, "open")
     }).collect();
-    Ok(Report { title: format!("verify hold {} at {}", cell.name, preset), playback, resistance,
+    Ok(Report { title: format!("verify hold {} at {}", cell.name, preset), cell: cell.name.to_string(), playback, resistance,
                 fragment, liberty: liberty.is_some(), open })
 }
 
@@ -830,18 +875,19 @@ mod tests {
     // The whole bench on sg13g2_buf_8 at hot-slow with sign-off emulated from
     // the kit, then with its high and low resistances swapped in holding.csv
     // while its curves stay right (case 5 of the second review).
-    #[test]
-    fn buf8_bench_and_swapped_resistances() {
+    // Holding results and emulated sign-off files for one cell at hot-slow.
+    struct Bench { dir: PathBuf, build: PathBuf, signoff: Signoff, rows: Vec<HoldRow>, curves: Vec<hold::Curve> }
+
+    fn bench(cell: &CellSpec, tag: &str) -> Bench {
         let kit = crate::kit::Kit::open(crate::kit::KIT).expect("kit");
         let preset = Preset::by_name("hot-slow").unwrap();
-        let buf8 = CellSpec::by_name("sg13g2_buf_8").unwrap();
-        let dir = std::env::temp_dir().join(format!("ovnix-verify-bench-{}", std::process::id()));
+        let dir = std::env::temp_dir().join(format!("ovnix-verify-{}-{}", tag, std::process::id()));
         let build = dir.join("build");
         std::fs::create_dir_all(&dir).unwrap();
 
         // Holding results
         let runner = Runner::new(&build.join("runs"), Models::Kit { kit: kit.clone(), preset });
-        let (mut rows, curves) = hold::measure(&runner, &preset, &[buf8], "hold", &|_| {}).unwrap();
+        let (rows, curves) = hold::measure(&runner, &preset, &[*cell], "hold", &|_| {}).unwrap();
         hold::write_holding(&hold::holding_path(&build, preset.name), &rows).unwrap();
         hold::write_curves(&hold::curves_path(&build, preset.name), &curves).unwrap();
 
@@ -850,7 +896,7 @@ mod tests {
         let netlist = dir.join("netlist.sp");
         std::fs::write(&header, format!(".lib '{}' {}\n.temp {}\n.param vdd={}\n",
             kit.models_dir().join("cornerMOSlv.lib").display(), preset.mos_section, preset.temp, preset.vdd)).unwrap();
-        std::fs::write(&netlist, kit.cell(buf8.name).unwrap().text).unwrap();
+        std::fs::write(&netlist, kit.cell(cell.name).unwrap().text).unwrap();
         let vars: BTreeMap<&str, String> = [
             ("SIGNOFF_HEADER",  header.display().to_string()),
             ("SIGNOFF_NETLIST", netlist.display().to_string()),
@@ -860,20 +906,33 @@ mod tests {
             ("SIGNOFF_TEMP",    preset.temp.to_string()),
         ].into_iter().collect();
         let signoff = Signoff::from_env(&|k| vars.get(k).cloned()).unwrap();
+        Bench { dir, build, signoff, rows, curves }
+    }
 
-        // Liberty fragment from the weakest states
-        let fragments = dir.join("lib");
+    // A written library without the cell.
+    fn empty_library(dir: &Path) -> PathBuf {
+        let p = dir.join("empty.lib");
+        std::fs::write(&p, "library (e) {\n  cell (other) {\n    area : 1;\n  }\n}\n").unwrap();
+        p
+    }
+
+    #[test]
+    fn buf8_bench_and_swapped_resistances() {
+        let buf8 = CellSpec::by_name("sg13g2_buf_8").unwrap();
+        let Bench { dir, build, signoff, mut rows, .. } = bench(&buf8, "buf8");
+
+        // Written Liberty from the weakest states
         let high = hold::weakest(&rows, buf8.name, "X", Level::High).unwrap().r_kohm.unwrap()[0];
         let low  = hold::weakest(&rows, buf8.name, "X", Level::Low).unwrap().r_kohm.unwrap()[0];
-        std::fs::create_dir_all(fragments.join(preset.name)).unwrap();
-        std::fs::write(fragments.join(preset.name).join("sg13g2_buf_8.lib"), format!(
+        let library = dir.join("written.lib");
+        std::fs::write(&library, format!(
             "library (f) {{\n  cell (sg13g2_buf_8) {{\n    pin (X) {{\n      timing () {{\n        related_pin : \"A\";\n        steady_state_resistance_high : {:.6};\n        steady_state_resistance_low : {:.6};\n      }}\n    }}\n  }}\n}}\n",
             high, low)).unwrap();
 
         // Right files pass
-        let report = evaluate(&build, &signoff, &buf8, &fragments).unwrap();
+        let report = evaluate(&build, &signoff, &buf8, Some(&library)).unwrap();
         assert!(report.liberty);
-        assert_eq!((report.playback.len(), report.resistance.len()), (4, 10));
+        assert_eq!((report.playback.len(), report.resistance.len()), (2 * GLITCHES.len(), 10));
         assert!(report.playback_ratio().unwrap() < 1.0, "{}", report.text().unwrap());
         assert!(report.resistance_ratio().unwrap() < 1.0, "{}", report.text().unwrap());
         let text = report.text().unwrap();
@@ -883,9 +942,52 @@ mod tests {
         let (a, b) = (rows[0].r_kohm, rows[1].r_kohm);
         rows[0].r_kohm = b;
         rows[1].r_kohm = a;
-        hold::write_holding(&hold::holding_path(&build, preset.name), &rows).unwrap();
-        let report = evaluate(&build, &signoff, &buf8, &fragments).unwrap();
+        hold::write_holding(&hold::holding_path(&build, "hot-slow"), &rows).unwrap();
+        let report = evaluate(&build, &signoff, &buf8, Some(&library)).unwrap();
         assert!(report.playback_ratio().unwrap() < 1.0);
         assert!(report.resistance_ratio().unwrap() > 1.0);
+
+        // A missing written Liberty stops the bench, a library without the cell is said
+        assert!(evaluate(&build, &signoff, &buf8, Some(&dir.join("none.lib"))).is_err());
+        let report = evaluate(&build, &signoff, &buf8, Some(&empty_library(&dir))).unwrap();
+        assert!(!report.liberty);
+        assert!(report.text().unwrap().contains("does not hold sg13g2_buf_8"));
+    }
+
+    // Design review of this change, finding 2: the nand3 held-low curve cut
+    // to 0.6 of its current above 0.15 V passed the two fixed glitches.
+    #[test]
+    fn cut_curve_fails_playback() {
+        let nand3 = CellSpec::by_name("sg13g2_nand3_1").unwrap();
+        let Bench { dir, build, signoff, mut curves, .. } = bench(&nand3, "nand3");
+        let library = empty_library(&dir);
+        let report = evaluate(&build, &signoff, &nand3, Some(&library)).unwrap();
+        assert!(report.playback_ratio().unwrap() < 1.0, "{}", report.text().unwrap());
+
+        // Cut the held-low curve
+        let low = curves.iter_mut().find(|c| c.level == Level::Low).unwrap();
+        for p in low.points.iter_mut() {
+            if p.0 > 0.15 { p.1 *= 0.6; }
+        }
+        hold::write_curves(&hold::curves_path(&build, "hot-slow"), &curves).unwrap();
+        let report = evaluate(&build, &signoff, &nand3, Some(&library)).unwrap();
+        assert!(report.playback_ratio().unwrap() > 1.0, "{}", report.text().unwrap());
+        assert!(report.resistance_ratio().unwrap() < 1.0);
+    }
+
+    // Listed miss plan:case/hold-fast-buf8. The quasi-static holding model of
+    // sg13g2_buf_8 over-predicts a glitch from a fast aggressor, since its
+    // output stage's gate moves with the output through the Miller
+    // capacitance. Run by make misses, which does not gate CI.
+    #[test]
+    #[ignore = "listed miss plan:case/hold-fast-buf8"]
+    fn fast_aggressor_on_buf8() {
+        let buf8 = CellSpec::by_name("sg13g2_buf_8").unwrap();
+        let Bench { dir, build, signoff, .. } = bench(&buf8, "buf8-fast");
+        let fast = [Glitch { name: "fast", cc: Coupling::Fixed(50.0), cg_ff: 2.0, ramp_ps: 32.0 }];
+        let report = evaluate_with(&build, &signoff, &buf8, Some(&empty_library(&dir)), &fast).unwrap();
+        let text = report.text().unwrap();
+        println!("{}", text);
+        assert!(report.playback_ratio().unwrap() <= 1.0, "{}", text);
     }
 }

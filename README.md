@@ -13,7 +13,7 @@ This release builds the first part of the design.
 | `ovnix hold` | holding resistance, DC current curve and output capacitance of every quiet state of the six cells |
 | `ovnix char` | NLDM delay and slew tables, pin capacitance and a Liberty fragment per cell and preset |
 | `ovnix lib` | merges the committed Liberty fragments of a preset into one library for the tools |
-| `ovnix verify hold` | plays the holding model back in ngspice against the netlist that sign-off supplies |
+| `ovnix verify hold` | plays the holding model back in ngspice against the netlist that sign-off supplies, and compares every published holding resistance with a fresh run |
 
 What is not built yet stands in `signoff/pending`, one row an item with its reason.
 
@@ -26,7 +26,7 @@ make setup all
 make test
 ```
 
-A full characterisation of the Liberty cells at every preset, committed under `lib/`, is `make models`.
+A full characterisation of the Liberty cells at every preset, committed under `lib/`, is `make models`. Known failing cases are ignored tests, each with its row in `signoff/pending`. `make misses` runs and prints them, and never gates.
 
 ## 3. Presets
 
