@@ -9,7 +9,7 @@ Measured run counts and times of Ovnix.
 | Step | Started at | Took | Content |
 |---|---|---|---|
 | setup | 0 s | 0 s | tools present, nothing installed |
-| `make test` | 0 s | 141 s | release build from a cold crate cache, 88 tests |
+| `make test` | 0 s | 141 s | release build from a cold crate cache, 87 tests passed and 1 ignored |
 | `make misses` | 141 s | 1 s | one listed miss, as listed |
 | `make sample` | 142 s | 109 s | `hold` at three presets, `char` of sg13g2_nand3_1 at hot-slow, merge |
 | `make check` | 251 s | 2 s | OpenSTA and Yosys on three libraries |
@@ -35,7 +35,7 @@ The sign-off checks took the times below in the same run.
 | typical | 1106 | 21 | 12 by 9 | 0.991, A→Y rise delay |
 | cold-fast | 1235 | 20 | 12 by 10 | 0.919, C→Y fall slew |
 
-The hot-slow sample alone took about 95 s of the `make sample` step on 2 cores in the CI run. Its first round of 511 transients took 50 s.
+The hot-slow sample alone took 91 s of ngspice time in the `make sample` step on 2 cores in the CI run. Its first round of 511 transients took about 50 s.
 
 ## 3. Scale
 
