@@ -535,7 +535,8 @@ mod tests {
 
     // Small-signal resistance in kΩ of a quiet output, from the settled
     // voltage change under a current step of step_ma pushed into it.
-    fn step_resistance(runner: &Runner, cell: &CellSpec, state: &State, step_ma: f64, job: &str) -> Result<f64, String> {
+    // Resistance in kOhm and capacitance in fF of a held output under a small current step.
+    fn step_response(runner: &Runner, cell: &CellSpec, state: &State, step_ma: f64, job: &str) -> Result<(f64, f64), String> {
         let vdd = runner.models.vdd();
         let ports = match &runner.models {
             Models::Kit { kit, .. } => kit.cell(cell.name)?.ports,
@@ -546,17 +547,19 @@ mod tests {
             ("vdd",      spice_num(vdd)),
             ("instance", format!("X1  {}  {}", pins(&ports, cell, state, "y")?, cell.name)),
             ("start",    spice_num(units::s_from_ps(100.0))),
-            ("rise",     spice_num(units::s_from_ps(110.0))),
+            ("rise",     spice_num(units::s_from_ps(101.0))),
             ("current",  spice_num(units::a_from_ma(step_ma))),
-            ("tstep",    spice_num(units::s_from_ps(1.0))),
-            ("tmax",     spice_num(units::s_from_ps(5.0))),
+            ("tstep",    spice_num(units::s_from_ps(0.2))),
+            ("tmax",     spice_num(units::s_from_ps(0.2))),
             ("before",   spice_num(units::s_from_ps(90.0))),
             ("stop",     spice_num(units::s_from_ps(3000.0))),
         ])?;
         let records = runner.run(job, "step", &deck, &|_| {})?;
         let record = records.all("step").next().ok_or_else(|| format!("{}: no step result", records.deck.display()))?;
-        let v = records.values(record, &["before", "after"])?;
-        Ok((v[1] - v[0]) / step_ma)
+        let v = records.values(record, &["before", "after", "t63"])?;
+        let r = (v[1] - v[0]) / step_ma;
+        let tau_ps = units::ps_from_s(v[2]) - 100.5;
+        Ok((r, tau_ps / r))
     }
 
     // ------------------------------------------------------------ Curves
@@ -622,7 +625,7 @@ mod tests {
     // settled rise under a 4 µA step, about 18 mV, close to the 21.6 mV of R0.
     // The held-high R0 lies far outside the 5 % so that a swap shows.
     #[test]
-    fn nand3_low_r0_agrees_with_current_step() {
+    fn nand3_low_r0_and_cout_agree_with_current_step() {
         let kit = crate::kit::Kit::open(crate::kit::KIT).expect("kit");
         let preset = Preset::by_name("hot-slow").unwrap();
         let root = std::env::temp_dir().join(format!("ovnix-hold-step-{}", std::process::id()));
@@ -639,8 +642,11 @@ mod tests {
 
         let ports = kit.cell(nand3.name).unwrap().ports;
         let state = nand3.states(&ports).unwrap().into_iter().find(|s| s.label() == "A=1 B=1 C=1").unwrap();
-        let r_step = step_resistance(&runner, &nand3, &state, 0.004, "step").unwrap();
+        let (r_step, c_step) = step_response(&runner, &nand3, &state, 0.004, "step").unwrap();
         assert!((r_step / r0_low - 1.0).abs() < 0.05, "sweep {r0_low} kOhm, step {r_step} kOhm");
         assert!((r0_high / r0_low - 1.0).abs() > 0.05, "high {r0_high} kOhm, low {r0_low} kOhm");
+
+        // Output capacitance from the .ac point against R C of the step
+        assert!((c_step / low.cout_ff - 1.0).abs() < 0.05, "ac {} fF, step {c_step} fF", low.cout_ff);
     }
 }

@@ -312,6 +312,29 @@ mod tests {
         let _ = std::fs::remove_dir_all(&root);
     }
 
+    // The slowest side state, in both orders, delay and slew apart.
+    #[test]
+    fn slowest_side_state_in_both_orders() {
+        let kit = Kit::open(crate::kit::KIT).expect("kit");
+        let cell = CellSpec::by_name("sg13g2_a21oi_1").unwrap();
+        let ports = kit.cell(cell.name).unwrap().ports;
+        let s = Stimulus { cell, ports: ports.clone(), vdd: 1.08,
+                           thresholds: kit.thresholds(&crate::preset::PRESETS[0]).unwrap(), r_stop_kohm: [4.0, 8.0] };
+        let arcs = super::super::arcs::arcs(&cell, &cell.inputs(&ports)).unwrap();
+        let arc = arcs.iter().find(|a| a.pin == "B1").unwrap();
+        assert_eq!(arc.sides.len(), 3);
+        for log in [
+            "OVX point k=0 delay0=1e-10 slew0=5e-11 delay1=3e-10 slew1=2e-11 delay2=2e-10 slew2=9e-11\nOVX done\n",
+            "OVX point k=0 delay0=2e-10 slew0=9e-11 delay1=3e-10 slew1=2e-11 delay2=1e-10 slew2=5e-11\nOVX done\n",
+        ] {
+            let records = crate::spice::Records::parse(std::path::Path::new("t.sp"), log);
+            let v = s.arc_values(&records, arc, 1).unwrap();
+            assert!((v[0].delay - 300.0).abs() < 1e-6 && (v[0].slew - 90.0).abs() < 1e-6, "{:?}", v[0]);
+        }
+        let records = crate::spice::Records::parse(std::path::Path::new("t.sp"), "OVX point k=0 delay0=1e-10 slew0=\n");
+        assert!(s.arc_values(&records, arc, 1).is_err());
+    }
+
     #[test]
     fn one_point_session_refused() {
         let kit = Kit::open(crate::kit::KIT).expect("kit");

@@ -870,11 +870,37 @@ mod tests {
         assert_eq!(states.len(), 8);
     }
 
+    // The playback source in ngspice against the curve's own interpolation,
+    // off the points and in the last interval, on a curve whose every
+    // interval has its own slope.
+    #[test]
+    fn playback_source_interpolates_as_the_curve() {
+        let kit = crate::kit::Kit::open(crate::kit::KIT).expect("kit");
+        let preset = Preset::by_name("hot-slow").unwrap();
+        let points = vec![(0.0, 0.0), (0.1, 0.021), (0.25, 0.043), (0.45, 0.052), (0.7, 0.0561)];
+        let c = hold::Curve { preset: preset.name.into(), cell: "c".into(), output: "Y".into(), state: "A=1".into(),
+                              level: Level::Low, points: points.clone() };
+        let probes = [0.05, 0.17, 0.31, 0.6, 0.69];
+        let mut deck = format!("* playback source\n{}Vm m 0 0\n{}", String::new(), model_source("Bm", "m", Level::Low, &c).unwrap());
+        deck += ".control\nset num_threads=1\n";
+        for (k, v) in probes.iter().enumerate() {
+            deck += &format!("alter vm dc = {}\nop\necho \"OVX probe k={} i=$&i(vm)\"\ndestroy all\n", v, k);
+        }
+        deck += "echo \"OVX done\"\n.endc\n.end\n";
+        let root = std::env::temp_dir().join(format!("ovnix-playback-source-{}", std::process::id()));
+        let runner = Runner::new(&root, Models::Kit { kit, preset });
+        let records = runner.run("test", "source", &deck, &|_| {}).unwrap();
+        for (k, v) in probes.iter().enumerate() {
+            let got = -units::ma_from_a(hold::indexed(&records, "probe", &k.to_string(), &["i"]).unwrap()[0]);
+            let want = hold::interpolate(&points, *v).unwrap();
+            // ngspice echoes six significant digits
+            assert!((got - want).abs() <= 1e-5 * want, "at {v} V: ngspice {got} mA, curve {want} mA");
+        }
+        let _ = std::fs::remove_dir_all(&root);
+    }
+
     // ------------------------------------------------------------ Bench
 
-    // The whole bench on sg13g2_buf_8 at hot-slow with sign-off emulated from
-    // the kit, then with its high and low resistances swapped in holding.csv
-    // while its curves stay right (case 5 of the second review).
     // Holding results and emulated sign-off files for one cell at hot-slow.
     struct Bench { dir: PathBuf, build: PathBuf, signoff: Signoff, rows: Vec<HoldRow>, curves: Vec<hold::Curve> }
 
@@ -916,6 +942,9 @@ mod tests {
         p
     }
 
+    // The whole bench on sg13g2_buf_8 at hot-slow with sign-off emulated from
+    // the kit, then with its high and low resistances swapped in holding.csv
+    // while its curves stay right (case 5 of the second review).
     #[test]
     fn buf8_bench_and_swapped_resistances() {
         let buf8 = CellSpec::by_name("sg13g2_buf_8").unwrap();
