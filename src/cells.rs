@@ -70,14 +70,6 @@ impl State {
     pub fn label(&self) -> String {
         self.inputs.iter().map(|(n, v)| format!("{}={}", n, *v as u8)).collect::<Vec<_>>().join(" ")
     }
-
-    pub fn parse_label(text: &str) -> Result<Vec<(String, bool)>, String> {
-        text.split_whitespace().map(|f| {
-            let (n, v) = f.split_once('=').ok_or_else(|| format!("state '{}': expected PIN=0|1", text))?;
-            match v { "0" => Ok((n.to_string(), false)), "1" => Ok((n.to_string(), true)),
-                      _ => Err(format!("state '{}': expected PIN=0|1", text)) }
-        }).collect()
-    }
 }
 
 // ---------------------------------------------------------------- Functions
@@ -206,13 +198,5 @@ mod tests {
         assert_eq!(e.iter().filter(|x| x.level.is_some()).count(), 2);
         assert_eq!(e.iter().filter(|x| x.level.is_none()).count(), 2);
         assert!(CellSpec::by_name("sg13g2_inv_1").is_err());
-    }
-
-    #[test]
-    fn state_label_round_trip() {
-        let parsed = State::parse_label("A=1 B=0").unwrap();
-        assert_eq!(parsed, vec![("A".to_string(), true), ("B".to_string(), false)]);
-        assert!(State::parse_label("A=2").is_err());
-        assert!(State::parse_label("A").is_err());
     }
 }

@@ -533,13 +533,11 @@ mod tests {
 
     const STEP_DECK: &str = include_str!("../templates/hold_step.sp");
 
-    // Small-signal resistance in kΩ of a quiet output, from the settled
-    // voltage change under a current step of step_ma pushed into it.
-    // Resistance in kOhm and capacitance in fF of a held output under a small current step.
+    // Small-signal resistance in kΩ and capacitance in fF of a quiet output,
+    // from its response to a current step of step_ma pushed into it.
     fn step_response(runner: &Runner, cell: &CellSpec, state: &State, step_ma: f64, job: &str) -> Result<(f64, f64), String> {
-        let vdd = runner.models.vdd();
-        let ports = match &runner.models {
-            Models::Kit { kit, .. } => kit.cell(cell.name)?.ports,
+        let (ports, vdd) = match &runner.models {
+            Models::Kit { kit, preset } => (kit.cell(cell.name)?.ports, preset.vdd),
             Models::Signoff { .. } => return Err("the current step runs with the kit's models only".into()),
         };
         let deck = render(STEP_DECK, "hold_step.sp", &[

@@ -13,7 +13,6 @@ pub fn ff_from_f(farads: f64) -> f64 { farads * 1e15 }
 pub fn f_from_ff(ff: f64) -> f64 { ff * 1e-15 }
 pub fn ma_from_a(amperes: f64) -> f64 { amperes * 1e3 }
 pub fn a_from_ma(ma: f64) -> f64 { ma * 1e-3 }
-pub fn kohm_from_ohm(ohms: f64) -> f64 { ohms * 1e-3 }
 
 // Liberty, kit units of 1 ns and 1 pF
 pub fn ps_from_ns(ns: f64) -> f64 { ns * 1e3 }
@@ -35,7 +34,6 @@ mod tests {
         assert!(close(f_from_ff(30.0), 3.0e-14));
         assert!(close(ma_from_a(5.5e-5), 0.055));
         assert!(close(a_from_ma(0.055), 5.5e-5));
-        assert!(close(kohm_from_ohm(4590.0), 4.59));
     }
 
     #[test]

@@ -7,7 +7,7 @@ pub mod write;
 
 use std::path::Path;
 
-pub use parse::{parse_liberty, Group, Item};
+pub use parse::{parse_liberty, Group};
 
 // ---------------------------------------------------------------- Thresholds
 

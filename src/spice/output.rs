@@ -53,8 +53,6 @@ impl Records {
             Ok(v)
         }).collect()
     }
-
-    pub fn count(&self, key: &str) -> usize { self.all(key).count() }
 }
 
 // A wrdata file written with wr_vecnames and wr_singlescale: a header of
@@ -103,7 +101,7 @@ mod tests {
     fn records_and_empty_measurement() {
         let log = "noise\nOVX point k=0 tpd=3.7e-10 tf=4.1e-10\nOVX point k=1 tpd= tf=1e-10\nOVX done\n";
         let r = Records::parse(Path::new("d.sp"), log);
-        assert_eq!(r.count("point"), 2);
+        assert_eq!(r.all("point").count(), 2);
         let recs: Vec<_> = r.all("point").collect();
         assert_eq!(r.values(recs[0], &["tpd", "tf"]).unwrap(), vec![3.7e-10, 4.1e-10]);
         let e = r.values(recs[1], &["tpd"]).unwrap_err();

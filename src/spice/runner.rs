@@ -16,14 +16,10 @@ pub enum Models {
     // The kit's cornerMOSlv.lib section for the preset, netlists from the kit or --netlist.
     Kit { kit: Kit, preset: Preset },
     // Sign-off's model header and the netlist it supplies for one cell.
-    Signoff { header: PathBuf, netlist: PathBuf, vdd: f64 },
+    Signoff { header: PathBuf, netlist: PathBuf },
 }
 
 impl Models {
-    pub fn vdd(&self) -> f64 {
-        match self { Models::Kit { preset, .. } => preset.vdd, Models::Signoff { vdd, .. } => *vdd }
-    }
-
     // Model lines and the subcircuits of the named cells.
     pub fn header(&self, cells: &[&str]) -> Result<String, String> {
         match self {

@@ -2,15 +2,15 @@
 // verify/hold.rs    Holding model playback and fresh holding resistance
 // ----------------------------------------------------------------------------
 //
-// Runs as a sign-off bench. Three ngspice sessions on the netlist that
+// Runs as a sign-off bench. Five ngspice sessions on the netlist that
 // sign-off supplies, a fresh DC run and one transient a glitch, give two
 // figures:
 //
 //   playback_ratio    glitch peak of the playback model (the measured I(v)
 //                     curve and output capacitance) against the transistor
 //                     netlist, over the glitch allowance
-//   resistance_ratio  every resistance of holding.csv and of the Liberty
-//                     fragment against δ / |I| with the output forced to
+//   resistance_ratio  every resistance of holding.csv and of the written
+//                     Liberty against δ / |I| with the output forced to
 //                     rail ± δ·VDD, over RESISTANCE_LIMIT
 
 use std::path::{Path, PathBuf};
@@ -501,7 +501,7 @@ pub struct Report {
     pub cell:       String,
     pub playback:   Vec<Figure>,
     pub resistance: Vec<Figure>,
-    pub fragment:   PathBuf,
+    pub library:    PathBuf,
     pub liberty:    bool,
     pub open:       Vec<String>,
 }
@@ -526,9 +526,9 @@ impl Report {
         s += &format!("Holding resistance in kOhm against a fresh run on sign-off's netlist, and its ratio to the {} % limit.\n",
                       RESISTANCE_LIMIT * 100.0);
         s += &if self.liberty {
-            format!("Liberty {} compared as well.\n\n", self.fragment.display())
+            format!("Liberty {} compared as well.\n\n", self.library.display())
         } else {
-            format!("Liberty {} does not hold {}: holding.csv compared alone.\n\n", self.fragment.display(), self.cell)
+            format!("Liberty {} does not hold {}: holding.csv compared alone.\n\n", self.library.display(), self.cell)
         };
         s += &format!("{:<16} {:<6} {:<16} {:<5} {:<12} {:<18} {:>10} {:>10} {:>10}\n",
                       "cell", "output", "state", "level", "source", "point", "written", "fresh", "ratio");
@@ -567,21 +567,21 @@ pub fn evaluate_with(build: &Path, signoff: &Signoff, cell: &CellSpec, library: 
     let held = match_rows(cell, &states, &rows, &curves, &holding)?;
 
     // Written Liberty, as the tools read it
-    let fragment = match library {
+    let library = match library {
         Some(p) => p.to_path_buf(),
         None => crate::nldm::merge::lib_dir(build, preset.name).join(format!("{}.lib", crate::nldm::library_name(preset.name))),
     };
-    let text = std::fs::read_to_string(&fragment)
-        .map_err(|e| format!("{}: cannot read the written Liberty: {} (run ovnix lib first)", fragment.display(), e))?;
-    let written = parse_liberty(&text, &fragment.display().to_string())?;
+    let text = std::fs::read_to_string(&library)
+        .map_err(|e| format!("{}: cannot read the written Liberty: {} (run ovnix lib first)", library.display(), e))?;
+    let written = parse_liberty(&text, &library.display().to_string())?;
     let liberty = if written.group("cell", cell.name).is_some() {
-        Some(liberty_resistances(&text, &fragment.display().to_string(), cell)?)
+        Some(liberty_resistances(&text, &library.display().to_string(), cell)?)
     } else {
         None
     };
 
     // Sessions in parallel, one run folder a worker
-    let models = Models::Signoff { header: signoff.header.clone(), netlist: signoff.netlist.clone(), vdd };
+    let models = Models::Signoff { header: signoff.header.clone(), netlist: signoff.netlist.clone() };
     let runner = Runner::new(&signoff.dir.join("runs"), models.clone());
     let job = format!("verify-hold-{}", cell.name);
     let sessions: Vec<Session> = std::iter::once(Session::Fresh).chain((0..glitches.len()).map(Session::Glitch)).collect();
@@ -644,7 +644,7 @@ pub fn evaluate_with(build: &Path, signoff: &Signoff, cell: &CellSpec, library: 
         format!("{:<16} {:<6} {:<16} {:<5} holding.csv  open, no resistance", cell.name, cell.output, h.row.state, "open")
     }).collect();
     Ok(Report { title: format!("verify hold {} at {}", cell.name, preset), cell: cell.name.to_string(), playback, resistance,
-                fragment, liberty: liberty.is_some(), open })
+                library, liberty: liberty.is_some(), open })
 }
 
 #[cfg(test)]
