@@ -87,20 +87,42 @@ pub fn write_holding(path: &Path, rows: &[HoldRow]) -> Result<(), String> {
     write_file(path, &s)
 }
 
-pub fn read_holding(path: &Path) -> Result<Vec<HoldRow>, String> {
+// Data lines of a hold CSV file after its header, each with its line number
+// and fields. A wrong header or field count stops the reader.
+struct CsvLine { number: usize, text: String }
+
+impl CsvLine {
+    fn fields(&self) -> Vec<&str> { self.text.split(',').collect() }
+
+    fn bad(&self, path: &Path, what: &str) -> String {
+        format!("{}:{}: {}: {}", path.display(), self.number, what, self.text)
+    }
+}
+
+fn csv_lines(path: &Path, header: &str, fields: usize, what: &str) -> Result<Vec<CsvLine>, String> {
     let text = std::fs::read_to_string(path)
-        .map_err(|e| format!("{}: cannot read holding results: {} (run ovnix hold first)", path.display(), e))?;
+        .map_err(|e| format!("{}: cannot read {}: {} (run ovnix hold first)", path.display(), what, e))?;
     let mut lines = text.lines().enumerate();
     match lines.next() {
-        Some((_, h)) if h.trim() == HOLDING_HEADER => {}
-        _ => return Err(format!("{}:1: header is not '{}'", path.display(), HOLDING_HEADER)),
+        Some((_, h)) if h.trim() == header => {}
+        _ => return Err(format!("{}:1: header is not '{}'", path.display(), header)),
     }
-    let mut rows = Vec::new();
+    let mut out = Vec::new();
     for (n, line) in lines {
         if line.trim().is_empty() { continue; }
-        let bad = |what: &str| format!("{}:{}: {}: {}", path.display(), n + 1, what, line);
-        let f: Vec<&str> = line.split(',').collect();
-        if f.len() != 10 { return Err(bad("expected 10 fields")); }
+        let l = CsvLine { number: n + 1, text: line.to_string() };
+        if l.fields().len() != fields { return Err(l.bad(path, &format!("expected {} fields", fields))); }
+        out.push(l);
+    }
+    if out.is_empty() { return Err(format!("{}: no rows", path.display())); }
+    Ok(out)
+}
+
+pub fn read_holding(path: &Path) -> Result<Vec<HoldRow>, String> {
+    let mut rows = Vec::new();
+    for l in csv_lines(path, HOLDING_HEADER, 10, "holding results")? {
+        let bad = |what: &str| l.bad(path, what);
+        let f = l.fields();
         let level = Level::parse(f[4]).map_err(|e| bad(&e))?;
         let r_kohm = if level == Level::Open {
             if f[5..9].iter().any(|x| !x.is_empty()) { return Err(bad("an open output has no resistance")); }
@@ -117,7 +139,6 @@ pub fn read_holding(path: &Path) -> Result<Vec<HoldRow>, String> {
         if !(cout_ff.is_finite() && cout_ff >= 0.0) { return Err(bad("capacitance is negative")); }
         rows.push(HoldRow { preset: f[0].into(), cell: f[1].into(), output: f[2].into(), state: f[3].into(), level, r_kohm, cout_ff });
     }
-    if rows.is_empty() { return Err(format!("{}: no rows", path.display())); }
     Ok(rows)
 }
 
@@ -133,19 +154,10 @@ pub fn write_curves(path: &Path, curves: &[Curve]) -> Result<(), String> {
 }
 
 pub fn read_curves(path: &Path) -> Result<Vec<Curve>, String> {
-    let text = std::fs::read_to_string(path)
-        .map_err(|e| format!("{}: cannot read curves: {} (run ovnix hold first)", path.display(), e))?;
-    let mut lines = text.lines().enumerate();
-    match lines.next() {
-        Some((_, h)) if h.trim() == CURVES_HEADER => {}
-        _ => return Err(format!("{}:1: header is not '{}'", path.display(), CURVES_HEADER)),
-    }
     let mut out: Vec<Curve> = Vec::new();
-    for (n, line) in lines {
-        if line.trim().is_empty() { continue; }
-        let bad = |what: &str| format!("{}:{}: {}: {}", path.display(), n + 1, what, line);
-        let f: Vec<&str> = line.split(',').collect();
-        if f.len() != 7 { return Err(bad("expected 7 fields")); }
+    for l in csv_lines(path, CURVES_HEADER, 7, "curves")? {
+        let bad = |what: &str| l.bad(path, what);
+        let f = l.fields();
         let level = Level::parse(f[4]).map_err(|e| bad(&e))?;
         let v: f64 = f[5].parse().map_err(|_| bad("delta_v is not a number"))?;
         let i: f64 = f[6].parse().map_err(|_| bad("current_ma is not a number"))?;
@@ -158,7 +170,6 @@ pub fn read_curves(path: &Path) -> Result<Vec<Curve>, String> {
         if c.points.last().is_some_and(|(pv, _)| *pv >= v) { return Err(bad("delta_v does not increase")); }
         c.points.push((v, i));
     }
-    if out.is_empty() { return Err(format!("{}: no curves", path.display())); }
     Ok(out)
 }
 
