@@ -67,7 +67,10 @@ models: hold
 # ---------------------------------------------------------------- Checks
 
 # ABC mapping is a listed miss while signoff/pending holds plan:yosys-map.
+# The project's SPEF is read against the hot-slow library.
 check: lib
+	OVNIX_LIB=build/lib/hot-slow/ovnix_sg13g2_hot-slow.lib OVNIX_VERILOG=tests/cases/bus3.v OVNIX_TOP=bus3 \
+	  OVNIX_SPEF=tests/cases/bus3.spef OVNIX_NET=n7 sta -no_init -exit sta/read_spef.tcl
 	for p in $(PRESETS); do \
 	  lib=build/lib/$$p/ovnix_sg13g2_$$p.lib; \
 	  OVNIX_LIBS=$$lib sta -no_init -exit sta/read_liberty.tcl || exit 1; \

@@ -55,7 +55,10 @@ The findings of the first review are listed below in its order.
      - Each SPEF coupling capacitor stamped twice doubles z1.
      - High
      - Each unordered node pair taken once, disagreeing listings stop the run.
-     - Not built yet (SPEF reader).
+     - Test ``noise::glitch::tests::bus3_z1_hand_value``: z1 at r7:A of
+       ``tests/cases/bus3.spef`` equals Σ R·Cc in both-nets and one-net
+       form, and a disagreeing listing stops the run. ``make check`` reads
+       bus3 in OpenSTA, whose wire capacitance of n7 holds the coupling.
    * - 5
      - CI cannot finish in 60 minutes with a full characterisation.
      - High
@@ -66,7 +69,10 @@ The findings of the first review are listed below in its order.
      - Three-moment forms do not fit ideal ramps.
      - Medium
      - Aggressors driven through their driver's resistance.
-     - Not built yet (moment estimates).
+     - Test ``noise::tests::review6_rho_and_aggressor_driver``: ρ is 1.010,
+       1.029, 1.057 and 0.900 with ideal ramps, and every node has a
+       two-pole row with a 1 kΩ aggressor driver. Test
+       ``noise::tests::devgan_equals_one_moment``.
    * - 7
      - The doubled-NMOS fault had nothing to act on, since both sides read
        the kit netlist.
@@ -84,13 +90,19 @@ The findings of the first review are listed below in its order.
      - Padé systems singular on one-node victims.
      - Medium
      - Order from the numerical rank of the scaled Hankel matrix, then Routh.
-     - Not built yet (Padé model).
+     - Test ``noise::glitch::tests::pade_order_follows_nodes``: q = 1 on
+       ``one_node.spef`` and q = 2 on ``two_node.spef``. Tests
+       ``noise::pade::tests::*`` on the ladder of Asymptotic waveform
+       evaluation, Example.
    * - 10
      - Peaks taken as maximum voltage hide a held-high glitch.
      - Medium
      - Every peak is the largest abs(v(t) - v(0)) with its sign.
      - ``verify hold`` playback peaks, and the test
-       ``verify::hold::tests::peaks_keep_their_sign``.
+       ``verify::hold::tests::peaks_keep_their_sign``. Test
+       ``noise::glitch::tests::held_high_dips_below_the_rail`` gives
+       -0.240 V on the review's held-high case. The solver comparison
+       half of this case waits for ``solve``.
    * - 11
      - A missed model had no place to go but an accuracy row on the
        pending list.

@@ -189,6 +189,14 @@ pub fn weakest<'a>(rows: &'a [HoldRow], cell: &str, output: &str, level: Level) 
         .max_by(|a, b| a.r_kohm.unwrap()[0].total_cmp(&b.r_kohm.unwrap()[0]))
 }
 
+// The state with the smallest R0 at a level, which drives an aggressor's
+// fastest edge.
+pub fn strongest<'a>(rows: &'a [HoldRow], cell: &str, output: &str, level: Level) -> Option<&'a HoldRow> {
+    rows.iter()
+        .filter(|r| r.cell == cell && r.output == output && r.level == level && r.r_kohm.is_some())
+        .min_by(|a, b| a.r_kohm.unwrap()[0].total_cmp(&b.r_kohm.unwrap()[0]))
+}
+
 // ---------------------------------------------------------------- Levels
 
 // A held level lies within this share of the supply from its rail.
@@ -538,6 +546,18 @@ mod tests {
             assert_eq!(weakest(&rows, "sg13g2_nand3_1", "Y", Level::Low).unwrap().state, "A=1 B=1");
         }
         assert!(weakest(&[a], "sg13g2_nand3_1", "Y", Level::Low).is_none());
+    }
+
+    #[test]
+    fn strongest_in_both_orders() {
+        let a = row("A=1 B=0", Level::High, 3.0);
+        let b = row("A=0 B=1", Level::High, 5.0);
+        let c = row("A=1 B=1", Level::Low, 9.0);
+        for rows in [vec![a.clone(), b.clone(), c.clone()], vec![c.clone(), b.clone(), a.clone()]] {
+            assert_eq!(strongest(&rows, "sg13g2_nand3_1", "Y", Level::High).unwrap().state, "A=1 B=0");
+            assert_eq!(strongest(&rows, "sg13g2_nand3_1", "Y", Level::Low).unwrap().state, "A=1 B=1");
+        }
+        assert!(strongest(&[b], "sg13g2_nand3_1", "Y", Level::Low).is_none());
     }
 
     // ------------------------------------------------------------ Current step

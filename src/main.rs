@@ -6,9 +6,12 @@ mod cells;
 mod hold;
 mod kit;
 mod liberty;
+mod network;
 mod nldm;
+mod noise;
 mod preset;
 mod progress;
+mod spef;
 mod spice;
 mod units;
 mod verify;
@@ -67,6 +70,33 @@ enum Command {
         #[arg(long)]
         fresh: Option<PathBuf>,
     },
+    /// Glitch bound, moment estimates and waveform at every victim node
+    Glitch {
+        /// SPEF of the victim and its aggressors
+        #[arg(long)]
+        spef: PathBuf,
+        /// Victim net
+        #[arg(long)]
+        victim: String,
+        /// Victim driver as CELL:PIN (default: the *D cell of its driving connection)
+        #[arg(long)]
+        driver: Option<String>,
+        /// Aggressor slew between the kit's slew thresholds, with unit: 40ps, 0.04ns
+        #[arg(long)]
+        aggr_slew: String,
+        /// Quiet input state of the victim driver, as A=1 B=1 C=1 (default: the weakest at each level)
+        #[arg(long)]
+        state: Option<String>,
+        /// Driver of aggressors without a *D cell as CELL:PIN, or ideal for ideal ramps at every aggressor
+        #[arg(long)]
+        aggr_driver: Option<String>,
+        /// Load of output ports without *L, with unit: 5fF, 0.005pF
+        #[arg(long)]
+        port_load: Option<String>,
+        /// Write the linear network as an ngspice deck, FILE with the level before its extension when two levels run
+        #[arg(long)]
+        write_deck: Option<PathBuf>,
+    },
     /// Play models back in ngspice against the netlist that sign-off supplies
     Verify {
         #[command(subcommand)]
@@ -115,6 +145,15 @@ fn run(cli: Cli) -> Result<(), String> {
         Command::Lib { fragments, fresh } => {
             let ctx = context(&cli)?;
             nldm::merge(&ctx, fragments, fresh.as_deref())
+        }
+        Command::Glitch { spef, victim, driver, aggr_slew, state, aggr_driver, port_load, write_deck } => {
+            let ctx = context(&cli)?;
+            let request = noise::glitch::Request {
+                spef: spef.clone(), victim: victim.clone(), driver: driver.clone(), aggr_slew: aggr_slew.clone(),
+                state: state.clone(), aggr_driver: aggr_driver.clone(), port_load: port_load.clone(),
+                write_deck: write_deck.clone(),
+            };
+            noise::glitch::run(&ctx, &request)
         }
         Command::Verify { what: VerifyCommand::Hold { cell, liberty } } => {
             let ctx = context(&cli)?;

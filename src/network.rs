@@ -1,0 +1,391 @@
+// ----------------------------------------------------------------------------
+// network.rs    Coupled linear network of a victim net
+// ----------------------------------------------------------------------------
+
+use std::collections::{BTreeMap, BTreeSet, VecDeque};
+
+use crate::noise::factor::Symmetric;
+use crate::spef::{Conn, ConnKind, Direction, Net, Spef};
+
+// ---------------------------------------------------------------- Elements
+
+// Node voltages are offsets from the victim's held rail. The ramp source
+// is the one aggressor waveform that every aggressor follows.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Terminal { Ground, Source, Node(usize) }
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Kind { Resistor, Capacitor }
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Role {
+    Wire,
+    Ground,
+    Coupling,
+    Receiver,
+    Holding,
+    DriverOutput,
+    AggressorDriver,
+}
+
+// Values in kΩ and fF.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Element {
+    pub kind:  Kind,
+    pub role:  Role,
+    pub a:     Terminal,
+    pub b:     Terminal,
+    pub value: f64,
+}
+
+// A driving cell reduced to its holding resistance and output capacitance.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Drive {
+    pub r_kohm:  f64,
+    pub cout_ff: f64,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum AggressorDrive {
+    Driven(Drive),
+    Ideal,
+}
+
+// How one aggressor was driven, for the report.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Aggressor {
+    pub net:    String,
+    pub driver: String,
+    pub drive:  Option<AggressorDrive>,
+}
+
+#[derive(Debug, Clone)]
+pub struct Network {
+    pub names:      Vec<String>,
+    pub net_of:     Vec<usize>,
+    pub nets:       Vec<String>,
+    pub driver:     usize,
+    pub elements:   Vec<Element>,
+    pub aggressors: Vec<Aggressor>,
+}
+
+// ---------------------------------------------------------------- Matrices
+
+impl Network {
+    pub fn len(&self) -> usize { self.names.len() }
+
+    pub fn is_victim(&self, node: usize) -> bool { self.net_of[node] == 0 }
+
+    pub fn victim_nodes(&self) -> Vec<usize> { (0..self.len()).filter(|&k| self.is_victim(k)).collect() }
+
+    // G and g of (G + sC) x = (g + sc) u.
+    pub fn conductance(&self) -> (Symmetric, Vec<f64>) {
+        let mut g = Symmetric::new(self.len());
+        let mut source = vec![0.0; self.len()];
+        for e in self.elements.iter().filter(|e| e.kind == Kind::Resistor) {
+            stamp(&mut g, &mut source, e.a, e.b, 1.0 / e.value);
+        }
+        (g, source)
+    }
+
+    // C and c of (G + sC) x = (g + sc) u.
+    pub fn capacitance(&self) -> (Symmetric, Vec<f64>) {
+        let mut c = Symmetric::new(self.len());
+        let mut source = vec![0.0; self.len()];
+        for e in self.elements.iter().filter(|e| e.kind == Kind::Capacitor) {
+            stamp(&mut c, &mut source, e.a, e.b, e.value);
+        }
+        (c, source)
+    }
+
+    // Leaves before parents, net by net, from each net's driving end.
+    pub fn order(&self) -> Result<Vec<usize>, String> {
+        let adjacent = self.resistor_graph();
+        let mut seen = vec![false; self.len()];
+        let mut order = Vec::with_capacity(self.len());
+        let roots: Vec<usize> = self.elements.iter()
+            .filter(|e| e.kind == Kind::Resistor)
+            .filter_map(|e| match (e.a, e.b) {
+                (Terminal::Node(a), Terminal::Ground | Terminal::Source) => Some(a),
+                (Terminal::Ground | Terminal::Source, Terminal::Node(b)) => Some(b),
+                _ => None,
+            }).collect();
+        for root in roots {
+            if seen[root] { continue; }
+            let tree = breadth_first(&adjacent, root, &mut seen);
+            order.extend(tree.iter().rev().map(|(node, _)| *node));
+        }
+        if let Some(k) = (0..self.len()).find(|&k| !seen[k]) {
+            return Err(format!("node {} of net {} has no resistive path to its driver", self.names[k], self.nets[self.net_of[k]]));
+        }
+        Ok(order)
+    }
+
+    // The victim's nodes from its driver, each with its parent and the
+    // resistance to it, or None where the victim's wires hold a loop.
+    pub fn victim_tree(&self) -> Option<Vec<(usize, Option<(usize, f64)>)>> {
+        let wires: Vec<&Element> = self.elements.iter()
+            .filter(|e| e.kind == Kind::Resistor && e.role == Role::Wire)
+            .filter(|e| matches!((e.a, e.b), (Terminal::Node(a), Terminal::Node(b)) if self.is_victim(a) && self.is_victim(b)))
+            .collect();
+        let count = self.victim_nodes().len();
+        if wires.len() + 1 != count { return None; }
+        let mut seen = vec![false; self.len()];
+        let tree = breadth_first(&self.resistor_graph(), self.driver, &mut seen);
+        if tree.len() != count { return None; }
+        Some(tree)
+    }
+
+    fn resistor_graph(&self) -> Vec<Vec<(usize, f64)>> {
+        let mut adjacent = vec![Vec::new(); self.len()];
+        for e in self.elements.iter().filter(|e| e.kind == Kind::Resistor) {
+            if let (Terminal::Node(a), Terminal::Node(b)) = (e.a, e.b) {
+                adjacent[a].push((b, e.value));
+                adjacent[b].push((a, e.value));
+            }
+        }
+        adjacent
+    }
+}
+
+fn stamp(m: &mut Symmetric, source: &mut [f64], a: Terminal, b: Terminal, y: f64) {
+    match (a, b) {
+        (Terminal::Node(a), Terminal::Node(b)) => m.stamp(a, Some(b), y),
+        (Terminal::Node(a), Terminal::Ground) | (Terminal::Ground, Terminal::Node(a)) => m.stamp(a, None, y),
+        (Terminal::Node(a), Terminal::Source) | (Terminal::Source, Terminal::Node(a)) => {
+            m.stamp(a, None, y);
+            source[a] += y;
+        }
+        _ => {}
+    }
+}
+
+// Nodes in breadth-first order from a root, each with its parent and the
+// resistance to it. A parent always comes before its children.
+fn breadth_first(adjacent: &[Vec<(usize, f64)>], root: usize, seen: &mut [bool]) -> Vec<(usize, Option<(usize, f64)>)> {
+    let mut out = Vec::new();
+    let mut queue = VecDeque::from([(root, None)]);
+    seen[root] = true;
+    while let Some((node, parent)) = queue.pop_front() {
+        out.push((node, parent));
+        for &(next, r) in &adjacent[node] {
+            if !seen[next] {
+                seen[next] = true;
+                queue.push_back((next, Some((node, r))));
+            }
+        }
+    }
+    out
+}
+
+// ---------------------------------------------------------------- Assembly
+
+// What the network needs beyond the SPEF: the victim driver's model, each
+// aggressor's drive given its net and driving connection, and each
+// receiver's capacitance in fF.
+pub struct Setup<'a> {
+    pub victim:    Drive,
+    pub aggressor: &'a dyn Fn(&Net, &Conn) -> Result<AggressorDrive, String>,
+    pub receiver:  &'a dyn Fn(&Conn) -> Result<f64, String>,
+}
+
+// Two listings of one coupling agree within this share.
+pub const LISTING_AGREEMENT: f64 = 1e-6;
+
+// The connection that drives a net: an output pin or an input port.
+pub fn driving(net: &Net) -> Result<&Conn, String> {
+    if let Some(c) = net.conns.iter().find(|c| c.direction == Direction::Bidirectional) {
+        return Err(format!("net {}: bidirectional connection {} (line {}) is not modelled", net.name, c.node, c.line));
+    }
+    let drivers: Vec<&Conn> = net.conns.iter().filter(|c| is_driver(c)).collect();
+    match drivers.as_slice() {
+        [one] => Ok(one),
+        [] => Err(format!("net {} has no driving connection in its *CONN section (line {})", net.name, net.line)),
+        _ => Err(format!("net {} has {} driving connections: {}", net.name, drivers.len(),
+                         drivers.iter().map(|c| c.node.as_str()).collect::<Vec<_>>().join(", "))),
+    }
+}
+
+fn is_driver(c: &Conn) -> bool {
+    matches!((c.kind, c.direction), (ConnKind::Pin, Direction::Output) | (ConnKind::Port, Direction::Input))
+}
+
+struct Builder<'s> {
+    spef:     &'s Spef,
+    owners:   BTreeMap<String, String>,
+    nets:     Vec<String>,
+    index:    BTreeMap<String, usize>,
+    alias:    BTreeMap<String, Terminal>,
+    names:    Vec<String>,
+    net_of:   Vec<usize>,
+    elements: Vec<Element>,
+}
+
+impl Builder<'_> {
+    fn owner(&self, node: &str) -> Option<String> { self.spef.owner(&self.owners, node) }
+
+    // The terminal of a node of a network net, created on first use.
+    fn node(&mut self, net: usize, name: &str) -> Terminal {
+        if let Some(t) = self.alias.get(name) { return *t; }
+        if let Some(k) = self.index.get(name) { return Terminal::Node(*k); }
+        let k = self.names.len();
+        self.names.push(name.to_string());
+        self.net_of.push(net);
+        self.index.insert(name.to_string(), k);
+        Terminal::Node(k)
+    }
+
+    // Capacitors of no value and elements that join no unknown node are
+    // left out.
+    fn add(&mut self, kind: Kind, role: Role, a: Terminal, b: Terminal, value: f64) {
+        if a == b || !matches!(a, Terminal::Node(_)) && !matches!(b, Terminal::Node(_)) || kind == Kind::Capacitor && value == 0.0 {
+            return;
+        }
+        self.elements.push(Element { kind, role, a, b, value });
+    }
+}
+
+pub fn assemble(spef: &Spef, victim: &str, setup: &Setup) -> Result<Network, String> {
+    let victim_net = spef.find_net(victim)
+        .ok_or_else(|| format!("{}: net {} has no *D_NET", spef.source, victim))?;
+    let victim = victim_net.name.as_str();
+    let owners = spef.owners();
+    let mut b = Builder {
+        spef, owners, nets: vec![victim.to_string()], index: BTreeMap::new(), alias: BTreeMap::new(),
+        names: Vec::new(), net_of: Vec::new(), elements: Vec::new(),
+    };
+
+    // Aggressor nets, coupled by more than nothing
+    let mut aggressor_nets = BTreeSet::new();
+    for net in &spef.nets {
+        for cap in net.caps.iter().filter(|c| c.ff > 0.0) {
+            let Some(other) = &cap.other else { continue };
+            let (oa, ob) = (b.owner(&cap.node), b.owner(other));
+            for (mine, theirs) in [(&oa, &ob), (&ob, &oa)] {
+                if mine.as_deref() == Some(victim) {
+                    if let Some(t) = theirs.as_deref().filter(|t| *t != victim) { aggressor_nets.insert(t.to_string()); }
+                }
+            }
+        }
+    }
+    b.nets.extend(aggressor_nets.iter().cloned());
+
+    // Drivers, held rail for the victim and a drive for each aggressor.
+    // A net without resistors is one node, named after its driver.
+    let mut aggressors = Vec::new();
+    let victim_driver = driving(victim_net)?.node.clone();
+    for (k, name) in b.nets.clone().iter().enumerate() {
+        let net = spef.net(name).unwrap();
+        let conn = driving(net)?;
+        let own: Vec<String> = net_nodes(net).into_iter().filter(|n| b.owner(n).as_deref() == Some(name.as_str())).collect();
+        let drive = if k == 0 { None } else { Some((setup.aggressor)(net, conn)?) };
+        let t = match drive {
+            Some(AggressorDrive::Ideal) => Terminal::Source,
+            _ => b.node(k, &conn.node),
+        };
+        b.alias.insert(conn.node.clone(), t);
+        if net.res.is_empty() {
+            for n in own { b.alias.insert(n, t); }
+        }
+        match drive {
+            None => {
+                b.add(Kind::Resistor, Role::Holding, t, Terminal::Ground, setup.victim.r_kohm);
+                b.add(Kind::Capacitor, Role::DriverOutput, t, Terminal::Ground, setup.victim.cout_ff);
+            }
+            Some(AggressorDrive::Driven(d)) => {
+                b.add(Kind::Resistor, Role::AggressorDriver, t, Terminal::Source, d.r_kohm);
+                b.add(Kind::Capacitor, Role::DriverOutput, t, Terminal::Ground, d.cout_ff);
+            }
+            Some(AggressorDrive::Ideal) => {}
+        }
+        if let Some(drive) = drive {
+            aggressors.push(Aggressor { net: name.clone(), driver: conn.node.clone(), drive: Some(drive) });
+        }
+    }
+    let driver = match b.node(0, &victim_driver) {
+        Terminal::Node(k) => k,
+        _ => return Err(format!("victim driver {} is not a node", victim_driver)),
+    };
+
+    // Wires, ground capacitors and receivers
+    for (k, name) in b.nets.clone().iter().enumerate() {
+        let net = spef.net(name).unwrap();
+        for r in &net.res {
+            let (ta, tb) = (b.node(k, &r.a), b.node(k, &r.b));
+            b.add(Kind::Resistor, Role::Wire, ta, tb, r.kohm);
+        }
+        for c in net.caps.iter().filter(|c| c.other.is_none()) {
+            let t = b.node(k, &c.node);
+            b.add(Kind::Capacitor, Role::Ground, t, Terminal::Ground, c.ff);
+        }
+        for c in net.conns.iter().filter(|c| !is_driver(c)) {
+            let ff = (setup.receiver)(c).map_err(|e| format!("net {}: receiver {} (line {}): {}", name, c.node, c.line, e))?;
+            let t = b.node(k, &c.node);
+            b.add(Kind::Capacitor, Role::Receiver, t, Terminal::Ground, ff);
+        }
+    }
+
+    // Coupling capacitors, each unordered pair once. Parallel capacitors
+    // of one pair add up within a net, and every net that lists the pair
+    // must give the same sum.
+    let mut listings: BTreeMap<(String, String), Vec<(String, f64, usize)>> = BTreeMap::new();
+    for net in &spef.nets {
+        for cap in &net.caps {
+            let Some(other) = &cap.other else { continue };
+            let key = if cap.node < *other { (cap.node.clone(), other.clone()) } else { (other.clone(), cap.node.clone()) };
+            let list = listings.entry(key).or_default();
+            match list.iter_mut().find(|(n, _, _)| *n == net.name) {
+                Some(entry) => entry.1 += cap.ff,
+                None => list.push((net.name.clone(), cap.ff, cap.line)),
+            }
+        }
+    }
+    let mut undescribed = BTreeSet::new();
+    for (key, list) in &listings {
+        let (first, ff, line) = &list[0];
+        for (net, other, other_line) in &list[1..] {
+            if (ff - other).abs() > LISTING_AGREEMENT * ff.abs().max(other.abs()) {
+                return Err(format!("{}: coupling {} to {} is {} fF under net {} (line {}) and {} fF under net {} (line {})",
+                    spef.source, key.0, key.1, ff, first, line, other, net, other_line));
+            }
+        }
+        if *ff == 0.0 { continue; }
+
+        let terminals = [&key.0, &key.1].map(|n| {
+            let owner = b.owner(n);
+            (owner.as_ref().and_then(|o| b.nets.iter().position(|x| x == o)), owner.is_some())
+        });
+        let (ta, tb) = match terminals {
+            [(None, _), (None, _)] => continue,
+            [(Some(i), _), (Some(j), _)] => (b.node(i, &key.0), b.node(j, &key.1)),
+            [(Some(i), _), (None, described)] | [(None, described), (Some(i), _)] => {
+                let (mine, theirs) = if terminals[0].0.is_some() { (&key.0, &key.1) } else { (&key.1, &key.0) };
+                let t = b.node(i, mine);
+                if i == 0 && !described {
+                    undescribed.insert(theirs.clone());
+                    (t, Terminal::Source)
+                } else {
+                    (t, Terminal::Ground)
+                }
+            }
+        };
+        b.add(Kind::Capacitor, Role::Coupling, ta, tb, *ff);
+    }
+    for node in undescribed {
+        aggressors.push(Aggressor { net: String::new(), driver: node, drive: None });
+    }
+
+    let network = Network { names: b.names, net_of: b.net_of, nets: b.nets, driver, elements: b.elements, aggressors };
+    network.order()?;
+    Ok(network)
+}
+
+// Every node that a net's own entries name.
+fn net_nodes(net: &Net) -> Vec<String> {
+    let mut out: Vec<String> = net.conns.iter().map(|c| c.node.clone()).collect();
+    for c in &net.caps { out.push(c.node.clone()); out.extend(c.other.clone()); }
+    for r in &net.res { out.push(r.a.clone()); out.push(r.b.clone()); }
+    out.sort();
+    out.dedup();
+    out
+}

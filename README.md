@@ -13,6 +13,7 @@ This release builds the first part of the design.
 | `ovnix hold` | holding resistance, DC current curve and output capacitance of every quiet state of the six cells |
 | `ovnix char` | NLDM delay and slew tables, pin capacitance and a Liberty fragment per cell and preset |
 | `ovnix lib` | merges the committed Liberty fragments of a preset into one library for the tools |
+| `ovnix glitch` | Devgan bound, one-, two- and three-moment peaks and the moment-matched waveform at every node of a victim net in a SPEF |
 | `ovnix verify hold` | plays the holding model back in ngspice against the netlist that sign-off supplies, and compares every published holding resistance with a fresh run |
 
 What is not built yet stands in `signoff/pending`, one row an item with its reason.
@@ -25,6 +26,14 @@ Two commands cover a fresh machine. The first sets up, builds, runs `hold` at th
 make setup all
 make test
 ```
+
+`ovnix glitch` reads the SPEF of a victim and its neighbours, the holding results of `ovnix hold` and the merged pin capacitance file of `ovnix lib`. The example below prints both held levels of the test bus at hot-slow.
+
+```
+target/release/ovnix glitch --spef tests/cases/bus3.spef --victim n7 --aggr-slew 40ps
+```
+
+The victim driver is the `*D` cell of its driving connection, or `--driver CELL:PIN`. Aggressors are driven through the holding resistance of their own `*D` cell, or of `--aggr-driver CELL:PIN` where the SPEF names none, and `--aggr-driver ideal` makes every aggressor an ideal ramp. Receivers take `*L`, or the pin capacitance of their `*D` cell, and output ports take `--port-load`. `--write-deck FILE` writes the linear network as an ngspice deck.
 
 A full characterisation of the Liberty cells at every preset, committed under `lib/`, is `make models`. Known failing cases are ignored tests, each with its row in `signoff/pending`. `make misses` runs and prints them, and never gates.
 
@@ -53,6 +62,8 @@ The files below are written on each run. Only Liberty fragments and pin capacita
 | `build/hold/<preset>/holding.csv` | chord resistance at 0.02, 0.10, 0.20 and 0.35 of the supply, and output capacitance |
 | `build/hold/<preset>/curves.csv` | DC current curve of every quiet state, 49 points |
 | `build/char/<preset>/<cell>.lib` | Liberty fragment just built |
+| `build/glitch/<preset>/<net>.csv` | every estimate at every victim node and held level |
+| `build/glitch/<preset>/<net>.wave.csv` | moment-matched waveform of every victim node, 101 samples |
 | `build/lib/<preset>/ovnix_sg13g2_<preset>.lib` | merged library that the tools read |
 | `build/runs/<job>/<worker>/` | ngspice decks and logs, one folder a worker |
 
