@@ -277,3 +277,112 @@ below, most severe first.
      - Low
      - Sessions of fewer than two points are refused.
      - Test ``nldm::session::tests::one_point_session_refused``.
+
+5. Review of the noise core
+===========================
+
+The build of the SPEF reader, the coupled network, the Devgan bound, the
+moment estimates, the Padé waveform and ``glitch`` was read by one fresh
+reviewer in the same three passes. It ran the linear decks that ``glitch``
+writes in ngspice, 2,900 random linear trees against their exact response,
+and victims of 1,000 and 10,000 nodes. Its seven findings, and three found
+while building, are listed below, most severe first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A victim chain of 10,000 nodes gave an order-3 model with a false
+       pole of 19.9 µs and residue 4.7e-19. The time axis, set by the
+       slowest pole, spaced the 101 samples 1.59 µs apart, so every
+       waveform peak read 0 and the written deck asked for 4.8e8 steps.
+     - High
+     - The axis ends 5 coupling time constants t12 after the ramp, t12
+       being the largest over the victim's nodes. The peak search starts
+       from the earliest best sample.
+     - Tests ``noise::scale_tests::thousand_node_victim`` and
+       ``noise::scale_tests::random_tree_against_exact`` (250 nodes, every
+       waveform peak within 2 % of the exact response).
+   * - 2
+     - The linear estimates took the small-signal R0 at 0.02 of the
+       supply. On bus3 held low the glitch is 0.22 of the supply, and the
+       0.20 chord raises the three-moment peak by 7 % and the Devgan value
+       from 600.8 to 773.7 mV.
+     - Medium
+     - The chord point is chosen by the glitch at the victim driver: the
+       smallest δ of ``hold`` at or above the peak over the supply. At most
+       one pass a point. Every column uses that chord, which the report
+       names. Between points the chord errs high, toward more noise.
+     - Tests ``noise::glitch::tests::chord_point_by_glitch_size`` (just
+       past each point) and ``chord_follows_the_glitch``. The size of the
+       remaining error waits for ``verify glitch`` (row
+       ``plan:verify-glitch``).
+   * - 3
+     - The receiver scan of the printed waveform was quadratic (2.83 s of
+       5.06 s on 10,000 nodes), and so were the SPEF reader's duplicate
+       check and net lookup (12.4 s to read 40,000 nets).
+     - Medium
+     - A set of loaded nodes, and a name index in the reader.
+     - The 1,000-node run of ``doc/budget.md``.
+   * - 4
+     - Two parallel coupling capacitors of one node pair were taken as one,
+       and with unequal values the run stopped on a false disagreement.
+     - Low
+     - Capacitors of one pair add up within a net before the nets that
+       list the pair are compared.
+     - Test ``noise::glitch::tests::parallel_couplings_add_up``.
+   * - 5
+     - No test read the OpenRCX fixture, and ``sta/read_spef.tcl`` matched
+       ``*D_NET`` names without the name map.
+     - Low
+     - A test reads the fixture and runs ``glitch`` on one of its nets. The
+       script resolves ``*NAME_MAP``.
+     - Test ``noise::glitch::tests::openrcx_fixture_reads``. The script
+       passed on a copy of bus3 with n7 mapped as ``*77``. CI reads bus3
+       as written, without a name map.
+   * - 6
+     - Near ρ = 1/2 the gamma shape reaches 5e8 and the incomplete gamma
+       series did not converge, which stopped the whole net.
+     - Low
+     - Above a shape of 1e5 the Wilson and Hilferty form of the
+       distribution replaces the series.
+     - Test ``noise::sheehan::tests::large_gamma_shapes``.
+   * - 7
+     - With ideal ramps of 5 ps the order-3 waveform read up to 25 % below
+       the exact peak, and the one-moment bracket printed as -551.88 mV on
+       bus3 held low.
+     - Low
+     - None for the waveform, which is the limit of moment matching for a
+       ramp faster than t12 (Asymptotic waveform evaluation, Properties).
+       The report says at how many nodes the ramp is shorter than t12, and
+       prints the bracket as none where it bounds nothing.
+     - Test ``noise::glitch::tests::bus3_both_levels_every_column``.
+   * - 8
+     - Receivers take the pin capacitance of their cell, which only
+       sg13g2_nand3_1 has, and sg13g2_inv_1 has no holding model. Of the
+       39 nets of the OpenRCX fixture, 5 run.
+     - Medium
+     - None in this build. The Liberty of the other cells brings their pin
+       capacitance.
+     - Rows ``plan:glitch/receivers`` and ``plan:cell/sg13g2_inv_1``.
+   * - 9
+     - OpenRCX writes 116 of its 204 couplings as 0 fF. Each made its net
+       an aggressor that needed a driver model.
+     - Low
+     - A coupling of no value couples nothing and names no aggressor.
+     - Test ``noise::glitch::tests::openrcx_fixture_reads``.
+   * - 10
+     - The receiver capacitance is the charge-over-swing pin capacitance
+       of the Liberty. A quiet receiver sits at its rail, where its
+       small-signal capacitance may differ.
+     - Low
+     - None. Of rise and fall the smaller is taken, which errs toward more
+       noise.
+     - Test ``noise::glitch::tests::pin_capacitance_smaller_of_rise_and_fall``.
+       The size of the error waits for ``verify glitch``.

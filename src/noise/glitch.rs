@@ -570,7 +570,7 @@ mod tests {
         }
         assert_eq!(report.levels[0].0.state, "A=1 B=1 C=1");
         assert_eq!(report.levels[1].0.state, "A=0 B=1 C=1");
-        for word in ["Devgan mV", "one mV", "bracket", "two mV", "three mV", "wave mV", "Held low", "Held high"] {
+        for word in ["Devgan mV", "one mV", "bracket", "two mV", "three mV", "wave mV", "Held low", "Held high", "shorter than t12 at 8 of 8 nodes"] {
             assert!(report.text.contains(word), "{word}");
         }
         assert_eq!(report.rows.lines().count(), 1 + 16);

@@ -20,20 +20,29 @@ What is not built yet stands in `signoff/pending`, one row an item with its reas
 
 ## 2. Commands
 
-Two commands cover a fresh machine. The first sets up, builds, runs `hold` at the three presets, characterises the CI sample, merges the Liberty and reads it in OpenSTA and Yosys. The second runs the tests.
+Two commands cover a fresh machine. The first sets up, builds, runs `hold` at the three presets, characterises the CI sample, merges the Liberty, reads it in OpenSTA and Yosys, and reads the test SPEF `tests/cases/bus3.spef` in OpenSTA. The second runs the tests.
 
 ```
 make setup all
 make test
 ```
 
-`ovnix glitch` reads the SPEF of a victim and its neighbours, the holding results of `ovnix hold` and the merged pin capacitance file of `ovnix lib`. The example below prints both held levels of the test bus at hot-slow.
+`ovnix glitch` reads the SPEF of a victim and its neighbours, the holding results of `ovnix hold` and the merged pin capacitance file of `ovnix lib`. It prints one row per victim node for each held level, and writes the rows and waveforms under `build/glitch/`. The example below runs the test bus at hot-slow.
 
 ```
 target/release/ovnix glitch --spef tests/cases/bus3.spef --victim n7 --aggr-slew 40ps
 ```
 
-The victim driver is the `*D` cell of its driving connection, or `--driver CELL:PIN`. Aggressors are driven through the holding resistance of their own `*D` cell, or of `--aggr-driver CELL:PIN` where the SPEF names none, and `--aggr-driver ideal` makes every aggressor an ideal ramp. Receivers take `*L`, or the pin capacitance of their `*D` cell, and output ports take `--port-load`. `--write-deck FILE` writes the linear network as an ngspice deck.
+Each part of the linear network takes its model from the sources below.
+
+| Part | Model |
+|---|---|
+| victim driver | the `*D` cell of its driving connection, or `--driver CELL:PIN`, at the weakest state of each level or at `--state`. Its chord resistance from `hold` is taken at the smallest δ at or above the glitch at the driver, with its output capacitance |
+| aggressor driver | its own `*D` cell, or `--aggr-driver CELL:PIN` where the SPEF names none, at its strongest state toward the other rail, with R0 and its output capacitance. `--aggr-driver ideal` makes every aggressor an ideal ramp |
+| receiver | `*L`, or the smaller of the rise and fall pin capacitance of its `*D` cell. Output ports take `--port-load` |
+| coupling | each node pair once, to the ideal ramp where the other net has no `*D_NET` |
+
+`--write-deck FILE` writes the linear network of each level as an ngspice deck that measures the peak of every victim node.
 
 A full characterisation of the Liberty cells at every preset, committed under `lib/`, is `make models`. Known failing cases are ignored tests, each with its row in `signoff/pending`. `make misses` runs and prints them, and never gates.
 

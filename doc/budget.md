@@ -37,6 +37,19 @@ The sign-off checks took the times below in the same run.
 
 The hot-slow sample alone took 91 s of ngspice time in the `make sample` step on 2 cores in the CI run. Its first round of 511 transients took about 50 s.
 
-## 3. Scale
+## 3. Glitch against ngspice
+
+`scripts/glitch_bench.sh` runs `ovnix glitch` and ngspice on the same linear networks. Its `prepare` step writes the decks with `--write-deck`, so both sides solve one network. Each side was timed as a whole process, with its start-up, on 2026-12-20 on a machine of 8 cores, and the median of paired runs is quoted. The networks were the two cases below.
+
+| Case | Network | glitch | ngspice | Ratio |
+|---|---|---|---|---|
+| fixture | the 5 nets of the OpenRCX fixture that `glitch` runs today (parity, y[0] to y[3]) at both held levels, 10 decks | 0.086 s | 0.177 s | 0.48, median of 10 pairs |
+| tree | a victim of 1,000 nodes and three aggressor chains of 200 nodes from `scripts/tree_spef.py` (seed 1000), held low | 0.459 s | 615 s | 0.0007, median of 2 pairs |
+
+The other 34 nets of the fixture stop on receivers without pin capacitance or on sg13g2_inv_1 drivers (row `plan:glitch/receivers`), so they were not timed. On the small nets both sides spend most of their time starting. On the tree, ngspice integrates 1,627 nodes through 7.13 ns with its step bounded by the 1.33 ps print step, where `glitch` factors the conductance matrix once, without fill, and solves seven times.
+
+The two sides agree where they were compared. On the fixture net y[0] held low, ngspice gives 14.95, 18.15 and 20.54 mV at its three nodes and the waveform of `glitch` 14.99, 18.18 and 20.56 mV. On the tree with the victim's R0 of 4.586 kΩ, in a run before the chord rule of design review 5.2, ngspice gave 148.06 mV at the driver and `glitch` 148.05 mV. The tree deck of the timed runs was not compared, because each of its runs takes 10 minutes.
+
+## 4. Scale
 
 The measured figures leave room for growth. Each further Liberty cell adds its own `char` sample only if it joins the CI sample, about 100 s on 2 cores per unate cell at hot-slow. Each `verify hold` bench adds about 3 s a corner.
