@@ -4,24 +4,24 @@ Measured run counts and times of Ovnix.
 
 ## 1. Continuous integration
 
-`.ci/run` ran whole on a clean clone with an empty HOME, limited to 2 cores of this machine by `taskset -c 0,1`, on 2026-12-20. The table gives each step's start from the script's own clock. The whole run took 481 s, under the 55-minute limit that the script sets itself.
+`.ci/run` ran whole on a clean clone with an empty HOME, limited to 2 cores of this machine by `taskset -c 0,1`, on 2026-12-20, after the noise core was added. The table gives each step's start from the script's own clock. The whole run took 444 s, under the 55-minute limit that the script sets itself.
 
 | Step | Started at | Took | Content |
 |---|---|---|---|
 | setup | 0 s | 0 s | tools present, nothing installed |
-| `make test` | 0 s | 141 s | release build from a cold crate cache, 87 tests passed and 1 ignored |
-| `make misses` | 141 s | 1 s | one listed miss, as listed |
-| `make sample` | 142 s | 109 s | `hold` at three presets, `char` of sg13g2_nand3_1 at hot-slow, merge |
-| `make check` | 251 s | 2 s | OpenSTA and Yosys on three libraries |
-| `signoff run` | 253 s | 228 s | SIGNOFF PASS |
+| `make test` | 0 s | 139 s | release build from a cold crate cache, 137 tests passed and 1 ignored |
+| `make misses` | 139 s | 1 s | one listed miss, as listed |
+| `make sample` | 140 s | 86 s | `hold` at three presets, `char` of sg13g2_nand3_1 at hot-slow, merge |
+| `make check` | 226 s | 2 s | OpenSTA and Yosys on three libraries, OpenSTA on bus3.spef |
+| `signoff run` | 228 s | 216 s | SIGNOFF PASS |
 
 The sign-off checks took the times below in the same run.
 
 | Check | Took | Content |
 |---|---|---|
-| liberty, reference, logic, arcs | 20 s | one cell at three corners |
-| spec | 59 s | six `verify hold` benches at three corners, 18 runs |
-| faults | 167 s | `hold_swapped_nand3` and `nand3_xn2_long`, each rebuilt in a copy |
+| liberty, reference, logic, arcs | 30 s | one cell at three corners |
+| spec | 43 s | six `verify hold` benches at three corners, 18 runs |
+| faults | 172 s | `hold_swapped_nand3`, `nand3_xn2_long`, `devgan_parents_first` and `devgan_slope_unit`, each in a copy |
 
 ## 2. Models
 
