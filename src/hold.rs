@@ -89,17 +89,17 @@ pub fn write_holding(path: &Path, rows: &[HoldRow]) -> Result<(), String> {
 
 // Data lines of a hold CSV file after its header, each with its line number
 // and fields. A wrong header or field count stops the reader.
-struct CsvLine { number: usize, text: String }
+pub struct CsvLine { number: usize, text: String }
 
 impl CsvLine {
-    fn fields(&self) -> Vec<&str> { self.text.split(',').collect() }
+    pub fn fields(&self) -> Vec<&str> { self.text.split(',').collect() }
 
-    fn bad(&self, path: &Path, what: &str) -> String {
+    pub fn bad(&self, path: &Path, what: &str) -> String {
         format!("{}:{}: {}: {}", path.display(), self.number, what, self.text)
     }
 }
 
-fn csv_lines(path: &Path, header: &str, fields: usize, what: &str) -> Result<Vec<CsvLine>, String> {
+pub fn csv_lines(path: &Path, header: &str, fields: usize, what: &str) -> Result<Vec<CsvLine>, String> {
     let text = std::fs::read_to_string(path)
         .map_err(|e| format!("{}: cannot read {}: {} (run ovnix hold first)", path.display(), what, e))?;
     let mut lines = text.lines().enumerate();

@@ -29,26 +29,27 @@ pub struct Request {
     pub write_deck:  Option<PathBuf>,
 }
 
+// A number with one of its units, each with its factor to Ovnix units.
+fn with_unit(text: &str, units: &[(&str, f64)], what: &str) -> Result<f64, String> {
+    let t = text.trim().to_ascii_lowercase();
+    let example = units.iter().map(|(u, _)| format!("1{}", u)).collect::<Vec<_>>().join(" or ");
+    let (number, factor) = units.iter().find_map(|(u, f)| t.strip_suffix(u).map(|n| (n, *f)))
+        .ok_or_else(|| format!("{} '{}' has no unit: write it as {}", what, text, example))?;
+    let v: f64 = number.trim().parse().map_err(|_| format!("{} '{}' is not a number with its unit", what, text))?;
+    if !(v.is_finite() && v >= 0.0) { return Err(format!("{} '{}' is negative", what, text)); }
+    Ok(v * factor)
+}
+
 // A time with its unit: 40ps, 0.04ns.
 pub fn parse_time_ps(text: &str) -> Result<f64, String> {
-    let t = text.trim().to_ascii_lowercase();
-    let (number, factor) = if let Some(n) = t.strip_suffix("ps") { (n, 1.0) }
-        else if let Some(n) = t.strip_suffix("ns") { (n, 1e3) }
-        else { return Err(format!("time '{}' has no unit: write it as 40ps or 0.04ns", text)); };
-    let v: f64 = number.trim().parse().map_err(|_| format!("time '{}' is not a number of ps or ns", text))?;
-    if !(v.is_finite() && v > 0.0) { return Err(format!("time '{}' is not positive", text)); }
-    Ok(v * factor)
+    let v = with_unit(text, &[("ps", 1.0), ("ns", 1e3)], "time")?;
+    if v == 0.0 { return Err(format!("time '{}' is not positive", text)); }
+    Ok(v)
 }
 
 // A capacitance with its unit: 5fF, 0.005pF.
 pub fn parse_cap_ff(text: &str) -> Result<f64, String> {
-    let t = text.trim().to_ascii_lowercase();
-    let (number, factor) = if let Some(n) = t.strip_suffix("ff") { (n, 1.0) }
-        else if let Some(n) = t.strip_suffix("pf") { (n, 1e3) }
-        else { return Err(format!("capacitance '{}' has no unit: write it as 5fF or 0.005pF", text)); };
-    let v: f64 = number.trim().parse().map_err(|_| format!("capacitance '{}' is not a number of fF or pF", text))?;
-    if !(v.is_finite() && v >= 0.0) { return Err(format!("capacitance '{}' is negative", text)); }
-    Ok(v * factor)
+    with_unit(text, &[("ff", 1.0), ("pf", 1e3)], "capacitance")
 }
 
 // CELL:PIN, the pin being the cell's output.
@@ -90,23 +91,15 @@ fn drive_of(row: &HoldRow) -> Drive {
 // Pin capacitance of Ovnix's merged file: cell and pin to fF. Of rise and
 // fall the smaller is taken, which errs toward more noise.
 pub fn read_pincaps(path: &Path) -> Result<BTreeMap<(String, String), f64>, String> {
-    let text = std::fs::read_to_string(path)
-        .map_err(|e| format!("{}: cannot read pin capacitance: {} (run ovnix lib)", path.display(), e))?;
-    let mut lines = text.lines().enumerate();
-    match lines.next() {
-        Some((_, h)) if h.trim() == PINCAP_HEADER => {}
-        _ => return Err(format!("{}:1: header is not '{}'", path.display(), PINCAP_HEADER)),
-    }
     let mut out = BTreeMap::new();
-    for (n, line) in lines {
-        if line.trim().is_empty() { continue; }
-        let bad = |what: &str| format!("{}:{}: {}: {}", path.display(), n + 1, what, line);
-        let f: Vec<&str> = line.split(',').collect();
-        if f.len() != 5 { return Err(bad("expected 5 fields")); }
-        let rise: f64 = f[3].parse().map_err(|_| bad("capacitance is not a number"))?;
-        let fall: f64 = f[4].parse().map_err(|_| bad("capacitance is not a number"))?;
-        if !(rise > 0.0 && fall > 0.0 && rise.is_finite() && fall.is_finite()) { return Err(bad("capacitance is not positive")); }
-        out.insert((f[1].to_string(), f[2].to_string()), rise.min(fall));
+    for line in hold::csv_lines(path, PINCAP_HEADER, 5, "pin capacitance (run ovnix lib)")? {
+        let f = line.fields();
+        let value = |text: &str| -> Result<f64, String> {
+            let v: f64 = text.parse().map_err(|_| line.bad(path, "capacitance is not a number"))?;
+            if !(v.is_finite() && v > 0.0) { return Err(line.bad(path, "capacitance is not positive")); }
+            Ok(v)
+        };
+        out.insert((f[1].to_string(), f[2].to_string()), value(f[3])?.min(value(f[4])?));
     }
     Ok(out)
 }
