@@ -78,6 +78,11 @@ impl Network {
 
     pub fn victim_nodes(&self) -> Vec<usize> { (0..self.len()).filter(|&k| self.is_victim(k)).collect() }
 
+    // Another holding resistance for the victim driver.
+    pub fn set_holding(&mut self, r_kohm: f64) {
+        for e in self.elements.iter_mut().filter(|e| e.role == Role::Holding) { e.value = r_kohm; }
+    }
+
     // G and g of (G + sC) x = (g + sc) u.
     pub fn conductance(&self) -> (Symmetric, Vec<f64>) {
         let mut g = Symmetric::new(self.len());

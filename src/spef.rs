@@ -235,7 +235,6 @@ enum Section { Between, Header, NameMap, Ports, Net, Conn, Cap, Res, Induc }
 struct Reader {
     source:    String,
     design:    String,
-    divider:   Option<char>,
     delimiter: char,
     units:     [Option<f64>; 3],
     map:       BTreeMap<String, String>,
@@ -282,7 +281,6 @@ impl Reader {
                 let first = fields.first().copied().unwrap_or("");
                 match word {
                     "*DESIGN" => self.design = first.to_string(),
-                    "*DIVIDER" => self.divider = first.chars().next(),
                     "*DELIMITER" => {
                         let mut c = first.chars();
                         self.delimiter = c.next().ok_or("*DELIMITER names no character")?;
@@ -409,7 +407,7 @@ fn strip_comment(line: &str) -> &str {
 
 pub fn parse_spef(text: &str, source: &str) -> Result<Spef, String> {
     let mut r = Reader {
-        source: source.to_string(), design: String::new(), divider: None, delimiter: ':', units: [None; 3],
+        source: source.to_string(), design: String::new(), delimiter: ':', units: [None; 3],
         map: BTreeMap::new(), ports: Vec::new(), nets: Vec::new(), index: BTreeMap::new(), section: Section::Header,
     };
     let mut saw_spef = false;
@@ -435,7 +433,6 @@ pub fn parse_spef(text: &str, source: &str) -> Result<Spef, String> {
         return Err(format!("{}: the last *D_NET has no *END", source));
     }
     r.units()?;
-    let _ = r.divider;
     Ok(Spef { source: source.to_string(), design: r.design, delimiter: r.delimiter, ports: r.ports, nets: r.nets, index: r.index })
 }
 

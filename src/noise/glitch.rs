@@ -11,7 +11,7 @@ use crate::cells::CellSpec;
 use crate::hold::{self, HoldRow, Level, DELTAS};
 use crate::liberty::Thresholds;
 use crate::network::{self, AggressorDrive, Drive, Kind, Network, Role, Setup, Terminal};
-use crate::nldm::PINCAP_HEADER;
+use crate::nldm::{write_file, PINCAP_HEADER};
 use crate::preset::Preset;
 use crate::spef::{self, Conn, ConnKind, Spef};
 use crate::Context;
@@ -258,23 +258,20 @@ pub fn glitch(build: &Path, preset: &Preset, thresholds: &Thresholds, spef: &Spe
         };
 
         // Victim chord for the driver's own glitch, at most one pass a point
-        let mut passes = Vec::new();
-        for _ in 0..DELTAS.len() {
-            let drive = Drive { r_kohm: chords[held.point], cout_ff: held.cout_ff };
-            let setup = Setup { victim: drive, aggressor: &aggressor, receiver: &receiver };
-            let network = network::assemble(spef, &victim.name, &setup)?;
-            if !coupled(&network) {
-                passes.push((network, Vec::new()));
-                break;
+        let drive = Drive { r_kohm: chords[held.point], cout_ff: held.cout_ff };
+        let setup = Setup { victim: drive, aggressor: &aggressor, receiver: &receiver };
+        let mut network = network::assemble(spef, &victim.name, &setup)?;
+        let mut noise = Vec::new();
+        if coupled(&network) {
+            for _ in 0..DELTAS.len() {
+                network.set_holding(chords[held.point]);
+                noise = analyse(&network, held.swing, delta)?;
+                let at_driver = noise.iter().find(|n| n.node == network.driver).expect("the driver is a victim node");
+                let next = chord_point(at_driver.estimates.three.unwrap_or(at_driver.estimates.two), preset.vdd).max(held.point);
+                if next == held.point { break; }
+                held.point = next;
             }
-            let noise = analyse(&network, held.swing, delta)?;
-            let at_driver = noise.iter().find(|n| n.node == network.driver).expect("the driver is a victim node");
-            let next = chord_point(at_driver.estimates.three.unwrap_or(at_driver.estimates.two), preset.vdd).max(held.point);
-            passes.push((network, noise));
-            if next == held.point { break; }
-            held.point = next;
         }
-        let (network, noise) = passes.pop().expect("one pass at least");
         let drive = Drive { r_kohm: chords[held.point], cout_ff: held.cout_ff };
 
         writeln!(text, "Held {}, state {}: chord at {:.2} of the supply {:.3} kOhm, Cout {:.3} fF. Aggressors {}, slew {} ps, ramp {:.2} ps",
@@ -456,10 +453,6 @@ fn file_stem(net: &str) -> String {
     net.chars().map(|c| if c.is_ascii_alphanumeric() || c == '_' || c == '-' || c == '.' { c } else { '_' }).collect()
 }
 
-fn write_file(path: &Path, text: &str) -> Result<(), String> {
-    if let Some(dir) = path.parent() { std::fs::create_dir_all(dir).map_err(|e| format!("{}: {}", dir.display(), e))?; }
-    std::fs::write(path, text).map_err(|e| format!("{}: {}", path.display(), e))
-}
 
 #[cfg(test)]
 mod tests {
