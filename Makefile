@@ -9,15 +9,16 @@ HOLD_CELLS    := sg13g2_a21oi_1,sg13g2_nand3_1,sg13g2_mux2_1,sg13g2_xnor2_1,sg13
 LIB_CELLS     := sg13g2_a21oi_1,sg13g2_nand3_1,sg13g2_mux2_1,sg13g2_xnor2_1,sg13g2_ebufn_2,sg13g2_buf_8,sg13g2_inv_1,sg13g2_nand2_1
 SAMPLE_CELLS  := sg13g2_nand3_1,sg13g2_xnor2_1
 SAMPLE_PRESET := hot-slow
+PREDICT_SAMPLE := sg13g2_nand3_1
 
 # Netlist replacements, as --netlist CELL=FILE
 NETLISTS      :=
 
-.PHONY: all setup build test misses hold sample lib models check signoff clean
+.PHONY: all setup build test misses hold sample predict-sample lib models check signoff clean
 
 # ---------------------------------------------------------------- Main job
 
-all: sample check
+all: sample predict-sample check
 
 setup:
 	bash scripts/setup.sh
@@ -50,6 +51,14 @@ sample: hold
 	done
 	$(MAKE) lib
 
+# The glitch sample: the tables of one cell rebuilt and held to the
+# committed ones within 0.5 % or 0.5 mV.
+predict-sample: hold
+	rm -rf build/predict
+	$(OVNIX) predict --cells $(PREDICT_SAMPLE) --use $(SAMPLE_PRESET) > build/predict-sample.out
+	tail -n 25 build/predict-sample.out
+	$(OVNIX) check tables --cells $(PREDICT_SAMPLE) --use $(SAMPLE_PRESET)
+
 lib: build
 	for p in $(PRESETS); do $(OVNIX) lib --use $$p --fragments lib --fresh build/char || exit 1; done
 
@@ -66,12 +75,23 @@ models: hold
 	  done; \
 	done
 	$(MAKE) lib
+	$(OVNIX) predict --cells $(HOLD_CELLS) --use $(ALL_PRESETS) > build/predict.out
+	for p in $(PRESETS); do \
+	  mkdir -p models/$$p && rm -f models/$$p/*.glitch.csv models/$$p/*.glitch.histogram.csv && \
+	  for c in $$(echo $(HOLD_CELLS) | tr , ' '); do \
+	    cp build/predict/$$p/$$c.glitch.histogram.csv models/$$p/ || exit 1; \
+	    if [ -f build/predict/$$p/$$c.glitch.csv ]; then cp build/predict/$$p/$$c.glitch.csv models/$$p/; \
+	    else echo "models: no glitch table of $$c at $$p, list it in signoff/pending"; fi; \
+	  done; \
+	done
+	grep -A3 'Tables left out' build/predict.out || true
 
 # ---------------------------------------------------------------- Checks
 
 # Every written library: OpenSTA, Yosys linking and ABC mapping of
 # synth/map.v. The project's SPEF is read against the hot-slow library.
 check: lib
+	$(OVNIX) check benches
 	OVNIX_LIB=build/lib/hot-slow/ovnix_sg13g2_hot-slow.lib OVNIX_VERILOG=tests/cases/bus3.v OVNIX_TOP=bus3 \
 	  OVNIX_SPEF=tests/cases/bus3.spef OVNIX_NET=n7 sta -no_init -exit sta/read_spef.tcl
 	for p in $(PRESETS); do \

@@ -11,6 +11,7 @@ mod liberty;
 mod network;
 mod nldm;
 mod noise;
+mod predict;
 mod preset;
 mod progress;
 mod solve;
@@ -99,6 +100,38 @@ enum Command {
         #[arg(long)]
         write_deck: Option<PathBuf>,
     },
+    /// Glitch tables of every driven quiet state, fitted and judged at their unseen points
+    Predict {
+        /// Comma list of cells
+        #[arg(long, default_value = cells::LIBRARY)]
+        cells: String,
+    },
+    /// Glitch peak of a cell's committed tables at one point
+    Lookup {
+        /// The victim driver
+        #[arg(long)]
+        cell: String,
+        /// Coupling capacitance with unit: 10fF, 0.01pF
+        #[arg(long)]
+        cc: String,
+        /// Aggressor slew between the kit's slew thresholds, with unit: 40ps, 0.04ns
+        #[arg(long)]
+        slew: String,
+        /// Victim ground capacitance with unit: 20fF, 0.02pF
+        #[arg(long)]
+        cg: String,
+        /// Quiet input state, as A=1 B=1 C=1 (default: every state)
+        #[arg(long)]
+        state: Option<String>,
+        /// Folder of committed tables
+        #[arg(long, default_value = verify::predict::MODELS)]
+        models: PathBuf,
+    },
+    /// Checks of committed glitch tables
+    Check {
+        #[command(subcommand)]
+        what: CheckCommand,
+    },
     /// Own backward-Euler solver, then the same deck in ngspice, peak by peak
     Solve {
         /// Linear deck: R, C, V with DC, PULSE or PWL, and .tran
@@ -136,11 +169,45 @@ enum VerifyCommand {
     },
     /// Devgan bound against transistor-level runs of bus3 and the OpenRCX fixture
     Glitch,
+    /// Committed glitch tables of a cell against transistor runs at their unseen points
+    Predict {
+        /// The cell whose netlist sign-off supplies
+        #[arg(long)]
+        cell: String,
+        /// Folder of committed tables
+        #[arg(long, default_value = verify::predict::MODELS)]
+        models: PathBuf,
+    },
     /// Own solver against ngspice on every deck of a folder
     Solve {
         /// Folder of linear decks
         #[arg(long, default_value = verify::solve::DECKS)]
         decks: PathBuf,
+    },
+}
+
+#[derive(Subcommand)]
+enum CheckCommand {
+    /// Rebuilt glitch tables against the committed ones, within 0.5 % or 0.5 mV
+    Tables {
+        /// Comma list of cells
+        #[arg(long)]
+        cells: String,
+        /// Folder of committed tables
+        #[arg(long, default_value = "models")]
+        committed: PathBuf,
+        /// Folder of rebuilt tables
+        #[arg(long, default_value = "build/predict")]
+        built: PathBuf,
+    },
+    /// Every committed glitch table has a verify predict bench in the sign-off configuration
+    Benches {
+        /// Sign-off configuration
+        #[arg(long, default_value = "signoff/ovnix.toml")]
+        config: PathBuf,
+        /// Folder of committed tables
+        #[arg(long, default_value = "models")]
+        models: PathBuf,
     },
 }
 
@@ -177,6 +244,27 @@ fn run(cli: Cli) -> Result<(), String> {
         Command::Verify { what: VerifyCommand::Glitch } => {
             let ctx = context(&cli)?;
             verify::glitch::run(&ctx)
+        }
+        Command::Predict { cells } => {
+            let ctx = context(&cli)?;
+            predict::run(&ctx, &CellSpec::list(cells)?)
+        }
+        Command::Lookup { cell, cc, slew, cg, state, models } => {
+            let ctx = context(&cli)?;
+            let point = predict::canon::Point {
+                cc_ff:   noise::glitch::parse_cap_ff(cc)?,
+                slew_ps: noise::glitch::parse_time_ps(slew)?,
+                cg_ff:   noise::glitch::parse_cap_ff(cg)?,
+            };
+            predict::lookup(&ctx, &CellSpec::by_name(cell)?, models, point, state.as_deref())
+        }
+        Command::Check { what: CheckCommand::Tables { cells, committed, built } } => {
+            let ctx = context(&cli)?;
+            predict::check::run_tables(&ctx, &CellSpec::list(cells)?, committed, built)
+        }
+        Command::Check { what: CheckCommand::Benches { config, models } } => predict::check::run_benches(config, models),
+        Command::Verify { what: VerifyCommand::Predict { cell, models } } => {
+            verify::predict::run(&CellSpec::by_name(cell)?, models)
         }
         Command::Verify { what: VerifyCommand::Hold { cell, liberty } } => {
             let ctx = context(&cli)?;

@@ -183,6 +183,31 @@ fn breadth_first(adjacent: &[Vec<(usize, f64)>], root: usize, seen: &mut [bool])
     out
 }
 
+// ---------------------------------------------------------------- One node
+
+impl Network {
+    // The canonical glitch case of architecture 9.1 as a network: the
+    // driver's output held through its resistance, loaded by Cg and its
+    // output capacitance, and coupled by Cc to the ideal ramp.
+    pub fn one_node(drive: Drive, cg_ff: f64, cc_ff: f64) -> Network {
+        let out = Terminal::Node(0);
+        let element = |kind, role, b, value| Element { kind, role, a: out, b, value };
+        Network {
+            names:    vec!["out".into()],
+            net_of:   vec![0],
+            nets:     vec!["victim".into()],
+            driver:   0,
+            elements: vec![
+                element(Kind::Resistor,  Role::Holding,      Terminal::Ground, drive.r_kohm),
+                element(Kind::Capacitor, Role::DriverOutput, Terminal::Ground, drive.cout_ff),
+                element(Kind::Capacitor, Role::Ground,       Terminal::Ground, cg_ff),
+                element(Kind::Capacitor, Role::Coupling,     Terminal::Source, cc_ff),
+            ],
+            aggressors: vec![Aggressor { net: String::new(), driver: "ramp".into(), drive: Some(AggressorDrive::Ideal) }],
+        }
+    }
+}
+
 // ---------------------------------------------------------------- Assembly
 
 // What the network needs beyond the SPEF: the victim driver's model, each

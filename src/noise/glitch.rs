@@ -266,14 +266,7 @@ pub fn glitch(build: &Path, preset: &Preset, thresholds: &Thresholds, spef: &Spe
         let mut network = network::assemble(spef, &victim.name, &setup)?;
         let mut noise = Vec::new();
         if coupled(&network) {
-            for _ in 0..DELTAS.len() {
-                network.set_holding(chords[held.point]);
-                noise = analyse(&network, held.swing, delta)?;
-                let at_driver = noise.iter().find(|n| n.node == network.driver).expect("the driver is a victim node");
-                let next = chord_point(at_driver.estimates.three.unwrap_or(at_driver.estimates.two), preset.vdd).max(held.point);
-                if next == held.point { break; }
-                held.point = next;
-            }
+            noise = chord_noise(&mut network, &chords, &mut held.point, held.swing, delta, preset.vdd)?;
         }
         let drive = Drive { r_kohm: chords[held.point], cout_ff: held.cout_ff };
 
@@ -318,6 +311,24 @@ pub fn glitch(build: &Path, preset: &Preset, thresholds: &Thresholds, spef: &Spe
         levels_out.push((held, Some(network), noise));
     }
     Ok(Report { text, rows, waves, levels: levels_out })
+}
+
+// Estimates with the victim chord for the driver's own glitch: the chord
+// point rises from its start until the three-moment peak at the driver, or
+// the two-moment one where no form matches, lies within it. At most one
+// pass a point.
+pub fn chord_noise(network: &mut Network, chords: &[f64; 4], point: &mut usize, swing: f64, delta: f64, vdd: f64)
+                   -> Result<Vec<NodeNoise>, String> {
+    let mut noise = Vec::new();
+    for _ in 0..DELTAS.len() {
+        network.set_holding(chords[*point]);
+        noise = analyse(network, swing, delta)?;
+        let at_driver = noise.iter().find(|n| n.node == network.driver).expect("the driver is a victim node");
+        let next = chord_point(at_driver.estimates.three.unwrap_or(at_driver.estimates.two), vdd).max(*point);
+        if next == *point { break; }
+        *point = next;
+    }
+    Ok(noise)
 }
 
 // Some coupling capacitor joins the victim to another net or the ramp.

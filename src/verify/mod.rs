@@ -4,4 +4,5 @@
 
 pub mod glitch;
 pub mod hold;
+pub mod predict;
 pub mod solve;

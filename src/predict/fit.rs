@@ -1,0 +1,158 @@
+// ----------------------------------------------------------------------------
+// predict/fit.rs    Fit points and the capacitance correction
+// ----------------------------------------------------------------------------
+//
+// The quasi-static model misses mainly the driver's capacitance under a
+// large and fast swing (architecture 9.1). The correction gives the driver
+// Cout + c0 + c1·v, fitted to the transistor runs at points where that
+// capacitance shows: the fastest slew and the least ground capacitance.
+
+use super::canon::Point;
+use super::quasi::{self, Case, Driver};
+use super::table::Axes;
+use crate::hold::Level;
+use crate::verify::hold::allowance;
+
+pub const MAX_RUNS: usize = 4;
+
+pub const RULE: &str = "fit points by axis index (Cc, slew, Cg): (last, 0, 0) (middle, 0, 0) (last - 1, 1, 0) (last, 0, 2), middle = (count - 1) / 2 rounded down";
+
+// The fit points of a set of axes: the largest glitch, a middle coupling at
+// the same slew, the next coupling down at the next slew, and the largest
+// coupling over more ground capacitance.
+pub fn points(axes: &Axes) -> Result<Vec<Point>, String> {
+    axes.check()?;
+    let last = axes.cc_ff.len() - 1;
+    let middle = (axes.cc_ff.len() - 1) / 2;
+    let mut out: Vec<Point> = Vec::new();
+    for (i, j, k) in [(last, 0, 0), (middle, 0, 0), (last - 1, 1, 0), (last, 0, 2)] {
+        let p = axes.point(i, j, k);
+        if !out.contains(&p) { out.push(p); }
+    }
+    Ok(out)
+}
+
+// ---------------------------------------------------------------- Correction
+
+// Compass search on (c0, c1) from no correction, its steps halved when no
+// move helps, for a fixed count of rounds.
+const START_STEP: (f64, f64) = (1.0, 1.0);
+const ROUNDS:     usize      = 400;
+const LEAST_STEP: f64        = 1e-4;
+
+// One transistor run of the fit: its point and signed peak in V.
+#[derive(Debug, Clone, Copy)]
+pub struct Run {
+    pub point:      Point,
+    pub transistor: f64,
+}
+
+// What the model needs besides the correction.
+#[derive(Debug, Clone, Copy)]
+pub struct Setting<'a> {
+    pub curve:   &'a [(f64, f64)],
+    pub cout_ff: f64,
+    pub level:   Level,
+    pub vdd:     f64,
+    pub span:    f64,
+}
+
+impl Setting<'_> {
+    pub fn case(&self, p: Point) -> Case {
+        Case { cc_ff: p.cc_ff, cg_ff: p.cg_ff, cout_ff: self.cout_ff, delta_ps: p.slew_ps / self.span, vdd: self.vdd }
+    }
+
+    pub fn peak(&self, p: Point, c0_ff: f64, c1_ff: f64) -> Result<f64, String> {
+        quasi::peak(&self.case(p), &Driver { points: self.curve, c0_ff, c1_ff }, self.level)
+    }
+}
+
+// The sum of squared errors over their allowance of a correction at the
+// fit runs, or infinity where the corrected driver leaves its floor.
+pub fn squares(setting: &Setting, runs: &[Run], c0_ff: f64, c1_ff: f64) -> f64 {
+    let mut sum = 0.0;
+    for r in runs {
+        match setting.peak(r.point, c0_ff, c1_ff) {
+            Ok(v) => sum += ((v - r.transistor) / allowance(r.transistor)).powi(2),
+            Err(_) => return f64::INFINITY,
+        }
+    }
+    sum
+}
+
+// The correction (c0 in fF, c1 in fF/V) of least squares.
+pub fn correct(setting: &Setting, runs: &[Run]) -> Result<(f64, f64), String> {
+    if runs.is_empty() || runs.len() > MAX_RUNS {
+        return Err(format!("{} fit runs, from 1 to {} expected", runs.len(), MAX_RUNS));
+    }
+    let mut at = (0.0, 0.0);
+    let mut best = squares(setting, runs, at.0, at.1);
+    if !best.is_finite() {
+        return Err("the uncorrected model fails at the fit points".into());
+    }
+    let mut step = START_STEP;
+    for _ in 0..ROUNDS {
+        let mut moved = false;
+        for (a, b) in [(1.0, 0.0), (-1.0, 0.0), (0.0, 1.0), (0.0, -1.0), (1.0, 1.0), (1.0, -1.0), (-1.0, 1.0), (-1.0, -1.0)] {
+            let next = (at.0 + a * step.0, at.1 + b * step.1);
+            let cost = squares(setting, runs, next.0, next.1);
+            if cost < best { best = cost; at = next; moved = true; }
+        }
+        if !moved {
+            step = (step.0 / 2.0, step.1 / 2.0);
+            if step.0 < LEAST_STEP { break; }
+        }
+    }
+    Ok(at)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    // The worst error over its allowance at the fit runs.
+    fn worst(setting: &Setting, runs: &[Run], c0_ff: f64, c1_ff: f64) -> Result<f64, String> {
+        let mut worst = 0.0f64;
+        for r in runs {
+            worst = worst.max((setting.peak(r.point, c0_ff, c1_ff)? - r.transistor).abs() / allowance(r.transistor));
+        }
+        Ok(worst)
+    }
+
+    #[test]
+    fn rule_is_fixed_and_at_most_four() {
+        let axes = Axes::standard();
+        let a = points(&axes).unwrap();
+        let b = points(&axes.clone()).unwrap();
+        assert_eq!(a, b);
+        assert_eq!(a.len(), 4);
+        assert!(a.len() <= MAX_RUNS);
+        let texts: Vec<String> = a.iter().map(|p| p.text()).collect();
+        assert_eq!(texts, ["(50, 20, 2)", "(5, 20, 2)", "(28, 35, 2)", "(50, 20, 10)"]);
+
+        // The smallest axes the lookup takes, where two rule points meet
+        let small = Axes { cc_ff: vec![1.0, 2.0, 3.0, 4.0], slew_ps: vec![10.0, 20.0, 30.0, 40.0], cg_ff: vec![1.0, 2.0, 3.0, 4.0] };
+        let p = points(&small).unwrap();
+        assert!(p.len() <= MAX_RUNS && p.len() >= 3);
+        assert!(points(&Axes { cc_ff: vec![1.0, 2.0, 3.0], ..small }).is_err());
+    }
+
+    // A straight curve against transistor peaks made by the same model with
+    // a known correction: the search finds peaks within a hair of them.
+    #[test]
+    fn correction_recovers_known_capacitance() {
+        let curve = vec![(0.0, 0.0), (0.2, 0.04), (0.6, 0.07), (1.03, 0.08)];
+        let setting = Setting { curve: &curve, cout_ff: 4.6, level: Level::Low, vdd: 1.08, span: 0.6 };
+        let runs: Vec<Run> = points(&Axes::standard()).unwrap().into_iter()
+            .map(|p| Run { point: p, transistor: setting.peak(p, -0.8, 0.9).unwrap() }).collect();
+        let (c0, c1) = correct(&setting, &runs).unwrap();
+        assert!(worst(&setting, &runs, c0, c1).unwrap() < 0.01, "{c0} {c1}");
+        assert!((c0 + 0.8).abs() < 0.05 && (c1 - 0.9).abs() < 0.05, "{c0} {c1}");
+        assert!(worst(&setting, &runs, 0.0, 0.0).unwrap() > 0.1);
+
+        // No runs, or more than four, fail
+        assert!(correct(&setting, &[]).is_err());
+        let five = [runs[0], runs[1], runs[2], runs[3], runs[0]];
+        assert!(correct(&setting, &five).is_err());
+    }
+}
