@@ -52,8 +52,9 @@ sample: hold
 	$(MAKE) lib
 
 # The glitch sample: the tables of one cell rebuilt and held to the
-# committed ones within 0.5 % or 0.5 mV.
-predict-sample: hold
+# committed ones within 0.5 % or 0.5 mV. It reads the holding results of
+# make hold, which make sample has run.
+predict-sample: build
 	rm -rf build/predict
 	$(OVNIX) predict --cells $(PREDICT_SAMPLE) --use $(SAMPLE_PRESET) > build/predict-sample.out
 	tail -n 25 build/predict-sample.out

@@ -708,3 +708,92 @@ listed below, most severe first.
      - Low
      - Rewritten with this build.
      - This commit.
+
+9. Review of the glitch surrogate
+=================================
+
+The glitch surrogate of architecture 9.1 was built in three steps, each
+measured before the next: the quasi-static model against transistor runs,
+the correction, and the table lookup. The findings below came from those
+measurements while building. The findings of the fresh reviewer follow in
+section 9.2.
+
+9.1 Findings while building
+---------------------------
+
+The exploration runs named below compared the model with ngspice at 64
+points a state (Cc 1, 5, 20 and 50 fF, slew 20, 60, 200 and 1000 ps, Cg 2,
+10, 50 and 200 fF) for the weakest state of each level of all eight cells
+at three presets. They are not committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Trilinear lookup of the peak's logarithm on axes of six or seven
+       points missed the quasi-static model itself by up to 2.5 of the
+       allowance between grid points (sg13g2_inv_1 held low at hot-slow,
+       3,000 random points).
+     - High
+     - Axes of 8, 8 and 7 points. Each grid peak becomes the resistance
+       that gives it through the linear one-node formula, and that
+       resistance's logarithm is interpolated by cubic Lagrange
+       polynomials in the logarithm of each axis. The same check then
+       gave 0.04 to 0.21.
+     - Tests ``predict::table::tests::lookup_off_grid_and_in_last_intervals``
+       and ``stencil_weights_are_cubic``, and the unseen points of every
+       ``verify predict`` bench.
+   * - 2
+     - A correction of Cout and of the driver's current, fitted at fast
+       slews, spoiled slow ones: sg13g2_nand3_1 held low at hot-slow went
+       from 0.66 to 0.81 of the allowance at (50, 1000, 2). At slow slews
+       the DC curve alone is right.
+     - High
+     - The correction is a driver capacitance alone, Cout + c0 + c1·v,
+       which acts only where the swing is fast. Over the exploration
+       points it brought sg13g2_buf_8 held low from 1.67 to 0.37.
+     - ``verify predict`` at every corner: worst 0.29 over the 114
+       tables.
+   * - 3
+     - The first fit searched the least worst error. Its compass search
+       stalled at the kinks of that measure and left c0 at whole steps:
+       a known correction of (-0.8 fF, 0.9 fF/V) came back as (-1, 1.67).
+     - Medium
+     - The fit takes the least squares of the errors over their
+       allowance, which is smooth.
+     - Test ``predict::fit::tests::correction_recovers_known_capacitance``.
+   * - 4
+     - The table's file held the slew span as 0.6000000000000001 and
+       peaks to 0.1 µV, so the judged tables differed from the written
+       ones in their last digits.
+     - Low
+     - Supply and span are rounded before use, and ``predict`` judges
+       the tables as parsed back from their own text.
+     - ``make predict-sample`` in CI: every rebuilt entry equals the
+       committed one.
+   * - 5
+     - The listed miss ``plan:case/hold-fast-buf8`` is a 32 ps full ramp,
+       a 19.2 ps slew, below the table's slew axis of 20 to 1000 ps.
+     - Low
+     - The unseen point of sg13g2_buf_8 held low at hot-slow is
+       (50 fF, 32 ps slew, 2 fF). The table gives 266.64 mV against
+       263.68 mV at transistor level (0.22), the uncorrected moment
+       estimate 344.58 mV (6.14). The holding model of ``verify hold``
+       keeps its miss.
+     - ``verify predict`` bench ``predict_buf_8`` at hot-slow, and the
+       ignored test ``verify::hold::tests::fast_aggressor_on_buf8``.
+   * - 6
+     - The issue places the Devgan bound against the canonical cases in
+       ``verify glitch``. Those cases run in ``verify predict``.
+     - Low
+     - ``verify predict`` prints the bound of the one-node case beside
+       every unseen point and gives ``bound_exceedance_ratio`` to a
+       stretch row, so the bound meets the same transistor runs without
+       running them twice. No canonical case exceeds it (largest 0.9994).
+     - Stretch rows ``predict_bound_*``.

@@ -355,7 +355,29 @@ pub fn read_hold_log(text: &str) -> Option<Hold> {
     Some(Hold { cell: head.0, corner: head.1, playback: figure("playback_ratio"), resistance: figure("resistance_ratio") })
 }
 
-fn read_holds(spec: &Path) -> Result<Vec<Hold>, String> {
+// The log of one verify predict run: its cell, corner and worst table
+// error over its allowance.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Glitch {
+    pub cell:   String,
+    pub corner: String,
+    pub worst:  Option<String>,
+}
+
+pub fn read_predict_log(text: &str) -> Option<Glitch> {
+    let (cell, corner) = text.lines().find_map(|l| {
+        let (cell, rest) = l.strip_prefix("verify predict ")?.split_once(" at ")?;
+        let corner = rest.split_whitespace().next()?;
+        (!cell.contains(':')).then(|| (cell.trim().to_string(), corner.to_string()))
+    })?;
+    let worst = text.lines().find_map(|l| {
+        let (k, v) = l.split_once('=')?;
+        (k.trim() == "worst_ratio").then(|| v.trim().to_string())
+    });
+    Some(Glitch { cell, corner, worst })
+}
+
+fn read_holds(spec: &Path) -> Result<(Vec<Hold>, Vec<Glitch>), String> {
     let sorted = |dir: &Path| -> Result<Vec<PathBuf>, String> {
         let mut v: Vec<PathBuf> = std::fs::read_dir(dir).map_err(|e| format!("{}: {}", dir.display(), e))?
             .filter_map(|e| e.ok().map(|e| e.path())).filter(|p| p.is_dir()).collect();
@@ -363,22 +385,35 @@ fn read_holds(spec: &Path) -> Result<Vec<Hold>, String> {
         Ok(v)
     };
     let mut holds = Vec::new();
+    let mut glitches = Vec::new();
     for bench in sorted(spec)? {
         for corner in sorted(&bench)? {
             let log = corner.join("command.log");
             let Ok(text) = std::fs::read_to_string(&log) else { continue };
-            let Some(hold) = read_hold_log(&text) else { continue };
             let folder = corner.file_name().and_then(|n| n.to_str()).unwrap_or("");
-            if hold.corner != folder {
-                return Err(format!("{}: verify hold ran at {} in the folder of {}", log.display(), hold.corner, folder));
+            let (ran, what) = if let Some(hold) = read_hold_log(&text) {
+                let ran = hold.corner.clone();
+                holds.push(hold);
+                (ran, "verify hold")
+            } else if let Some(glitch) = read_predict_log(&text) {
+                let ran = glitch.corner.clone();
+                glitches.push(glitch);
+                (ran, "verify predict")
+            } else {
+                continue;
+            };
+            if ran != folder {
+                return Err(format!("{}: {} ran at {} in the folder of {}", log.display(), what, ran, folder));
             }
-            holds.push(hold);
         }
     }
     if holds.is_empty() {
         return Err(format!("{}: section spec has no verify hold output", spec.display()));
     }
-    Ok(holds)
+    if glitches.is_empty() {
+        return Err(format!("{}: section spec has no verify predict output", spec.display()));
+    }
+    Ok((holds, glitches))
 }
 
 // ---------------------------------------------------------------- Liberty
@@ -505,6 +540,7 @@ pub struct Row {
     pub median:     String,
     pub playback:   String,
     pub resistance: String,
+    pub glitch:     String,
 }
 
 fn corner_rank(corner: &str) -> usize {
@@ -521,7 +557,7 @@ fn shown(item: Option<&ArcItem>) -> String {
     }
 }
 
-pub fn rows(report: &Report, libraries: &BTreeMap<String, BTreeMap<String, String>>, holds: &[Hold], left: &[LeftOut]) -> Vec<Row> {
+pub fn rows(report: &Report, libraries: &BTreeMap<String, BTreeMap<String, String>>, holds: &[Hold], glitches: &[Glitch], left: &[LeftOut]) -> Vec<Row> {
     // Cells and corners
     let mut cells: Vec<String> = Vec::new();
     let mut corners: Vec<String> = Vec::new();
@@ -534,6 +570,7 @@ pub fn rows(report: &Report, libraries: &BTreeMap<String, BTreeMap<String, Strin
     }
     for a in &report.arcs { add(&a.cell, &a.corner) }
     for h in holds { add(&h.cell, &h.corner) }
+    for g in glitches { add(&g.cell, &g.corner) }
     for l in left { add(&l.cell, &l.corner) }
     for corner in report.medians.keys() {
         if !corners.iter().any(|c| c == corner) { corners.push(corner.clone()) }
@@ -550,6 +587,8 @@ pub fn rows(report: &Report, libraries: &BTreeMap<String, BTreeMap<String, Strin
                 .map(|m| format!("{:.2} % {}", m.pct, m.netlist)).unwrap_or_else(|| "not compared".into());
             let playback = hold.map(|h| h.playback.clone().unwrap_or_else(|| "no figure".into())).unwrap_or_else(|| "no bench".into());
             let resistance = hold.map(|h| h.resistance.clone().unwrap_or_else(|| "no figure".into())).unwrap_or_else(|| "no bench".into());
+            let glitch = glitches.iter().find(|g| &g.cell == cell && &g.corner == corner)
+                .map(|g| g.worst.clone().unwrap_or_else(|| "no figure".into())).unwrap_or_else(|| "no bench".into());
             let types = libraries.get(corner).and_then(|l| l.get(cell));
             let (arc_types, delay, slew, median) = if left.iter().any(|l| &l.cell == cell && &l.corner == corner) {
                 ("left out, section 4".to_string(), "left out".to_string(), "left out".to_string(), "left out".to_string())
@@ -559,7 +598,7 @@ pub fn rows(report: &Report, libraries: &BTreeMap<String, BTreeMap<String, Strin
             } else {
                 ("no Liberty".to_string(), "no Liberty".to_string(), "no Liberty".to_string(), "no Liberty".to_string())
             };
-            rows.push(Row { cell: cell.clone(), corner: corner.clone(), arc_types, delay, slew, median, playback, resistance });
+            rows.push(Row { cell: cell.clone(), corner: corner.clone(), arc_types, delay, slew, median, playback, resistance, glitch });
         }
     }
     rows
@@ -752,6 +791,7 @@ pub fn render(report: &Report, record: &Record, report_shown: &str, rows: &[Row]
         vec!["Kit median".to_string(), "median error of delays and slews against the kit's tables of that corner, over every cell of the library, and the netlist compared".to_string(), "figures of the reference check".to_string()],
         vec!["Playback".to_string(), "playback_ratio of `verify hold`, glitch peak error over 5 % or 5 mV, worst state".to_string(), "bench output of the spec check".to_string()],
         vec!["Resistance".to_string(), "resistance_ratio of `verify hold`, holding resistance against a fresh run over 1 %".to_string(), "bench output of the spec check".to_string()],
+        vec!["Glitch table".to_string(), "worst_ratio of `verify predict`, glitch table error at its unseen points over 5 % or 5 mV, worst table".to_string(), "bench output of the spec check".to_string()],
     ];
     s += &table(&["Column", "Figure", "Source"], &figures);
     s += "\n";
@@ -778,7 +818,7 @@ pub fn render(report: &Report, record: &Record, report_shown: &str, rows: &[Row]
         }
         s += "\n";
     }
-    s += "\nA ratio of 1 is the edge of its allowance. Playback and resistance ratios are taken as `verify hold` printed them, as sign-off takes them. ";
+    s += "\nA ratio of 1 is the edge of its allowance. Playback, resistance and glitch table ratios are taken as `verify hold` and `verify predict` printed them, as sign-off takes them. ";
     s += "A plain netlist is the kit's SPICE netlist without extraction.\n\n";
 
     // Cells
@@ -786,9 +826,9 @@ pub fn render(report: &Report, record: &Record, report_shown: &str, rows: &[Row]
     s += "The table gives one row per cell and preset.\n\n";
     let body: Vec<Vec<String>> = rows.iter().map(|r| vec![
         format!("`{}`", r.cell), r.corner.clone(), r.arc_types.clone(), r.delay.clone(), r.slew.clone(),
-        r.median.clone(), r.playback.clone(), r.resistance.clone(),
+        r.median.clone(), r.playback.clone(), r.resistance.clone(), r.glitch.clone(),
     ]).collect();
-    s += &table(&["Cell", "Preset", "Arc types", "Delay", "Slew", "Kit median", "Playback", "Resistance"], &body);
+    s += &table(&["Cell", "Preset", "Arc types", "Delay", "Slew", "Kit median", "Playback", "Resistance", "Glitch table"], &body);
     s += "\n";
 
     // Left out
@@ -850,7 +890,7 @@ pub fn run(report_path: &Path, out: &Path) -> Result<(), String> {
     let report = read_report(&json, &shown)?;
 
     // Verify output and Liberty
-    let holds = read_holds(&report_path.with_file_name("spec"))?;
+    let (holds, glitches) = read_holds(&report_path.with_file_name("spec"))?;
     let libraries = libraries(&report, &root)?;
 
     // Pending
@@ -874,7 +914,7 @@ pub fn run(report_path: &Path, out: &Path) -> Result<(), String> {
 
     // Datasheet
     let record = record(report_path, &report, &root, out)?;
-    let rows = rows(&report, &libraries, &holds, &left);
+    let rows = rows(&report, &libraries, &holds, &glitches, &left);
     let unbuilt = unbuilt(&rows, &pending);
     let sheet = render(&report, &record, &shown, &rows, &left, &unbuilt);
 
@@ -1037,6 +1077,9 @@ mod tests {
         std::fs::create_dir_all(&bench).unwrap();
         std::fs::create_dir_all(root.join("build/lib/hot-slow")).unwrap();
         std::fs::write(bench.join("command.log"), "verify hold sg13g2_nand3_1 at hot-slow (mos_ss, 125 C, 1.08 V)\nplayback_ratio = 0.3508\n").unwrap();
+        let predict = run_dir.join("spec/predict_nand3_1/hot-slow");
+        std::fs::create_dir_all(&predict).unwrap();
+        std::fs::write(predict.join("command.log"), "verify predict sg13g2_nand3_1 at hot-slow (mos_ss, 125 C, 1.08 V): 8 of x\nworst_ratio = 0.1292\n").unwrap();
         std::fs::write(root.join("build/lib/hot-slow/ovnix_sg13g2_hot-slow.lib"), "library (x) {\n  cell (sg13g2_nand3_1) { area : 1; }\n}\n").unwrap();
         std::fs::write(run_dir.join("report.json"), SYNTHETIC).unwrap();
         let out = root.join("doc/coverage.md");
@@ -1052,7 +1095,8 @@ mod tests {
         let mut libraries = BTreeMap::new();
         libraries.insert("hot-slow".to_string(), BTreeMap::from([("sg13g2_nand3_1".to_string(), "3 combinational negative_unate".to_string())]));
         let holds = vec![Hold { cell: "sg13g2_nand3_1".into(), corner: "hot-slow".into(), playback: Some("0.3508".into()), resistance: Some("0.0310".into()) }];
-        let rows = rows(&report, &libraries, &holds, &[]);
+        let glitches = vec![Glitch { cell: "sg13g2_nand3_1".into(), corner: "hot-slow".into(), worst: Some("0.1292".into()) }];
+        let rows = rows(&report, &libraries, &holds, &glitches, &[]);
 
         // Hand values: B-Y delay 10 ps over 5 % of 310 ps is 0.645,
         // above A-Y at 1.5 ps over 2.5 ps. Slew 1 ps over the 2 ps floor.
@@ -1062,16 +1106,17 @@ mod tests {
         assert_eq!(row.delay, "0.645 `B-Y/rise/between`");
         assert_eq!(row.slew, "0.500 `A-Y/fall`");
         assert_eq!(row.median, "3.47 % plain");
-        assert_eq!((row.playback.as_str(), row.resistance.as_str()), ("0.3508", "0.0310"));
+        assert_eq!((row.playback.as_str(), row.resistance.as_str(), row.glitch.as_str()), ("0.3508", "0.0310", "0.1292"));
 
         // The second corner has a reference figure and no Liberty
         assert_eq!(rows.len(), 2);
         assert_eq!((rows[1].corner.as_str(), rows[1].arc_types.as_str(), rows[1].playback.as_str()), ("typical", "no Liberty", "no bench"));
         assert_eq!(rows[1].median, "no Liberty");
+        assert_eq!(rows[1].glitch, "no bench");
 
         // A pending row leaves the first out
         let left = vec![LeftOut { cell: "sg13g2_nand3_1".into(), corner: "hot-slow".into(), key: "k".into(), reason: "r".into() }];
-        let rows = super::rows(&report, &libraries, &holds, &left);
+        let rows = super::rows(&report, &libraries, &holds, &glitches, &left);
         assert_eq!((rows[0].arc_types.as_str(), rows[0].delay.as_str(), rows[0].playback.as_str()), ("left out, section 4", "left out", "0.3508"));
     }
 
@@ -1084,6 +1129,12 @@ mod tests {
         assert_eq!(read_hold_log("verify glitch hot-slow: bus3 n7 held low done, 1/12\nexceedance_ratio = 1.5\n"), None);
         let cut = read_hold_log("verify hold sg13g2_buf_8 at typical (mos_tt, 27 C, 1.2 V)\nplayback_ratio = 0.3\n").unwrap();
         assert_eq!(cut.resistance, None);
+
+        // verify predict
+        let g = read_predict_log("verify predict sg13g2_buf_8: 0/15\nverify predict sg13g2_buf_8 at cold-fast (mos_ff, -40 C, 1.32 V): 2 of models\nworst_ratio = 0.0724\n").unwrap();
+        assert_eq!(g, Glitch { cell: "sg13g2_buf_8".into(), corner: "cold-fast".into(), worst: Some("0.0724".into()) });
+        assert_eq!(read_predict_log(log), None);
+        assert_eq!(read_predict_log("verify predict sg13g2_inv_1 at hot-slow (x)\n").unwrap().worst, None);
     }
 
     #[test]

@@ -14,17 +14,21 @@ This release builds the first part of the design.
 | `ovnix char` | NLDM delay and slew tables, pin capacitance and a Liberty fragment per cell and preset |
 | `ovnix lib` | merges the committed Liberty fragments of a preset into one library for the tools |
 | `ovnix glitch` | Devgan bound, one-, two- and three-moment peaks and the moment-matched waveform at every node of a victim net in a SPEF |
+| `ovnix predict` | a glitch table for every driven quiet state of each cell and preset, fitted to at most four transistor runs and judged at fixed unseen points |
+| `ovnix lookup` | the glitch peak of a cell's committed tables at one point |
+| `ovnix check` | the rebuilt glitch tables of the CI sample against the committed ones, and a sign-off bench for every committed table |
 | `ovnix solve` | integrates a linear deck by its own backward-Euler solver, runs the same deck in ngspice, and compares the peaks of every printed node |
 | `ovnix coverage` | writes the coverage datasheet `doc/coverage.md` from sign-off's report and the `verify` output it holds |
 | `ovnix verify hold` | plays the holding model back in ngspice against the netlist that sign-off supplies, and compares every published holding resistance with a fresh run |
 | `ovnix verify solve` | runs `solve` on every deck of `tests/cases/decks/` and prints the worst peak difference over its allowance |
 | `ovnix verify glitch` | runs bus3 and the OpenRCX fixture at transistor level with the kit's cells as drivers, and lists every node whose peak exceeds the Devgan bound |
+| `ovnix verify predict` | runs the unseen points of a cell's committed glitch tables on the netlist that sign-off supplies, with the moment estimates and the Devgan bound beside |
 
 What is not built yet stands in `signoff/pending`, one row an item with its reason.
 
 ## 2. Commands
 
-Two commands cover a fresh machine. The first sets up, builds, runs `hold` at the three presets, characterises the CI sample, merges the Liberty, reads it in OpenSTA and Yosys, maps `synth/map.v` onto every library with Yosys's ABC, and reads the test SPEF `tests/cases/bus3.spef` in OpenSTA. The second runs the tests.
+Two commands cover a fresh machine. The first sets up, builds, runs `hold` at the three presets, characterises the CI sample, rebuilds the glitch tables of sg13g2_nand3_1 at hot-slow and compares them with the committed ones, merges the Liberty, reads it in OpenSTA and Yosys, maps `synth/map.v` onto every library with Yosys's ABC, and reads the test SPEF `tests/cases/bus3.spef` in OpenSTA. The second runs the tests.
 
 ```
 make setup all
@@ -70,7 +74,27 @@ The decks of `tests/cases/decks/` are hand-written cases of the reference docume
 
 Every table has a template of its own shape that carries its indices. Every timing group that drives a level carries `steady_state_resistance_high` and `_low`, the largest R0 from `hold` over the quiet states its `when` allows. The pin capacitance file holds one row per input pin, and for a three-state output one row per quiet state and bias with its driver off, at both rails and mid-supply. The Liberty gives the open output no capacitance, because OpenSTA would add it to the cell's own load, which the tables already hold (design review section 8). A cell or preset whose tables miss their limit is not written, and stands in `signoff/pending` with its error: sg13g2_ebufn_2 at hot-slow is the one such case.
 
-A full characterisation of the Liberty cells at every preset, committed under `lib/`, is `make models`. Known failing cases are ignored tests, each with its row in `signoff/pending`. `make misses` runs and prints them, and never gates.
+`ovnix predict` builds one glitch table for each cell, driven quiet state and preset. The canonical case is the cell's output loaded by Cg and coupled by Cc to an ideal ramp toward the other rail. The table's axes follow the steps below.
+
+| Axis | Points |
+|---|---|
+| coupling capacitance Cc | 1, 1.75, 3, 5, 9, 16, 28 and 50 fF |
+| aggressor slew S, 20 % to 80 %, a straight ramp of full time S / 0.6 | 20, 35, 60, 100, 175, 300, 550 and 1000 ps |
+| victim ground capacitance Cg | 2, 5, 10, 20, 50, 100 and 200 fF |
+
+Each table is built in three steps.
+
+1. The base value is the one-node quasi-static model C dv/dt = Cc du/dt − I(v) on the whole DC current curve of `hold`, solved exactly on each straight piece of the curve. Its peak is the offset at the end of the ramp.
+2. The correction gives the driver the capacitance Cout + c0 + c1·v under a swing v. c0 and c1 are fitted by least squares to four transistor runs at fixed points of the axes: (50, 20, 2), (5, 20, 2), (28, 35, 2) and (50, 20, 10) in fF, ps and fF. The rule, the runs and the fitted values are written in the table's file.
+3. The table is judged at the unseen points of `tests/cases/predict/unseen.csv`: one off the grid in each axis, one in the last interval of each axis, one off the grid in every axis, and the design review's cases. A table whose worst error exceeds 5 % of the transistor peak or 5 mV is not written, and must be listed in `signoff/pending`.
+
+The report prints every unseen point with the transistor peak, the table's peak and the uncorrected moment estimate of the same one-node case with the chord that `glitch` chooses, and per table the worst error of the table and of the one-, two- and three-moment forms, with a histogram of the signed errors. Tables go to `build/predict/<preset>/<cell>.glitch.csv` with the histogram and the report beside them. A table is looked up by cubic interpolation in the logarithm of each axis of the effective resistance that gives each grid peak through the linear one-node formula, and a point outside the table is an error. The example below reads the committed tables.
+
+```
+target/release/ovnix lookup --cell sg13g2_nand3_1 --cc 50fF --slew 450ps --cg 2fF --state "A=1 B=1 C=1"
+```
+
+A full characterisation of the Liberty cells and glitch tables at every preset, committed under `lib/` and `models/`, is `make models`. Known failing cases are ignored tests, each with its row in `signoff/pending`. `make misses` runs and prints them, and never gates.
 
 ## 3. Presets
 
@@ -86,17 +110,18 @@ The presets follow section 2.3 of the architecture. Each names a process section
 
 Ovnix needs Rust, ngspice 45, OpenSTA (`sta`), Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `scripts/setup.sh` installs the Debian packages it uses and stops with a plain message when another tool is missing.
 
-`signoff run signoff/ovnix.toml` is the project's sign-off. It simulates the written Liberty again in ngspice, compares it with the kit's tables, runs the `verify` benches and plants the faults under `tests/faults/`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+`signoff run signoff/ovnix.toml` is the project's sign-off. It simulates the written Liberty again in ngspice, compares it with the kit's tables, runs the `verify` benches and plants the faults under `tests/faults/`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. Each cell has a `verify predict` bench at every corner. Its figure `worst_ratio` must be at most 1, and `bound_exceedance_ratio`, the transistor peak over the Devgan bound of the one-node case at the same points, is listed and not failed. The Devgan bound meets the canonical cases there, on the runs of `verify predict`, and meets whole nets in `verify glitch`. `ovnix check benches` fails when a committed glitch table has no bench.
 
 ## 5. Results
 
-The files below are written on each run. Only Liberty fragments and pin capacitance files are committed, under `lib/<preset>/`.
+The files below are written on each run. Liberty fragments and pin capacitance files are committed under `lib/<preset>/`, and glitch tables with their histograms under `models/<preset>/`.
 
 | File | Holds |
 |---|---|
 | `build/hold/<preset>/holding.csv` | chord resistance at 0.02, 0.10, 0.20 and 0.35 of the supply, and output capacitance |
 | `build/hold/<preset>/curves.csv` | DC current curve of every quiet state, 49 points |
 | `build/char/<preset>/<cell>.lib` | Liberty fragment just built |
+| `build/predict/<preset>/<cell>.glitch.csv` | glitch tables just built, with `.glitch.histogram.csv` and `.glitch.report.txt` beside |
 | `build/glitch/<preset>/<net>.csv` | every estimate at every victim node and held level |
 | `build/glitch/<preset>/<net>.wave.csv` | moment-matched waveform of every victim node, 101 samples |
 | `build/lib/<preset>/ovnix_sg13g2_<preset>.lib` | merged library that the tools read |

@@ -4,26 +4,27 @@ Measured run counts and times of Ovnix.
 
 ## 1. Continuous integration
 
-`.ci/run` ran whole on a clean clone with an empty HOME, limited to 2 cores of this machine by `taskset -c 0,1`, on 2026-12-20, with the library of eight cells (commit 5f05c2f). The table gives each step's start from the script's own clock. The whole run took 727 s, under the 55-minute limit that the script sets itself and the 30-minute target.
+`.ci/run` ran whole on a clean clone with an empty HOME, limited to 2 cores of this machine by `taskset -c 0,1`, on 2026-12-20, with the glitch tables of eight cells (commit 59d6c40). The other 6 cores ran a review's ngspice runs at the same time. The table gives each step's start from the script's own clock. The whole run took 1,061 s, under the 55-minute limit that the script sets itself and the 30-minute target.
 
 | Step | Started at | Took | Content |
 |---|---|---|---|
 | setup | 0 s | 0 s | tools present, nothing installed |
-| `make test` | 0 s | 155 s | release build from a cold crate cache, 215 tests passed and 1 ignored |
-| `make misses` | 155 s | 1 s | one listed miss, as listed |
-| `make sample` | 156 s | 140 s | `hold` of eight cells at three presets, `char` of sg13g2_nand3_1 and sg13g2_xnor2_1 at hot-slow, merge |
-| `make check` | 296 s | 2 s | OpenSTA, Yosys and ABC mapping on three libraries, OpenSTA on bus3.spef |
-| `signoff run` | 298 s | 429 s | SIGNOFF OPEN, with sg13g2_ebufn_2 at hot-slow the one open row |
+| `make test` | 0 s | 223 s | release build from a cold crate cache, 237 tests passed and 1 ignored |
+| `make misses` | 223 s | 1 s | one listed miss, as listed |
+| `make sample` | 224 s | 190 s | `hold` of eight cells at three presets, `char` of sg13g2_nand3_1 and sg13g2_xnor2_1 at hot-slow, merge |
+| `make predict-sample` | 414 s | 20 s | `hold` again, then the glitch tables of sg13g2_nand3_1 at hot-slow rebuilt, every entry equal to the committed one |
+| `make check` | 434 s | 3 s | table benches, OpenSTA, Yosys and ABC mapping on three libraries, OpenSTA on bus3.spef |
+| `signoff run` | 437 s | 624 s | SIGNOFF OPEN, with sg13g2_ebufn_2 at hot-slow the one open row |
 
 The sign-off checks took the times below in the same run. The checks before the faults run side by side.
 
 | Check | Took | Content |
 |---|---|---|
-| liberty, reference, logic, arcs | 55 s | eight cells at three corners, 513 arcs items |
-| spec | 71 s | eight `verify hold` benches, `verify glitch` and `verify solve` at three corners |
-| faults | 356 s | `hold_swapped_nand3`, `nand3_xn2_long`, `devgan_parents_first`, `devgan_slope_unit` and `solve_coupling_half`, each in a copy |
+| liberty, reference, logic, arcs | 68 s | eight cells at three corners, 513 arcs items |
+| spec | 153 s | eight `verify hold` and eight `verify predict` benches, `verify glitch` and `verify solve` at three corners |
+| faults | 469 s | `hold_swapped_nand3`, `nand3_xn2_long`, `devgan_parents_first`, `devgan_slope_unit` and `solve_coupling_half`, each in a copy |
 
-An earlier run of the same script, with the own solver and one Liberty cell (commit 87b1970), took 645 s.
+`make predict-sample` ran `hold` a second time in that run. It now reads the results of `make sample` instead. Earlier runs of the same script took 727 s with the library of eight cells and no glitch tables (commit 5f05c2f, a quiet machine), and 645 s with the own solver and one Liberty cell (commit 87b1970).
 
 ## 2. Models
 
@@ -71,6 +72,19 @@ In a separate `ovnix solve` run on the tree deck, all 1,021 printed nodes agree 
 
 On the small decks both sides spend most of their time starting. The design review 8 deck finishes in 0.011 s, well under its 1 s mark, in 4 passes of 834 to 6,672 steps. A start step of a twentieth of the piece's 5.2e-5 ps would have needed about 4e8 steps a pass over its 1,111 ps.
 
-## 5. Scale
+## 5. Glitch surrogate
+
+`ovnix predict` built the glitch tables of the library's eight cells at three presets on this machine's 8 cores on 2026-12-20 (the run of commit 59d6c40 whose tables are committed). It took 55.7 s, with 1,259 transistor-level copies of the canonical case in sessions of one slew each, for 114 tables: four fit runs and seven to eleven unseen points a table. The base value and correction of the 448 entries of every table took under a second of that time.
+
+One lookup of a committed table and one transistor-level transient of the same point, (50 fF, 450 ps, 2 fF) on sg13g2_nand3_1 held low at hot-slow, were each timed as a whole process, with its start-up, on one pinned core on 2026-12-20. The transient is the session deck that `predict` ran for that point, one cell copy alone. The median of 10 paired runs is quoted.
+
+| Command | Time | Ratio |
+|---|---|---|
+| `ovnix lookup --cell sg13g2_nand3_1 --cc 50fF --slew 450ps --cg 2fF --state "A=1 B=1 C=1"` | 0.009 s | 0.050 |
+| `ngspice -b` on the deck of that point | 0.175 s | 1 |
+
+The lookup spends most of its time starting and reading the table's file.
+
+## 6. Scale
 
 The measured figures leave room for growth. Each further Liberty cell adds its own `char` sample only if it joins the CI sample, about 100 s on 2 cores per unate cell at hot-slow. Each `verify hold` bench adds about 3 s a corner.
