@@ -14,7 +14,7 @@ PREDICT_SAMPLE := sg13g2_nand3_1
 # Netlist replacements, as --netlist CELL=FILE
 NETLISTS      :=
 
-.PHONY: all setup build test misses hold sample predict-sample lib models check signoff clean
+.PHONY: all setup build test misses hold sample predict-sample lib models validate check signoff clean
 
 # ---------------------------------------------------------------- Main job
 
@@ -56,7 +56,7 @@ sample: hold
 # make hold, which make sample has run.
 predict-sample: build
 	rm -rf build/predict
-	$(OVNIX) predict --cells $(PREDICT_SAMPLE) --use $(SAMPLE_PRESET) > build/predict-sample.out
+	$(OVNIX) predict --cells $(PREDICT_SAMPLE) --use $(SAMPLE_PRESET) $(NETLISTS) > build/predict-sample.out
 	tail -n 25 build/predict-sample.out
 	$(OVNIX) check tables --cells $(PREDICT_SAMPLE) --use $(SAMPLE_PRESET)
 
@@ -76,7 +76,7 @@ models: hold
 	  done; \
 	done
 	$(MAKE) lib
-	$(OVNIX) predict --cells $(HOLD_CELLS) --use $(ALL_PRESETS) > build/predict.out
+	$(OVNIX) predict --cells $(HOLD_CELLS) --use $(ALL_PRESETS) $(NETLISTS) > build/predict.out
 	for p in $(PRESETS); do \
 	  mkdir -p models/$$p && rm -f models/$$p/*.glitch.csv models/$$p/*.glitch.histogram.csv && \
 	  for c in $$(echo $(HOLD_CELLS) | tr , ' '); do \
@@ -86,6 +86,14 @@ models: hold
 	  done; \
 	done
 	grep -A3 'Tables left out' build/predict.out || true
+
+# The glitch tables rebuilt and judged at the wider list of unseen points,
+# under build/validate. What it writes is not committed, and its list
+# decides nothing that is.
+validate: hold
+	$(OVNIX) predict --cells $(HOLD_CELLS) --use $(ALL_PRESETS) $(NETLISTS) \
+	  --unseen tests/cases/predict/validate.csv --out build/validate/predict > build/validate.out
+	grep '^Worst of every table' build/validate.out
 
 # ---------------------------------------------------------------- Checks
 

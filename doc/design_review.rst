@@ -714,9 +714,11 @@ listed below, most severe first.
 
 The glitch surrogate of architecture 9.1 was built in three steps, each
 measured before the next: the quasi-static model against transistor runs,
-the correction, and the table lookup. The findings below came from those
-measurements while building. The findings of the fresh reviewer follow in
-section 9.2.
+the correction, and the table lookup. The findings of section 9.1 came
+from those measurements while building. A fresh reviewer then read the
+build in the same three passes, ran ``predict`` with four wider lists of
+unseen points (17,670 transistor points in all) and CI on a clean clone,
+and its nine findings are section 9.2.
 
 9.1 Findings while building
 ---------------------------
@@ -758,7 +760,7 @@ at three presets. They are not committed.
      - The correction is a driver capacitance alone, Cout + c0 + c1·v,
        which acts only where the swing is fast. Over the exploration
        points it brought sg13g2_buf_8 held low from 1.67 to 0.37.
-     - ``verify predict`` at every corner: worst 0.29 over the 114
+     - ``verify predict`` at every corner: worst 0.55 over the 114
        tables.
    * - 3
      - The first fit searched the least worst error. Its compass search
@@ -797,3 +799,105 @@ at three presets. They are not committed.
        stretch row, so the bound meets the same transistor runs without
        running them twice. No canonical case exceeds it (largest 0.9994).
      - Stretch rows ``predict_bound_*``.
+
+9.2 Findings of the fresh reviewer
+----------------------------------
+
+The figures after each fix come from ``predict`` of all eight cells at three
+presets and from sign-off's ``verify predict`` benches at three corners, run
+after the fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - No fit or unseen point lay in the corner of least Cc and Cg at the
+       fastest slew. There sg13g2_a21oi_1 A1=1 A2=0 B1=0 held high at
+       hot-slow read -111.84 mV against -106.52 mV at (1, 20, 2), 0.999 of
+       the allowance, while sign-off reported 0.19. The same list decides
+       which tables are written and what sign-off checks.
+     - Medium
+     - The unseen list holds (1, 20, 2) and (1.2, 22, 2.2). The fit rule
+       takes the second least coupling, 1.75 fF, where it took 5 fF, since
+       Cout weighs most there. The same point now reads -107.30 mV (0.15),
+       and the worst table over every list point is 0.55. ``make validate``
+       judges rebuilt tables at 34 further points that decide nothing
+       written: worst 0.61.
+     - ``verify predict`` benches, and ``make validate``.
+   * - 2
+     - ``make models`` gave ``--netlist`` to ``hold`` and not to
+       ``predict``. With the XN2 260 nm copy in hold alone, the held-low
+       table of sg13g2_nand3_1 missed at 4.24 and 7 of 8 were written.
+     - Medium
+     - Both ``predict`` lines take ``$(NETLISTS)``. ``hold`` writes the
+       SHA-256 of each cell's netlist to ``netlists.csv``, and ``predict``
+       refuses results of another netlist.
+     - ``Makefile``, and test
+       ``hold::tests::results_of_another_netlist_refused``.
+   * - 3
+     - A cell whose tables all miss at a preset left its bench with no
+       file, and a file without some driven states passed with nothing
+       naming them.
+     - Medium
+     - ``verify predict`` takes the driven states from sign-off's netlist.
+       Each state without a table must be named in the row
+       ``plan:glitch-table/CELL/PRESET``, else the bench fails. A file
+       absent with every state listed gives no figure, so that cell's spec
+       row must then leave the preset out. ``lookup`` names the states left
+       out.
+     - Test ``verify::predict::tests::left_out_states_must_be_listed``.
+   * - 4
+     - A misspelt state or preset in ``unseen.csv`` dropped its rows: 56
+       points instead of 60 for sg13g2_nand3_1, and every table written.
+     - Medium
+     - Every row must name an existing preset, cell and state of that
+       cell, or ``*``. A state needs its cell.
+     - Test ``predict::unseen::tests::rows_naming_nothing_fail``.
+   * - 5
+     - sg13g2_buf_8 A=0 at hot-slow ends its fit on the floor of a tenth of
+       Cout, taken at the curve's end, with no mark. Its c1 changes sign
+       between presets.
+     - Low
+     - The ``#model`` line and the report give how each fit ended:
+       converged, on its round count, or on the floor. The floor stays over
+       the whole curve, where the model is defined. This one table ends on
+       it, and its unseen points pass at 0.22.
+     - Test ``predict::fit::tests::correction_recovers_known_capacitance``
+       with a correction below the floor.
+   * - 6
+     - A bare ``#axis`` line made ``lookup`` panic, a file with no fits
+       read without complaint, and ``lookup`` took another preset's supply.
+     - Low
+     - The reader checks field counts, requires the fit points of the rule
+       and the rule's own text, and ``lookup`` refuses tables of another
+       preset or supply.
+     - Test ``predict::table::tests::file_reads_back_and_garbles_fail``.
+   * - 7
+     - The error's sign depended on the held level, so a negative figure
+       meant pessimistic when held high and optimistic when held low.
+     - Low
+     - Errors are of the peak's size, (|model| - |netlist|) over the
+       allowance, positive where pessimistic.
+     - Test ``predict::unseen::tests::ratio_just_past_each_limit``.
+   * - 8
+     - The row ``plan:case/hold-fast-buf8`` said that the table covers a
+       32 ps full ramp. That is a 19.2 ps slew, below the slew axis.
+     - Low
+     - The row keeps the miss open and says that the table is judged at
+       the milder 32 ps slew.
+     - ``signoff/pending``.
+   * - 9
+     - The fault patch ``nand3_xn2_long`` applied only with fuzz after the
+       Makefile changed.
+     - Low
+     - Written again against the new Makefile. Every fault patch applies
+       with no fuzz.
+     - Sign-off's faults check, and ``patch -p1 -F0 --dry-run`` on each
+       patch in this build.
+

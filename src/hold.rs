@@ -71,6 +71,41 @@ pub const CURVES_HEADER: &str = "preset,cell,output,state,level,delta_v,current_
 
 pub fn holding_path(build: &Path, preset: &str) -> PathBuf { build.join("hold").join(preset).join("holding.csv") }
 pub fn curves_path(build: &Path, preset: &str) -> PathBuf { build.join("hold").join(preset).join("curves.csv") }
+pub fn netlists_path(build: &Path, preset: &str) -> PathBuf { build.join("hold").join(preset).join("netlists.csv") }
+
+// The netlist each cell was measured on, by the SHA-256 of its text, so
+// that a later run on another netlist can refuse the results.
+pub const NETLISTS_HEADER: &str = "cell,sha256,source";
+
+pub fn netlist_hash(kit: &crate::kit::Kit, cell: &str) -> Result<(String, String), String> {
+    let subckt = kit.cell(cell)?;
+    Ok((crate::coverage::sha256(subckt.text.as_bytes()), subckt.source.display().to_string()))
+}
+
+pub fn write_netlists(path: &Path, kit: &crate::kit::Kit, cells: &[CellSpec]) -> Result<(), String> {
+    let mut s = format!("{}\n", NETLISTS_HEADER);
+    for c in cells {
+        let (hash, source) = netlist_hash(kit, c.name)?;
+        s += &format!("{},{},{}\n", c.name, hash, source);
+    }
+    write_file(path, &s)
+}
+
+// Refuses holding results of a cell measured on another netlist than the
+// one this run uses.
+pub fn check_netlist(build: &Path, preset: &str, kit: &crate::kit::Kit, cell: &str) -> Result<(), String> {
+    let path = netlists_path(build, preset);
+    let lines = csv_lines(&path, NETLISTS_HEADER, 3, "the netlists of the holding results")?;
+    let (hash, source) = netlist_hash(kit, cell)?;
+    let line = lines.iter().find(|l| l.fields()[0] == cell)
+        .ok_or_else(|| format!("{}: no netlist of {}: run ovnix hold for it first", path.display(), cell))?;
+    let f = line.fields();
+    if f[1] != hash {
+        return Err(format!("{}: holding results of {} come from {}, this run uses {}: run ovnix hold with the same --netlist",
+            path.display(), cell, f[2], source));
+    }
+    Ok(())
+}
 
 // ---------------------------------------------------------------- Files
 
@@ -457,6 +492,7 @@ pub fn run(ctx: &Context, cells: &[CellSpec]) -> Result<(), String> {
         let (rows, curves) = measure(&runner, preset, cells, &job, &|_| progress.add(1))?;
         write_holding(&holding_path(&ctx.build, preset.name), &rows)?;
         write_curves(&curves_path(&ctx.build, preset.name), &curves)?;
+        write_netlists(&netlists_path(&ctx.build, preset.name), &ctx.kit, cells)?;
         Ok((*preset, rows))
     }).collect::<Result<_, String>>()?;
 
@@ -485,6 +521,24 @@ pub fn table(preset: &Preset, rows: &[HoldRow], path: &Path) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    // Design review 9.2.2: results of another netlist are refused.
+    #[test]
+    fn results_of_another_netlist_refused() {
+        let kit = crate::kit::Kit::open(crate::kit::KIT).expect("kit");
+        let build = std::env::temp_dir().join(format!("ovnix-netlists-{}", std::process::id()));
+        let nand3 = CellSpec::by_name("sg13g2_nand3_1").unwrap();
+        let path = netlists_path(&build, "hot-slow");
+        assert!(check_netlist(&build, "hot-slow", &kit, "sg13g2_nand3_1").is_err());
+        write_netlists(&path, &kit, &[nand3]).unwrap();
+        check_netlist(&build, "hot-slow", &kit, "sg13g2_nand3_1").unwrap();
+        assert!(check_netlist(&build, "hot-slow", &kit, "sg13g2_inv_1").unwrap_err().contains("no netlist"));
+        let text = std::fs::read_to_string(&path).unwrap();
+        let (hash, _) = netlist_hash(&kit, "sg13g2_nand3_1").unwrap();
+        std::fs::write(&path, text.replace(&hash, &"0".repeat(64))).unwrap();
+        assert!(check_netlist(&build, "hot-slow", &kit, "sg13g2_nand3_1").unwrap_err().contains("same --netlist"));
+        let _ = std::fs::remove_dir_all(&build);
+    }
 
     fn row(state: &str, level: Level, r0: f64) -> HoldRow {
         HoldRow { preset: "hot-slow".into(), cell: "sg13g2_nand3_1".into(), output: "Y".into(), state: state.into(),

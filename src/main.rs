@@ -105,6 +105,12 @@ enum Command {
         /// Comma list of cells
         #[arg(long, default_value = cells::LIBRARY)]
         cells: String,
+        /// Unseen points that judge each table
+        #[arg(long, default_value = predict::unseen::UNSEEN)]
+        unseen: PathBuf,
+        /// Folder for the tables, their histograms and reports (default: predict under --build)
+        #[arg(long)]
+        out: Option<PathBuf>,
     },
     /// Glitch peak of a cell's committed tables at one point
     Lookup {
@@ -245,9 +251,10 @@ fn run(cli: Cli) -> Result<(), String> {
             let ctx = context(&cli)?;
             verify::glitch::run(&ctx)
         }
-        Command::Predict { cells } => {
+        Command::Predict { cells, unseen, out } => {
             let ctx = context(&cli)?;
-            predict::run(&ctx, &CellSpec::list(cells)?)
+            let out = out.clone().unwrap_or_else(|| predict::out_dir(&cli.build));
+            predict::run(&ctx, &CellSpec::list(cells)?, unseen, &out)
         }
         Command::Lookup { cell, cc, slew, cg, state, models } => {
             let ctx = context(&cli)?;

@@ -15,17 +15,17 @@ use crate::verify::hold::allowance;
 
 pub const MAX_RUNS: usize = 4;
 
-pub const RULE: &str = "fit points by axis index (Cc, slew, Cg): (last, 0, 0) (middle, 0, 0) (last - 1, 1, 0) (last, 0, 2), middle = (count - 1) / 2 rounded down";
+pub const RULE: &str = "fit points by axis index (Cc, slew, Cg): (last, 0, 0) (1, 0, 0) (last - 1, 1, 0) (last, 0, 2)";
 
-// The fit points of a set of axes: the largest glitch, a middle coupling at
-// the same slew, the next coupling down at the next slew, and the largest
-// coupling over more ground capacitance.
+// The fit points of a set of axes: the largest glitch, the second least
+// coupling at the same slew, the next coupling down at the next slew, and
+// the largest coupling over more ground capacitance. The small coupling at
+// the fastest slew is where Cout weighs most (design review 9.2.1).
 pub fn points(axes: &Axes) -> Result<Vec<Point>, String> {
     axes.check()?;
     let last = axes.cc_ff.len() - 1;
-    let middle = (axes.cc_ff.len() - 1) / 2;
     let mut out: Vec<Point> = Vec::new();
-    for (i, j, k) in [(last, 0, 0), (middle, 0, 0), (last - 1, 1, 0), (last, 0, 2)] {
+    for (i, j, k) in [(last, 0, 0), (1, 0, 0), (last - 1, 1, 0), (last, 0, 2)] {
         let p = axes.point(i, j, k);
         if !out.contains(&p) { out.push(p); }
     }
@@ -39,6 +39,26 @@ pub fn points(axes: &Axes) -> Result<Vec<Point>, String> {
 const START_STEP: (f64, f64) = (1.0, 1.0);
 const ROUNDS:     usize      = 400;
 const LEAST_STEP: f64        = 1e-4;
+
+// How the search ended: its step fell below the least, it used all its
+// rounds, or the corrected driver ends within a thousandth of its floor.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum End { Converged, Rounds, Floor }
+
+impl End {
+    pub fn text(&self) -> &'static str {
+        match self { End::Converged => "converged", End::Rounds => "rounds", End::Floor => "floor" }
+    }
+
+    pub fn parse(text: &str) -> Result<End, String> {
+        match text {
+            "converged" => Ok(End::Converged), "rounds" => Ok(End::Rounds), "floor" => Ok(End::Floor),
+            _ => Err(format!("fit end '{}': expected converged, rounds or floor", text)),
+        }
+    }
+}
+
+const AT_FLOOR: f64 = 1e-3;
 
 // One transistor run of the fit: its point and signed peak in V.
 #[derive(Debug, Clone, Copy)]
@@ -81,7 +101,7 @@ pub fn squares(setting: &Setting, runs: &[Run], c0_ff: f64, c1_ff: f64) -> f64 {
 }
 
 // The correction (c0 in fF, c1 in fF/V) of least squares.
-pub fn correct(setting: &Setting, runs: &[Run]) -> Result<(f64, f64), String> {
+pub fn correct(setting: &Setting, runs: &[Run]) -> Result<(f64, f64, End), String> {
     if runs.is_empty() || runs.len() > MAX_RUNS {
         return Err(format!("{} fit runs, from 1 to {} expected", runs.len(), MAX_RUNS));
     }
@@ -91,6 +111,7 @@ pub fn correct(setting: &Setting, runs: &[Run]) -> Result<(f64, f64), String> {
         return Err("the uncorrected model fails at the fit points".into());
     }
     let mut step = START_STEP;
+    let mut end = End::Rounds;
     for _ in 0..ROUNDS {
         let mut moved = false;
         for (a, b) in [(1.0, 0.0), (-1.0, 0.0), (0.0, 1.0), (0.0, -1.0), (1.0, 1.0), (1.0, -1.0), (-1.0, 1.0), (-1.0, -1.0)] {
@@ -100,10 +121,12 @@ pub fn correct(setting: &Setting, runs: &[Run]) -> Result<(f64, f64), String> {
         }
         if !moved {
             step = (step.0 / 2.0, step.1 / 2.0);
-            if step.0 < LEAST_STEP { break; }
+            if step.0 < LEAST_STEP { end = End::Converged; break; }
         }
     }
-    Ok(at)
+    let floor = Driver { points: setting.curve, c0_ff: at.0, c1_ff: at.1 }.floor_ff(setting.cout_ff);
+    if floor <= quasi::FLOOR_SHARE * setting.cout_ff * (1.0 + AT_FLOOR) { end = End::Floor; }
+    Ok((at.0, at.1, end))
 }
 
 #[cfg(test)]
@@ -128,12 +151,12 @@ mod tests {
         assert_eq!(a.len(), 4);
         assert!(a.len() <= MAX_RUNS);
         let texts: Vec<String> = a.iter().map(|p| p.text()).collect();
-        assert_eq!(texts, ["(50, 20, 2)", "(5, 20, 2)", "(28, 35, 2)", "(50, 20, 10)"]);
+        assert_eq!(texts, ["(50, 20, 2)", "(1.75, 20, 2)", "(28, 35, 2)", "(50, 20, 10)"]);
 
-        // The smallest axes the lookup takes, where two rule points meet
+        // The smallest axes the lookup takes
         let small = Axes { cc_ff: vec![1.0, 2.0, 3.0, 4.0], slew_ps: vec![10.0, 20.0, 30.0, 40.0], cg_ff: vec![1.0, 2.0, 3.0, 4.0] };
         let p = points(&small).unwrap();
-        assert!(p.len() <= MAX_RUNS && p.len() >= 3);
+        assert_eq!(p.len(), MAX_RUNS);
         assert!(points(&Axes { cc_ff: vec![1.0, 2.0, 3.0], ..small }).is_err());
     }
 
@@ -145,10 +168,16 @@ mod tests {
         let setting = Setting { curve: &curve, cout_ff: 4.6, level: Level::Low, vdd: 1.08, span: 0.6 };
         let runs: Vec<Run> = points(&Axes::standard()).unwrap().into_iter()
             .map(|p| Run { point: p, transistor: setting.peak(p, -0.8, 0.9).unwrap() }).collect();
-        let (c0, c1) = correct(&setting, &runs).unwrap();
+        let (c0, c1, end) = correct(&setting, &runs).unwrap();
+        assert_eq!(end, End::Converged);
         assert!(worst(&setting, &runs, c0, c1).unwrap() < 0.01, "{c0} {c1}");
         assert!((c0 + 0.8).abs() < 0.05 && (c1 - 0.9).abs() < 0.05, "{c0} {c1}");
         assert!(worst(&setting, &runs, 0.0, 0.0).unwrap() > 0.1);
+
+        // A known correction below the floor ends on it, marked
+        let deep: Vec<Run> = runs.iter().map(|r| Run { point: r.point, transistor: setting.peak(r.point, 0.0, -3.5).unwrap() * 1.3 }).collect();
+        let (_, _, end) = correct(&setting, &deep).unwrap();
+        assert_eq!(end, End::Floor);
 
         // No runs, or more than four, fail
         assert!(correct(&setting, &[]).is_err());

@@ -62,7 +62,8 @@ impl Judgement {
 pub fn report(title: &str, tables: &Tables, judgements: &[Judgement]) -> Result<String, String> {
     let mut s = format!("{}\n\n", title);
     s += "Unseen points, peaks in mV: transistor level, the table, and the uncorrected moment estimates of the one-node\n";
-    s += "case with the chord that ovnix glitch chooses. Ratios are signed errors over the allowance of 5 % or 5 mV.\n\n";
+    s += "case with the chord that ovnix glitch chooses. Ratios are errors of the peak's size over the allowance of 5 % or 5 mV,\n";
+    s += "positive where the estimate is pessimistic.\n\n";
     writeln!(s, "{:<16} {:<5} {:<20} {:>9} {:>9} {:>6} {:>9} {:>9} {:>6} {:>8}  {}",
              "state", "level", "(Cc, slew, Cg)", "netlist", "table", "ratio", "moment", "chord", "ratio", "/devgan", "reason").unwrap();
     for g in judgements {
@@ -72,13 +73,13 @@ pub fn report(title: &str, tables: &Tables, judgements: &[Judgement]) -> Result<
                      j.moment() * 1e3, unseen::chord_text(j.chord), unseen::ratio(j.moment(), j.transistor), j.over_bound(), j.reason).unwrap();
         }
     }
-    s += "\nWorst signed error over its allowance of each table, and of the uncorrected moment estimates at the same points.\n\n";
-    writeln!(s, "{:<16} {:<5} {:>8} {:>8} {:>8} {:>8} {:>8} {:>8}", "state", "level", "table", "one", "two", "three", "c0 fF", "c1 fF/V").unwrap();
+    s += "\nWorst error over its allowance of each table, and of the uncorrected moment estimates at the same points.\n\n";
+    writeln!(s, "{:<16} {:<5} {:>8} {:>8} {:>8} {:>8} {:>8} {:>8}  {}", "state", "level", "table", "one", "two", "three", "c0 fF", "c1 fF/V", "fit").unwrap();
     for g in judgements {
         let model = tables.tables.iter().find(|t| t.model.state == g.state).map(|t| &t.model)
             .ok_or_else(|| format!("{} has no table of state {}", tables.cell, g.state))?;
-        writeln!(s, "{:<16} {:<5} {:>8.3} {:>8.3} {:>8.3} {:>8.3} {:>8.3} {:>8.3}", g.state, g.level.to_string(), g.worst()?,
-                 g.worst_of(&|j| j.one)?, g.worst_of(&|j| j.two)?, g.worst_of(&|j| j.moment())?, model.c0_ff, model.c1_ff).unwrap();
+        writeln!(s, "{:<16} {:<5} {:>8.3} {:>8.3} {:>8.3} {:>8.3} {:>8.3} {:>8.3}  {}", g.state, g.level.to_string(), g.worst()?,
+                 g.worst_of(&|j| j.one)?, g.worst_of(&|j| j.two)?, g.worst_of(&|j| j.moment())?, model.c0_ff, model.c1_ff, model.fit_end.text()).unwrap();
     }
     s += "\n";
     let all: Vec<f64> = judgements.iter().flat_map(|g| g.ratios()).collect();
@@ -88,9 +89,11 @@ pub fn report(title: &str, tables: &Tables, judgements: &[Judgement]) -> Result<
 
 // ---------------------------------------------------------------- Command
 
-pub fn run(ctx: &Context, cells: &[CellSpec]) -> Result<(), String> {
-    let list = unseen::read(Path::new(unseen::UNSEEN))?;
+pub fn run(ctx: &Context, cells: &[CellSpec], unseen_path: &Path, root: &Path) -> Result<(), String> {
+    let list = unseen::read(unseen_path)?;
+    unseen::validate(&list, &ctx.kit, &unseen_path.display().to_string())?;
     let mut missed = Vec::new();
+    let mut worst: Option<(f64, String)> = None;
     for preset in &ctx.presets {
         let thresholds = ctx.kit.thresholds(preset)?;
         let span = thresholds.slew_span_rise();
@@ -102,6 +105,7 @@ pub fn run(ctx: &Context, cells: &[CellSpec]) -> Result<(), String> {
         let curves = hold::read_curves(&hold::curves_path(&ctx.build, preset.name))?;
         let runner = Runner::new(&ctx.build.join("runs"), Models::Kit { kit: ctx.kit.clone(), preset: *preset });
         for cell in cells {
+            hold::check_netlist(&ctx.build, preset.name, &ctx.kit, cell.name)?;
             let ports = ctx.kit.cell(cell.name)?.ports;
             let states = cell.states(&ports)?;
             let held = match_rows(cell, &states, &rows, &curves, &holding)?;
@@ -111,12 +115,17 @@ pub fn run(ctx: &Context, cells: &[CellSpec]) -> Result<(), String> {
             // Written tables and the misses
             let (written, left) = split(&tables, &judgements, 1.0)?;
             missed.extend(left);
+            for g in &judgements {
+                let w = g.worst()?;
+                if worst.as_ref().is_none_or(|(x, _)| w.abs() > x.abs()) {
+                    worst = Some((w, format!("{} {} {} at {}", cell.name, g.state, g.level, preset.name)));
+                }
+            }
             let text = report(&format!("Glitch tables of {} at {}", cell.name, preset), &tables, &judgements)?;
             print!("{}", text);
 
             // Files
-            let root = out_dir(&ctx.build);
-            let path = table::path(&root, preset.name, cell.name);
+            let path = table::path(root, preset.name, cell.name);
             if written.tables.is_empty() {
                 let _ = std::fs::remove_file(&path);
                 println!("{}: no table of {} holds its limit, none written\n", path.display(), cell.name);
@@ -125,9 +134,12 @@ pub fn run(ctx: &Context, cells: &[CellSpec]) -> Result<(), String> {
                 println!("{} tables of {} written to {}\n", written.tables.len(), tables.tables.len(), path.display());
             }
             let all: Vec<f64> = judgements.iter().flat_map(|g| g.ratios()).collect();
-            crate::nldm::write_file(&histogram_path(&root, preset.name, cell.name), &unseen::histogram_csv(&all))?;
+            crate::nldm::write_file(&histogram_path(root, preset.name, cell.name), &unseen::histogram_csv(&all))?;
             crate::nldm::write_file(&root.join(preset.name).join(format!("{}.glitch.report.txt", cell.name)), &text)?;
         }
+    }
+    if let Some((w, place)) = worst {
+        println!("Worst of every table at the unseen points of {}: {:.3} of the allowance, {}", unseen_path.display(), w, place);
     }
     if !missed.is_empty() {
         println!("Tables left out, to be listed in signoff/pending:");
@@ -147,6 +159,9 @@ pub fn lookup(ctx: &Context, cell: &CellSpec, models: &Path, point: Point, state
     };
     let path = table::path(models, preset.name, cell.name);
     let tables = Tables::read(&path)?;
+    if tables.preset != preset.name || (tables.vdd - preset.vdd).abs() > 1e-9 {
+        return Err(format!("{}: tables of {} at {} V, not of {}", path.display(), tables.preset, tables.vdd, preset));
+    }
     let wanted = state.map(crate::noise::glitch::parse_state).transpose()?;
     let mut lines = Vec::new();
     for t in &tables.tables {
@@ -160,6 +175,10 @@ pub fn lookup(ctx: &Context, cell: &CellSpec, models: &Path, point: Point, state
     }
     println!("Glitch of {} at {}, {} from {}", cell.name, preset, point.text(), path.display());
     for l in lines { println!("{}", l); }
+    let states = cell.states(&ctx.kit.cell(cell.name)?.ports)?;
+    for s in states.iter().filter(|s| s.level.is_some() && !tables.tables.iter().any(|t| t.model.state == s.label())) {
+        if wanted.is_none() { println!("{:<16} left out, see signoff/pending", s.label()); }
+    }
     Ok(())
 }
 
@@ -227,7 +246,7 @@ pub fn build(cell: &CellSpec, held: &[Held], setup: &Setup) -> Result<(Tables, V
         let setting = fit::Setting { curve: &curve.points, cout_ff: h.row.cout_ff, level: h.row.level, vdd, span };
         let runs: Vec<fit::Run> = fit_points.iter().enumerate()
             .map(|(k, p)| fit::Run { point: *p, transistor: peaks[start + k] }).collect();
-        let (c0, c1) = fit::correct(&setting, &runs).map_err(|e| format!("{} {}: {}", cell.name, h.row.state, e))?;
+        let (c0, c1, fit_end) = fit::correct(&setting, &runs).map_err(|e| format!("{} {}: {}", cell.name, h.row.state, e))?;
         let fits = runs.iter().map(|r| -> Result<Fit, String> {
             Ok(Fit { point: r.point, transistor: r.transistor, base: setting.peak(r.point, 0.0, 0.0)?, corrected: setting.peak(r.point, c0, c1)? })
         }).collect::<Result<Vec<_>, String>>()?;
@@ -236,7 +255,7 @@ pub fn build(cell: &CellSpec, held: &[Held], setup: &Setup) -> Result<(Tables, V
         let r_kohm = h.row.r_kohm.expect("a driven state has resistances");
         Ok(Table {
             model: Model { output: h.row.output.clone(), state: h.row.state.clone(), level: h.row.level, r_kohm,
-                           cout_ff: h.row.cout_ff, c0_ff: c0, c1_ff: c1, runs: runs.len() },
+                           cout_ff: h.row.cout_ff, c0_ff: c0, c1_ff: c1, runs: runs.len(), fit_end },
             fits, peaks: grid,
         })
     }).collect::<Result<_, String>>()?;

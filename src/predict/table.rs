@@ -75,6 +75,7 @@ pub struct Model {
     pub c0_ff:   f64,
     pub c1_ff:   f64,
     pub runs:    usize,
+    pub fit_end: super::fit::End,
 }
 
 impl Model {
@@ -203,7 +204,7 @@ impl Tables {
 
 // ---------------------------------------------------------------- File
 
-const MODEL_COLUMNS: &str = "output,state,level,r002_kohm,r010_kohm,r020_kohm,r035_kohm,cout_ff,c0_ff,c1_ff_per_v,runs";
+const MODEL_COLUMNS: &str = "output,state,level,r002_kohm,r010_kohm,r020_kohm,r035_kohm,cout_ff,c0_ff,c1_ff_per_v,runs,fit_end";
 const FIT_COLUMNS:   &str = "output,state,level,cc_ff,slew_ps,cg_ff,transistor_mv,base_mv,corrected_mv";
 
 fn mv(v: f64) -> String { format!("{:.4}", v * 1e3) }
@@ -231,8 +232,8 @@ impl Tables {
         s += &format!("#model,{}\n", MODEL_COLUMNS);
         for t in &self.tables {
             let m = &t.model;
-            s += &format!("#model,{},{},{},{},{:.6},{:.6},{:.6},{}\n", m.output, m.state, m.level,
-                m.r_kohm.iter().map(|r| format!("{:.6}", r)).collect::<Vec<_>>().join(","), m.cout_ff, m.c0_ff, m.c1_ff, m.runs);
+            s += &format!("#model,{},{},{},{},{:.6},{:.6},{:.6},{},{}\n", m.output, m.state, m.level,
+                m.r_kohm.iter().map(|r| format!("{:.6}", r)).collect::<Vec<_>>().join(","), m.cout_ff, m.c0_ff, m.c1_ff, m.runs, m.fit_end.text());
         }
         s += &format!("#fit,{}\n", FIT_COLUMNS);
         for t in &self.tables {
@@ -289,6 +290,7 @@ impl Tables {
                     supply = Some((f[1].to_string(), num(f[2])?, num(f[3])?));
                 }
                 "#axis" => {
+                    if f.len() < 3 { return Err(bad("an axis needs a name and points")); }
                     let values = f[2..].iter().map(|x| num(x)).collect::<Result<Vec<_>, _>>()?;
                     match f.get(1).copied() {
                         Some("cc_ff") => cc = Some(values),
@@ -300,7 +302,7 @@ impl Tables {
                 "#rule" => rule = Some(f[1..].join(",")),
                 "#model" if f[1..].join(",") == MODEL_COLUMNS => {}
                 "#model" => {
-                    if f.len() != 12 { return Err(bad("expected 11 model fields")); }
+                    if f.len() != 13 { return Err(bad("expected 12 model fields")); }
                     let level = Level::parse(f[3]).map_err(|e| bad(&e))?;
                     if level == Level::Open { return Err(bad("an open output has no glitch table")); }
                     let r = [num(f[4])?, num(f[5])?, num(f[6])?, num(f[7])?];
@@ -308,7 +310,8 @@ impl Tables {
                     let runs = f[11].trim().parse::<usize>().map_err(|_| bad("runs is not a count"))?;
                     if tables.iter().any(|t| t.model.output == f[1] && t.model.state == f[2]) { return Err(bad("a second model of one state")); }
                     tables.push(Table { model: Model { output: f[1].into(), state: f[2].into(), level, r_kohm: r, cout_ff: num(f[8])?,
-                        c0_ff: num(f[9])?, c1_ff: num(f[10])?, runs }, fits: Vec::new(), peaks: Vec::new() });
+                        c0_ff: num(f[9])?, c1_ff: num(f[10])?, runs, fit_end: super::fit::End::parse(f[12]).map_err(|e| bad(&e))? },
+                        fits: Vec::new(), peaks: Vec::new() });
                 }
                 "#fit" if f[1..].join(",") == FIT_COLUMNS => {}
                 "#fit" => {
@@ -355,13 +358,22 @@ impl Tables {
         let (preset, vdd, span) = supply.ok_or_else(|| format!("{}: no #supply line", source))?;
         let rule = rule.ok_or_else(|| format!("{}: no #rule line", source))?;
         if tables.is_empty() { return Err(format!("{}: no #model line", source)); }
+        if rule != super::fit::RULE {
+            return Err(format!("{}: #rule is not the rule of this program: {}", source, super::fit::RULE));
+        }
+        let fit_points = super::fit::points(&axes)?;
         for t in &tables {
-            if t.peaks.len() != axes.len() {
-                return Err(format!("{}: {} {} has {} peaks, the axes hold {}", source, t.model.output, t.model.state, t.peaks.len(), axes.len()));
-            }
             if t.fits.len() != t.model.runs || t.model.runs > super::fit::MAX_RUNS {
                 return Err(format!("{}: {} {} lists {} fit runs and says {}, at most {}", source, t.model.output, t.model.state,
                     t.fits.len(), t.model.runs, super::fit::MAX_RUNS));
+            }
+            let points: Vec<Point> = t.fits.iter().map(|f| f.point).collect();
+            if points != fit_points {
+                return Err(format!("{}: {} {} lists fit points {:?}, the rule gives {:?}", source, t.model.output, t.model.state,
+                    points.iter().map(|p| p.text()).collect::<Vec<_>>(), fit_points.iter().map(|p| p.text()).collect::<Vec<_>>()));
+            }
+            if t.peaks.len() != axes.len() {
+                return Err(format!("{}: {} {} has {} peaks, the axes hold {}", source, t.model.output, t.model.state, t.peaks.len(), axes.len()));
             }
         }
         Ok(Tables { cell: cell.to_string(), preset, vdd, span, axes, rule, tables })
@@ -382,7 +394,7 @@ pub mod tests {
 
     fn model(level: Level) -> Model {
         Model { output: "Y".into(), state: "A=1".into(), level, r_kohm: [2.0, 2.2, 2.6, 3.4], cout_ff: 4.0,
-                c0_ff: 0.5, c1_ff: -1.0, runs: 1 }
+                c0_ff: 0.5, c1_ff: -1.0, runs: 4, fit_end: crate::predict::fit::End::Converged }
     }
 
     pub fn tables(level: Level) -> Tables {
@@ -392,9 +404,10 @@ pub mod tests {
         let peaks = axes.points().iter().map(|p| {
             m.sign() * linear(ln_r(*p).exp(), p.cc_ff, p.slew_ps / 0.6, p.cc_ff + p.cg_ff + floor, 1.08)
         }).collect();
-        let fit = Fit { point: axes.point(7, 0, 0), transistor: m.sign() * 0.5, base: m.sign() * 0.49, corrected: m.sign() * 0.5 };
-        Tables { cell: "c".into(), preset: "hot-slow".into(), vdd: 1.08, span: 0.6, axes, rule: "r".into(),
-                 tables: vec![Table { model: m, fits: vec![fit], peaks }] }
+        let fits = crate::predict::fit::points(&axes).unwrap().into_iter()
+            .map(|p| Fit { point: p, transistor: m.sign() * 0.5, base: m.sign() * 0.49, corrected: m.sign() * 0.5 }).collect();
+        Tables { cell: "c".into(), preset: "hot-slow".into(), vdd: 1.08, span: 0.6, axes, rule: crate::predict::fit::RULE.into(),
+                 tables: vec![Table { model: m, fits, peaks }] }
     }
 
     fn exact(t: &Tables, p: Point) -> f64 {
@@ -490,8 +503,15 @@ pub mod tests {
         assert!(Tables::parse(&text.replace("cg_200", "cg_201"), "c", "t.csv").is_err());
         assert!(Tables::parse(&text.replace("#fit,Y,A=1", "#fit,Y,A=0"), "c", "t.csv").is_err());
         let fit = data.iter().find(|l| l.starts_with("#fit,Y")).unwrap();
-        let five = text.replace(fit, &format!("{}\n{}\n{}\n{}\n{}", fit, fit, fit, fit, fit)).replace(",-1.000000,1\n", ",-1.000000,5\n");
+        let five = text.replace(fit, &format!("{}\n{}", fit, fit)).replace(",-1.000000,4,", ",-1.000000,5,");
         assert!(Tables::parse(&five, "c", "t.csv").unwrap_err().contains("at most"));
+
+        // Design review 9.2.6: a bare axis, no fits, another rule, another end
+        assert!(Tables::parse(&text.replace("#axis,cc_ff,", "#axis\n#x,"), "c", "t.csv").is_err());
+        let fitless: String = data.iter().filter(|l| !l.starts_with("#fit,Y")).map(|l| format!("{}\n", l)).collect();
+        assert!(Tables::parse(&fitless.replace(",-1.000000,4,", ",-1.000000,0,"), "c", "t.csv").is_err());
+        assert!(Tables::parse(&text.replace("#rule,fit points", "#rule,points"), "c", "t.csv").is_err());
+        assert!(Tables::parse(&text.replace(",converged", ",stopped"), "c", "t.csv").is_err());
         assert!(Tables::read(Path::new("/nonexistent/hot-slow/c.glitch.csv")).is_err());
     }
 }

@@ -53,6 +53,28 @@ pub fn parse(text: &str, source: &str) -> Result<Vec<Unseen>, String> {
     Ok(out)
 }
 
+// Every row that names a preset, cell or state must name one that exists,
+// so that a misspelt row cannot drop its points unseen. A state needs its
+// cell.
+pub fn validate(list: &[Unseen], kit: &crate::kit::Kit, source: &str) -> Result<(), String> {
+    for u in list {
+        let bad = |what: String| format!("{}: row {} {} {} {}: {}", source, u.preset, u.cell, u.state, u.point.text(), what);
+        if u.preset != "*" { crate::preset::Preset::by_name(&u.preset).map_err(bad)?; }
+        if u.cell == "*" {
+            if u.state != "*" { return Err(bad("a state needs its cell".into())); }
+            continue;
+        }
+        let cell = crate::cells::CellSpec::by_name(&u.cell).map_err(bad)?;
+        if u.state != "*" {
+            let states = cell.states(&kit.cell(cell.name)?.ports)?;
+            if !states.iter().any(|s| s.label() == u.state) {
+                return Err(bad(format!("{} has no state '{}'", cell.name, u.state)));
+            }
+        }
+    }
+    Ok(())
+}
+
 // The points of one table, given its fit points. A listed point that is a
 // fit point is not unseen, and fails.
 pub fn of_table<'a>(all: &'a [Unseen], preset: &str, cell: &str, state: &str, fits: &[Point]) -> Result<Vec<&'a Unseen>, String> {
@@ -88,8 +110,9 @@ pub struct Judged {
     pub three:      Option<f64>,
 }
 
-// Signed error over its allowance of 5 % of the transistor peak or 5 mV.
-pub fn ratio(model: f64, transistor: f64) -> f64 { (model - transistor) / allowance(transistor) }
+// Error of a peak's size over its allowance of 5 % of the transistor peak
+// or 5 mV, positive where the model is pessimistic at either held level.
+pub fn ratio(model: f64, transistor: f64) -> f64 { (model.abs() - transistor.abs()) / allowance(transistor) }
 
 impl Judged {
     pub fn ratio(&self) -> f64 { ratio(self.table, self.transistor) }
@@ -119,7 +142,7 @@ pub fn judge(tables: &Tables, table: &Table, unseen: &Unseen, transistor: f64) -
                 devgan: node.devgan, one: node.estimates.one, two: node.estimates.two, three: node.estimates.three })
 }
 
-// The signed error of the worst magnitude, and the largest magnitude.
+// The signed error of the largest magnitude.
 // Nothing to judge, or a figure that is not a number, fails.
 pub fn worst_signed(ratios: &[f64]) -> Result<f64, String> {
     let mut worst: Option<f64> = None;
@@ -150,7 +173,7 @@ pub fn histogram(ratios: &[f64]) -> Vec<(f64, f64, usize)> {
 }
 
 pub fn histogram_text(title: &str, ratios: &[f64]) -> String {
-    let mut s = format!("{}: signed error over its allowance at {} unseen points\n", title, ratios.len());
+    let mut s = format!("{}: error over its allowance at {} unseen points, positive where pessimistic\n", title, ratios.len());
     for (low, high, count) in histogram(ratios) {
         let label = match (low.is_finite(), high.is_finite()) {
             (false, _) => "      below -1".to_string(),
@@ -192,6 +215,18 @@ mod tests {
         assert!(read(Path::new("/nonexistent/unseen.csv")).is_err());
     }
 
+    // Design review 9.2.4: a misspelt preset, cell or state fails.
+    #[test]
+    fn rows_naming_nothing_fail() {
+        let kit = crate::kit::Kit::open(crate::kit::KIT).expect("kit");
+        let good = "preset,cell,state,cc_ff,slew_ps,cg_ff,reason\n*,*,*,7,20,2,a\nhot-slow,sg13g2_nand3_1,A=1 B=1 C=1,50,450,2,b\n";
+        validate(&parse(good, "u").unwrap(), &kit, "u").unwrap();
+        for (from, to) in [("hot-slow,", "hot_slow,"), ("A=1 B=1 C=1", "A=1 B=1  C=1"), ("sg13g2_nand3_1", "sg13g2_nand4_1"), ("*,*,*,7", "*,*,A=1,7")] {
+            let bad = parse(&good.replace(from, to), "u").unwrap();
+            assert!(validate(&bad, &kit, "u").is_err(), "{to}");
+        }
+    }
+
     // The worst of unequal values in both orders, and a bad figure.
     #[test]
     fn worst_signed_either_order() {
@@ -207,7 +242,8 @@ mod tests {
     #[test]
     fn ratio_just_past_each_limit() {
         assert!(ratio(0.2101, 0.2) > 1.0 && ratio(0.2099, 0.2) < 1.0);
-        assert!(ratio(-0.2101, -0.2) < -1.0 && ratio(-0.2099, -0.2) > -1.0);
+        assert!(ratio(-0.2101, -0.2) > 1.0 && ratio(-0.2099, -0.2) < 1.0);
+        assert!(ratio(-0.1899, -0.2) < -1.0 && ratio(0.1899, 0.2) < -1.0);
         assert!(ratio(0.0551, 0.05) > 1.0 && ratio(0.0549, 0.05) < 1.0);
         assert!(ratio(0.0449, 0.05) < -1.0);
     }

@@ -85,16 +85,18 @@ Every table has a template of its own shape that carries its indices. Every timi
 Each table is built in three steps.
 
 1. The base value is the one-node quasi-static model C dv/dt = Cc du/dt − I(v) on the whole DC current curve of `hold`, solved exactly on each straight piece of the curve. Its peak is the offset at the end of the ramp.
-2. The correction gives the driver the capacitance Cout + c0 + c1·v under a swing v. c0 and c1 are fitted by least squares to four transistor runs at fixed points of the axes: (50, 20, 2), (5, 20, 2), (28, 35, 2) and (50, 20, 10) in fF, ps and fF. The rule, the runs and the fitted values are written in the table's file.
-3. The table is judged at the unseen points of `tests/cases/predict/unseen.csv`: one off the grid in each axis, one in the last interval of each axis, one off the grid in every axis, and the design review's cases. A table whose worst error exceeds 5 % of the transistor peak or 5 mV is not written, and must be listed in `signoff/pending`.
+2. The correction gives the driver the capacitance Cout + c0 + c1·v under a swing v. c0 and c1 are fitted by least squares to four transistor runs at fixed points of the axes: (50, 20, 2), (1.75, 20, 2), (28, 35, 2) and (50, 20, 10) in fF, ps and fF. The rule, the runs, the fitted values and how the fit ended (converged, on its round count, or on the floor of a tenth of Cout) are written in the table's file.
+3. The table is judged at the unseen points of `tests/cases/predict/unseen.csv`: one off the grid in each axis, one in the last interval of each axis, one off the grid in every axis, the corner of least Cc and Cg at the fastest slew on and off the grid, and the design review's cases. A row that names a preset, cell or state that does not exist stops the run. A table whose worst error exceeds 5 % of the transistor peak or 5 mV is not written, and must be listed in `signoff/pending` under `plan:glitch-table/CELL/PRESET` with each state and its error.
 
-The report prints every unseen point with the transistor peak, the table's peak and the uncorrected moment estimate of the same one-node case with the chord that `glitch` chooses, and per table the worst error of the table and of the one-, two- and three-moment forms, with a histogram of the signed errors. Tables go to `build/predict/<preset>/<cell>.glitch.csv` with the histogram and the report beside them. A table is looked up by cubic interpolation in the logarithm of each axis of the effective resistance that gives each grid peak through the linear one-node formula, and a point outside the table is an error. The example below reads the committed tables.
+`predict` refuses holding results that `hold` measured on another netlist than its own, so `--netlist` must be given to both.
+
+The report prints every unseen point with the transistor peak, the table's peak and the uncorrected moment estimate of the same one-node case with the chord that `glitch` chooses, and per table the worst error of the table and of the one-, two- and three-moment forms, with a histogram. Each error is that of the peak's size over its allowance, positive where the estimate is pessimistic at either held level. Tables go to `build/predict/<preset>/<cell>.glitch.csv` with the histogram and the report beside them. A table is looked up by cubic interpolation in the logarithm of each axis of the effective resistance that gives each grid peak through the linear one-node formula, and a point outside the table is an error. The example below reads the committed tables.
 
 ```
 target/release/ovnix lookup --cell sg13g2_nand3_1 --cc 50fF --slew 450ps --cg 2fF --state "A=1 B=1 C=1"
 ```
 
-A full characterisation of the Liberty cells and glitch tables at every preset, committed under `lib/` and `models/`, is `make models`. Known failing cases are ignored tests, each with its row in `signoff/pending`. `make misses` runs and prints them, and never gates.
+A full characterisation of the Liberty cells and glitch tables at every preset, committed under `lib/` and `models/`, is `make models`. `make validate` builds the tables again under `build/validate/` and judges them at the wider list `tests/cases/predict/validate.csv`, which decides nothing that is written. Known failing cases are ignored tests, each with its row in `signoff/pending`. `make misses` runs and prints them, and never gates.
 
 ## 3. Presets
 
