@@ -768,7 +768,10 @@ at three presets. They are not committed.
        a known correction of (-0.8 fF, 0.9 fF/V) came back as (-1, 1.67).
      - Medium
      - The fit takes the least squares of the errors over their
-       allowance, which is smooth.
+       allowance, which is smooth, by Levenberg-Marquardt steps. A compass
+       search on least squares still ended 5 of 114 fits on its round
+       count. Levenberg-Marquardt converges on 112, and ends 2 on the
+       floor (finding 9.2.5).
      - Test ``predict::fit::tests::correction_recovers_known_capacitance``.
    * - 4
      - The table's file held the slew span as 0.6000000000000001 and
@@ -866,8 +869,9 @@ after the fixes.
      - Low
      - The ``#model`` line and the report give how each fit ended:
        converged, on its round count, or on the floor. The floor stays over
-       the whole curve, where the model is defined. This one table ends on
-       it, and its unseen points pass at 0.22.
+       the whole curve, where the model is defined. sg13g2_buf_8 A=0 ends
+       on it at hot-slow and cold-fast, and its unseen points pass at 0.23
+       and 0.07, and the 34 points of ``make validate`` at 0.45 and 0.15.
      - Test ``predict::fit::tests::correction_recovers_known_capacitance``
        with a correction below the floor.
    * - 6

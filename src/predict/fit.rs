@@ -34,13 +34,17 @@ pub fn points(axes: &Axes) -> Result<Vec<Point>, String> {
 
 // ---------------------------------------------------------------- Correction
 
-// Compass search on (c0, c1) from no correction, its steps halved when no
-// move helps, for a fixed count of rounds.
-const START_STEP: (f64, f64) = (1.0, 1.0);
-const ROUNDS:     usize      = 400;
-const LEAST_STEP: f64        = 1e-4;
+// Levenberg-Marquardt on (c0, c1) from no correction, with a difference
+// Jacobian, for a fixed count of rounds. A step that leaves the floor or
+// does not lower the sum is refused and the damping raised.
+const ROUNDS:      usize = 200;
+const LEAST_MOVE:  f64   = 1e-6;
+const DIFFERENCE:  f64   = 1e-4;
+const START_DAMP:  f64   = 1e-3;
+const DAMP_FACTOR: f64   = 4.0;
+const MOST_DAMP:   f64   = 1e12;
 
-// How the search ended: its step fell below the least, it used all its
+// How the search ended: its move fell below the least, it used all its
 // rounds, or the corrected driver ends within a thousandth of its floor.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum End { Converged, Rounds, Floor }
@@ -87,46 +91,67 @@ impl Setting<'_> {
     }
 }
 
-// The sum of squared errors over their allowance of a correction at the
-// fit runs, or infinity where the corrected driver leaves its floor.
-pub fn squares(setting: &Setting, runs: &[Run], c0_ff: f64, c1_ff: f64) -> f64 {
-    let mut sum = 0.0;
-    for r in runs {
-        match setting.peak(r.point, c0_ff, c1_ff) {
-            Ok(v) => sum += ((v - r.transistor) / allowance(r.transistor)).powi(2),
-            Err(_) => return f64::INFINITY,
-        }
-    }
-    sum
+// Errors over their allowance of a correction at the fit runs, or None
+// where the corrected driver leaves its floor.
+pub fn residuals(setting: &Setting, runs: &[Run], c0_ff: f64, c1_ff: f64) -> Option<Vec<f64>> {
+    runs.iter().map(|r| setting.peak(r.point, c0_ff, c1_ff).ok().map(|v| (v - r.transistor) / allowance(r.transistor))).collect()
 }
+
+fn squares(r: &[f64]) -> f64 { r.iter().map(|x| x * x).sum() }
 
 // The correction (c0 in fF, c1 in fF/V) of least squares.
 pub fn correct(setting: &Setting, runs: &[Run]) -> Result<(f64, f64, End), String> {
     if runs.is_empty() || runs.len() > MAX_RUNS {
         return Err(format!("{} fit runs, from 1 to {} expected", runs.len(), MAX_RUNS));
     }
-    let mut at = (0.0, 0.0);
-    let mut best = squares(setting, runs, at.0, at.1);
-    if !best.is_finite() {
-        return Err("the uncorrected model fails at the fit points".into());
-    }
-    let mut step = START_STEP;
+    let mut at = [0.0, 0.0];
+    let mut r = residuals(setting, runs, at[0], at[1]).ok_or("the uncorrected model fails at the fit points")?;
+    let mut damp = START_DAMP;
     let mut end = End::Rounds;
     for _ in 0..ROUNDS {
-        let mut moved = false;
-        for (a, b) in [(1.0, 0.0), (-1.0, 0.0), (0.0, 1.0), (0.0, -1.0), (1.0, 1.0), (1.0, -1.0), (-1.0, 1.0), (-1.0, -1.0)] {
-            let next = (at.0 + a * step.0, at.1 + b * step.1);
-            let cost = squares(setting, runs, next.0, next.1);
-            if cost < best { best = cost; at = next; moved = true; }
+        // Jacobian by differences
+        let mut jacobian = [vec![0.0; runs.len()], vec![0.0; runs.len()]];
+        for (k, column) in jacobian.iter_mut().enumerate() {
+            let mut moved = at;
+            moved[k] += DIFFERENCE;
+            let shifted = match residuals(setting, runs, moved[0], moved[1]) {
+                Some(v) => v,
+                None => { moved[k] = at[k] - DIFFERENCE; residuals(setting, runs, moved[0], moved[1]).ok_or("no difference fits the floor")? }
+            };
+            let h = moved[k] - at[k];
+            for i in 0..runs.len() { column[i] = (shifted[i] - r[i]) / h; }
         }
-        if !moved {
-            step = (step.0 / 2.0, step.1 / 2.0);
-            if step.0 < LEAST_STEP { end = End::Converged; break; }
+
+        // Damped normal equations
+        let dot = |a: &[f64], b: &[f64]| a.iter().zip(b).map(|(x, y)| x * y).sum::<f64>();
+        let a = [[dot(&jacobian[0], &jacobian[0]), dot(&jacobian[0], &jacobian[1])],
+                 [dot(&jacobian[1], &jacobian[0]), dot(&jacobian[1], &jacobian[1])]];
+        let g = [dot(&jacobian[0], &r), dot(&jacobian[1], &r)];
+        let mut accepted = false;
+        while damp <= MOST_DAMP {
+            let m = [[a[0][0] * (1.0 + damp), a[0][1]], [a[1][0], a[1][1] * (1.0 + damp)]];
+            let det = m[0][0] * m[1][1] - m[0][1] * m[1][0];
+            let step = [(-g[0] * m[1][1] + g[1] * m[0][1]) / det, (-g[1] * m[0][0] + g[0] * m[1][0]) / det];
+            let next = [at[0] + step[0], at[1] + step[1]];
+            match residuals(setting, runs, next[0], next[1]) {
+                Some(v) if det.is_finite() && det != 0.0 && squares(&v) < squares(&r) => {
+                    let size = step[0].abs().max(step[1].abs());
+                    at = next;
+                    r = v;
+                    damp /= DAMP_FACTOR;
+                    accepted = true;
+                    if size < LEAST_MOVE { end = End::Converged; }
+                    break;
+                }
+                _ => damp *= DAMP_FACTOR,
+            }
         }
+        if !accepted { end = End::Converged; }
+        if end == End::Converged { break; }
     }
-    let floor = Driver { points: setting.curve, c0_ff: at.0, c1_ff: at.1 }.floor_ff(setting.cout_ff);
+    let floor = Driver { points: setting.curve, c0_ff: at[0], c1_ff: at[1] }.floor_ff(setting.cout_ff);
     if floor <= quasi::FLOOR_SHARE * setting.cout_ff * (1.0 + AT_FLOOR) { end = End::Floor; }
-    Ok((at.0, at.1, end))
+    Ok((at[0], at[1], end))
 }
 
 #[cfg(test)]

@@ -85,7 +85,7 @@ Every table has a template of its own shape that carries its indices. Every timi
 Each table is built in three steps.
 
 1. The base value is the one-node quasi-static model C dv/dt = Cc du/dt − I(v) on the whole DC current curve of `hold`, solved exactly on each straight piece of the curve. Its peak is the offset at the end of the ramp.
-2. The correction gives the driver the capacitance Cout + c0 + c1·v under a swing v. c0 and c1 are fitted by least squares to four transistor runs at fixed points of the axes: (50, 20, 2), (1.75, 20, 2), (28, 35, 2) and (50, 20, 10) in fF, ps and fF. The rule, the runs, the fitted values and how the fit ended (converged, on its round count, or on the floor of a tenth of Cout) are written in the table's file.
+2. The correction gives the driver the capacitance Cout + c0 + c1·v under a swing v. c0 and c1 are fitted by least squares, in Levenberg-Marquardt steps, to four transistor runs at fixed points of the axes: (50, 20, 2), (1.75, 20, 2), (28, 35, 2) and (50, 20, 10) in fF, ps and fF. The rule, the runs, the fitted values and how the fit ended (converged, on its round count, or on the floor of a tenth of Cout) are written in the table's file.
 3. The table is judged at the unseen points of `tests/cases/predict/unseen.csv`: one off the grid in each axis, one in the last interval of each axis, one off the grid in every axis, the corner of least Cc and Cg at the fastest slew on and off the grid, and the design review's cases. A row that names a preset, cell or state that does not exist stops the run. A table whose worst error exceeds 5 % of the transistor peak or 5 mV is not written, and must be listed in `signoff/pending` under `plan:glitch-table/CELL/PRESET` with each state and its error.
 
 `predict` refuses holding results that `hold` measured on another netlist than its own, so `--netlist` must be given to both.
