@@ -74,9 +74,9 @@ On the small decks both sides spend most of their time starting. The design revi
 
 ## 5. Glitch surrogate
 
-The `predict` step of `make models`, run alone as its command, built the glitch tables of the library's eight cells at three presets on this machine's 8 cores on 2026-12-20, with the fit rule and unseen list of design review 9.2 (the run whose tables are committed). It took 88.1 s, with 1,487 transistor-level copies of the canonical case in sessions of one slew each, for 114 tables: four fit runs and nine to thirteen unseen points a table. The first build, with seven to eleven unseen points a table, took 55.7 s for 1,259 copies. More distinct slews in the list mean more sessions.
+The `predict` step of `make models`, run alone as its command, built the glitch tables of the library's eight cells at three presets on this machine's 8 cores on 2026-12-20, with the fit rule and unseen list of design review 9.2 (the run whose tables are committed, commit 655d423). It took 82.3 s, with 1,487 transistor-level copies of the canonical case in sessions of one slew each, for 114 tables: four fit runs and nine to thirteen unseen points a table. The first build, with seven to eleven unseen points a table, took 55.7 s for 1,259 copies. More distinct slews in the list mean more sessions.
 
-`make validate` took 88.6 s on the same cores, with `hold` at three presets and the 34 points of `tests/cases/predict/validate.csv` a table.
+`make validate` took 88.6 s on the same cores with the fit of commit a1700e3, with `hold` at three presets and the 34 points of `tests/cases/predict/validate.csv` a table.
 
 One lookup of a committed table and one transistor-level transient of the same point, (50 fF, 450 ps, 2 fF) on sg13g2_nand3_1 held low at hot-slow, were each timed as a whole process, with its start-up, on one pinned core on 2026-12-20, on the tables of commit 59d6c40. The transient is the session deck that `predict` ran for that point, one cell copy alone. The median of 10 paired runs is quoted.
 
