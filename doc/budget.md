@@ -4,27 +4,27 @@ Measured run counts and times of Ovnix.
 
 ## 1. Continuous integration
 
-`.ci/run` ran whole on a clean clone with an empty HOME, limited to 2 cores of this machine by `taskset -c 0,1`, on 2026-12-20, with the glitch tables of eight cells (commit 59d6c40). The other 6 cores ran a review's ngspice runs at the same time. The table gives each step's start from the script's own clock. The whole run took 1,061 s, under the 55-minute limit that the script sets itself and the 30-minute target.
+`.ci/run` ran whole on a clean clone with an empty HOME, limited to 2 cores of this machine by `taskset -c 0,1`, on 2026-12-20, with the glitch tables of eight cells (commit 10f4d39). The table gives each step's start from the script's own clock. The whole run took 1,034 s, under the 55-minute limit that the script sets itself and the 30-minute target.
 
 | Step | Started at | Took | Content |
 |---|---|---|---|
 | setup | 0 s | 0 s | tools present, nothing installed |
-| `make test` | 0 s | 223 s | release build from a cold crate cache, 237 tests passed and 1 ignored |
-| `make misses` | 223 s | 1 s | one listed miss, as listed |
-| `make sample` | 224 s | 190 s | `hold` of eight cells at three presets, `char` of sg13g2_nand3_1 and sg13g2_xnor2_1 at hot-slow, merge |
-| `make predict-sample` | 414 s | 20 s | `hold` again, then the glitch tables of sg13g2_nand3_1 at hot-slow rebuilt, every entry equal to the committed one |
-| `make check` | 434 s | 3 s | table benches, OpenSTA, Yosys and ABC mapping on three libraries, OpenSTA on bus3.spef |
-| `signoff run` | 437 s | 624 s | SIGNOFF OPEN, with sg13g2_ebufn_2 at hot-slow the one open row |
+| `make test` | 0 s | 209 s | release build from a cold crate cache, 240 tests passed and 1 ignored |
+| `make misses` | 209 s | 1 s | one listed miss, as listed |
+| `make sample` | 210 s | 208 s | `hold` of eight cells at three presets, `char` of sg13g2_nand3_1 and sg13g2_xnor2_1 at hot-slow, merge |
+| `make predict-sample` | 418 s | 5 s | the glitch tables of sg13g2_nand3_1 at hot-slow rebuilt, every entry equal to the committed one |
+| `make check` | 423 s | 3 s | table benches, OpenSTA, Yosys and ABC mapping on three libraries, OpenSTA on bus3.spef |
+| `signoff run` | 426 s | 608 s | SIGNOFF OPEN, with sg13g2_ebufn_2 at hot-slow the one open row |
 
 The sign-off checks took the times below in the same run. The checks before the faults run side by side.
 
 | Check | Took | Content |
 |---|---|---|
-| liberty, reference, logic, arcs | 68 s | eight cells at three corners, 513 arcs items |
-| spec | 153 s | eight `verify hold` and eight `verify predict` benches, `verify glitch` and `verify solve` at three corners |
-| faults | 469 s | `hold_swapped_nand3`, `nand3_xn2_long`, `devgan_parents_first`, `devgan_slope_unit` and `solve_coupling_half`, each in a copy |
+| liberty, reference, logic, arcs | 69 s | eight cells at three corners, 513 arcs items |
+| spec | 170 s | eight `verify hold` and eight `verify predict` benches, `verify glitch` and `verify solve` at three corners |
+| faults | 436 s | `hold_swapped_nand3`, `nand3_xn2_long`, `predict_lookup_cg`, `devgan_parents_first`, `devgan_slope_unit` and `solve_coupling_half`, each in a copy |
 
-`make predict-sample` ran `hold` a second time in that run. It now reads the results of `make sample` instead. Earlier runs of the same script took 727 s with the library of eight cells and no glitch tables (commit 5f05c2f, a quiet machine), and 645 s with the own solver and one Liberty cell (commit 87b1970).
+Earlier runs of the same script took 727 s with the library of eight cells and no glitch tables (commit 5f05c2f), and 645 s with the own solver and one Liberty cell (commit 87b1970). The glitch tables added 5 s of sample, about 100 s of `verify predict` benches and one fault.
 
 ## 2. Models
 

@@ -14,8 +14,8 @@ The figures of this datasheet come from the sign-off run below.
 
 | Item             | Value                                |
 | ---------------- | ------------------------------------ |
-| Date             | 2026-12-20 19:07 UTC                 |
-| Commit           | db0d4b7                              |
+| Date             | 2026-12-20 22:43 UTC                 |
+| Commit           | 10f4d39                              |
 | Sign-off version | 1.6c                                 |
 | Verdict          | SIGNOFF OPEN                         |
 | Checks read      | arcs pass, reference pass, spec pass |
@@ -26,49 +26,50 @@ The report records no date and no commit. The date is the time at which sign-off
 
 Each column of the table in section 3 holds the figure below.
 
-| Column     | Figure                                                                                                                             | Source                                             |
-| ---------- | ---------------------------------------------------------------------------------------------------------------------------------- | -------------------------------------------------- |
-| Arc types  | timing groups of the cell, counted by timing_type and timing_sense, with when where the group has a condition                      | merged library of the preset that the report names |
-| Delay      | worst delay error against ngspice over its allowance, with its arc                                                                 | items of the arcs check                            |
-| Slew       | worst slew error against ngspice over its allowance, with its arc                                                                  | items of the arcs check                            |
-| Kit median | median error of delays and slews against the kit's tables of that corner, over every cell of the library, and the netlist compared | figures of the reference check                     |
-| Playback   | playback_ratio of `verify hold`, glitch peak error over 5 % or 5 mV, worst state                                                   | bench output of the spec check                     |
-| Resistance | resistance_ratio of `verify hold`, holding resistance against a fresh run over 1 %                                                 | bench output of the spec check                     |
+| Column       | Figure                                                                                                                             | Source                                             |
+| ------------ | ---------------------------------------------------------------------------------------------------------------------------------- | -------------------------------------------------- |
+| Arc types    | timing groups of the cell, counted by timing_type and timing_sense, with when where the group has a condition                      | merged library of the preset that the report names |
+| Delay        | worst delay error against ngspice over its allowance, with its arc                                                                 | items of the arcs check                            |
+| Slew         | worst slew error against ngspice over its allowance, with its arc                                                                  | items of the arcs check                            |
+| Kit median   | median error of delays and slews against the kit's tables of that corner, over every cell of the library, and the netlist compared | figures of the reference check                     |
+| Playback     | playback_ratio of `verify hold`, glitch peak error over 5 % or 5 mV, worst state                                                   | bench output of the spec check                     |
+| Resistance   | resistance_ratio of `verify hold`, holding resistance against a fresh run over 1 %                                                 | bench output of the spec check                     |
+| Glitch table | worst_ratio of `verify predict`, glitch table error at its unseen points over 5 % or 5 mV, worst table                             | bench output of the spec check                     |
 
 The report gives no ratio for an arc, so each is computed from table_ps and ngspice_ps of its item. The ratio is the distance of the table value outside the span of ngspice values, over 5 % of the nearer end or 2 ps, whichever is larger. That is sign-off's standing allowance. Two rules of sign-off are not in the report. It adds 1 % of the input slew at a sharp bend, so a ratio at a bend may read high. It bounds a delay from below by its slowest side state, so a delay whose side states differ may read low. In this run 72 arcs have side states that differ in ngspice.
 
-A ratio of 1 is the edge of its allowance. Playback and resistance ratios are taken as `verify hold` printed them, as sign-off takes them. A plain netlist is the kit's SPICE netlist without extraction.
+A ratio of 1 is the edge of its allowance. Playback, resistance and glitch table ratios are taken as `verify hold` and `verify predict` printed them, as sign-off takes them. A plain netlist is the kit's SPICE netlist without extraction.
 
 ## 3. Cells
 
 The table gives one row per cell and preset.
 
-| Cell             | Preset    | Arc types                                                                                                          | Delay                           | Slew                            | Kit median   | Playback | Resistance |
-| ---------------- | --------- | ------------------------------------------------------------------------------------------------------------------ | ------------------------------- | ------------------------------- | ------------ | -------- | ---------- |
-| `sg13g2_a21oi_1` | hot-slow  | 3 combinational negative_unate                                                                                     | 0.428 `B1-Y/fall/between`       | 0.095 `A2-Y/fall`               | 2.50 % plain | 0.3404   | 0.0412     |
-| `sg13g2_a21oi_1` | typical   | 3 combinational negative_unate                                                                                     | 0.743 `A1-Y/rise/between`       | 0.483 `A1-Y/rise/between`       | 3.18 % plain | 0.2463   | 0.0378     |
-| `sg13g2_a21oi_1` | cold-fast | 3 combinational negative_unate                                                                                     | 0.173 `A2-Y/fall/between`       | 0.172 `A2-Y/fall/between`       | 3.43 % plain | 0.3538   | 0.0307     |
-| `sg13g2_buf_8`   | hot-slow  | 1 combinational positive_unate                                                                                     | 0.325 `A-X/rise/between`        | 0.147 `A-X/fall/between`        | 2.50 % plain | 0.4619   | 0.0411     |
-| `sg13g2_buf_8`   | typical   | 1 combinational positive_unate                                                                                     | 0.439 `A-X/rise/between`        | 0.427 `A-X/rise/between`        | 3.18 % plain | 0.3018   | 0.0376     |
-| `sg13g2_buf_8`   | cold-fast | 1 combinational positive_unate                                                                                     | 0.369 `A-X/fall/between`        | 0.192 `A-X/fall/between`        | 3.43 % plain | 0.1651   | 0.0303     |
-| `sg13g2_ebufn_2` | hot-slow  | left out, section 4                                                                                                | left out                        | left out                        | left out     | 0.1930   | 0.0323     |
-| `sg13g2_ebufn_2` | typical   | 1 combinational positive_unate, 1 three_state_enable negative_unate, 1 three_state_disable positive_unate          | 0.767 `A-Z/fall/between`        | 0.297 `TE_B-Z~neg/fall/between` | 3.18 % plain | 0.2049   | 0.0307     |
-| `sg13g2_ebufn_2` | cold-fast | 1 combinational positive_unate, 1 three_state_enable negative_unate, 1 three_state_disable positive_unate          | 0.349 `TE_B-Z~neg/fall`         | 0.946 `TE_B-Z~neg/fall`         | 3.43 % plain | 0.1581   | 0.0307     |
-| `sg13g2_inv_1`   | hot-slow  | 1 combinational negative_unate                                                                                     | 0.157 `A-Y/fall/between`        | 0.278 `A-Y/fall/between`        | 2.50 % plain | 0.0662   | 0.0412     |
-| `sg13g2_inv_1`   | typical   | 1 combinational negative_unate                                                                                     | 0.121 `A-Y/fall/between`        | 0.236 `A-Y/fall/between`        | 3.18 % plain | 0.0530   | 0.0369     |
-| `sg13g2_inv_1`   | cold-fast | 1 combinational negative_unate                                                                                     | 0.196 `A-Y/fall/between`        | 0.194 `A-Y/fall/between`        | 3.43 % plain | 0.0382   | 0.0302     |
-| `sg13g2_mux2_1`  | hot-slow  | 2 combinational positive_unate, 1 combinational positive_unate with when, 1 combinational negative_unate with when | 0.543 `S-X@A0&!A1/fall/between` | 0.251 `S-X@A0&!A1/fall/between` | 2.50 % plain | 0.4631   | 0.0412     |
-| `sg13g2_mux2_1`  | typical   | 2 combinational positive_unate, 1 combinational positive_unate with when, 1 combinational negative_unate with when | 0.545 `S-X@A0&!A1/fall/between` | 0.352 `S-X@A0&!A1/fall/between` | 3.18 % plain | 0.4453   | 0.0369     |
-| `sg13g2_mux2_1`  | cold-fast | 2 combinational positive_unate, 1 combinational positive_unate with when, 1 combinational negative_unate with when | 0.675 `A1-X/fall/between`       | 0.201 `A1-X/rise`               | 3.43 % plain | 0.3351   | 0.0303     |
-| `sg13g2_nand2_1` | hot-slow  | 2 combinational negative_unate                                                                                     | 0.301 `A-Y/rise/between`        | 0.177 `A-Y/rise/between`        | 2.50 % plain | 0.1680   | 0.0323     |
-| `sg13g2_nand2_1` | typical   | 2 combinational negative_unate                                                                                     | 0.218 `A-Y/rise/between`        | 0.233 `A-Y/rise/between`        | 3.18 % plain | 0.2113   | 0.0305     |
-| `sg13g2_nand2_1` | cold-fast | 2 combinational negative_unate                                                                                     | 0.280 `B-Y/rise/between`        | 0.286 `B-Y/rise/between`        | 3.43 % plain | 0.1759   | 0.0307     |
-| `sg13g2_nand3_1` | hot-slow  | 3 combinational negative_unate                                                                                     | 0.515 `C-Y/rise/between`        | 0.356 `C-Y/rise/between`        | 2.50 % plain | 0.3508   | 0.0310     |
-| `sg13g2_nand3_1` | typical   | 3 combinational negative_unate                                                                                     | 0.721 `A-Y/rise/between`        | 0.515 `A-Y/rise/between`        | 3.18 % plain | 0.2302   | 0.0330     |
-| `sg13g2_nand3_1` | cold-fast | 3 combinational negative_unate                                                                                     | 0.340 `C-Y/rise/between`        | 0.444 `C-Y/rise/between`        | 3.43 % plain | 0.1962   | 0.0343     |
-| `sg13g2_xnor2_1` | hot-slow  | 2 combinational negative_unate with when, 2 combinational positive_unate with when                                 | 0.731 `A-Y@!B/fall/between`     | 0.468 `A-Y@!B/fall/between`     | 2.50 % plain | 0.2677   | 0.0325     |
-| `sg13g2_xnor2_1` | typical   | 2 combinational negative_unate with when, 2 combinational positive_unate with when                                 | 0.313 `B-Y@!A/fall/between`     | 0.270 `B-Y@!A/rise/between`     | 3.18 % plain | 0.3650   | 0.0306     |
-| `sg13g2_xnor2_1` | cold-fast | 2 combinational negative_unate with when, 2 combinational positive_unate with when                                 | 0.369 `B-Y@!A/fall/between`     | 0.285 `B-Y@!A/rise/between`     | 3.43 % plain | 0.4297   | 0.0307     |
+| Cell             | Preset    | Arc types                                                                                                          | Delay                           | Slew                            | Kit median   | Playback | Resistance | Glitch table |
+| ---------------- | --------- | ------------------------------------------------------------------------------------------------------------------ | ------------------------------- | ------------------------------- | ------------ | -------- | ---------- | ------------ |
+| `sg13g2_a21oi_1` | hot-slow  | 3 combinational negative_unate                                                                                     | 0.428 `B1-Y/fall/between`       | 0.095 `A2-Y/fall`               | 2.50 % plain | 0.3404   | 0.0412     | 0.4594       |
+| `sg13g2_a21oi_1` | typical   | 3 combinational negative_unate                                                                                     | 0.743 `A1-Y/rise/between`       | 0.483 `A1-Y/rise/between`       | 3.18 % plain | 0.2463   | 0.0378     | 0.5313       |
+| `sg13g2_a21oi_1` | cold-fast | 3 combinational negative_unate                                                                                     | 0.173 `A2-Y/fall/between`       | 0.172 `A2-Y/fall/between`       | 3.43 % plain | 0.3538   | 0.0307     | 0.5194       |
+| `sg13g2_buf_8`   | hot-slow  | 1 combinational positive_unate                                                                                     | 0.325 `A-X/rise/between`        | 0.147 `A-X/fall/between`        | 2.50 % plain | 0.4619   | 0.0411     | 0.2270       |
+| `sg13g2_buf_8`   | typical   | 1 combinational positive_unate                                                                                     | 0.439 `A-X/rise/between`        | 0.427 `A-X/rise/between`        | 3.18 % plain | 0.3018   | 0.0376     | 0.1760       |
+| `sg13g2_buf_8`   | cold-fast | 1 combinational positive_unate                                                                                     | 0.369 `A-X/fall/between`        | 0.192 `A-X/fall/between`        | 3.43 % plain | 0.1651   | 0.0303     | 0.0956       |
+| `sg13g2_ebufn_2` | hot-slow  | left out, section 4                                                                                                | left out                        | left out                        | left out     | 0.1930   | 0.0323     | 0.2210       |
+| `sg13g2_ebufn_2` | typical   | 1 combinational positive_unate, 1 three_state_enable negative_unate, 1 three_state_disable positive_unate          | 0.767 `A-Z/fall/between`        | 0.297 `TE_B-Z~neg/fall/between` | 3.18 % plain | 0.2049   | 0.0307     | 0.3102       |
+| `sg13g2_ebufn_2` | cold-fast | 1 combinational positive_unate, 1 three_state_enable negative_unate, 1 three_state_disable positive_unate          | 0.349 `TE_B-Z~neg/fall`         | 0.946 `TE_B-Z~neg/fall`         | 3.43 % plain | 0.1581   | 0.0307     | 0.1385       |
+| `sg13g2_inv_1`   | hot-slow  | 1 combinational negative_unate                                                                                     | 0.157 `A-Y/fall/between`        | 0.278 `A-Y/fall/between`        | 2.50 % plain | 0.0662   | 0.0412     | 0.0877       |
+| `sg13g2_inv_1`   | typical   | 1 combinational negative_unate                                                                                     | 0.121 `A-Y/fall/between`        | 0.236 `A-Y/fall/between`        | 3.18 % plain | 0.0530   | 0.0369     | 0.0393       |
+| `sg13g2_inv_1`   | cold-fast | 1 combinational negative_unate                                                                                     | 0.196 `A-Y/fall/between`        | 0.194 `A-Y/fall/between`        | 3.43 % plain | 0.0382   | 0.0302     | 0.0782       |
+| `sg13g2_mux2_1`  | hot-slow  | 2 combinational positive_unate, 1 combinational positive_unate with when, 1 combinational negative_unate with when | 0.543 `S-X@A0&!A1/fall/between` | 0.251 `S-X@A0&!A1/fall/between` | 2.50 % plain | 0.4631   | 0.0412     | 0.2444       |
+| `sg13g2_mux2_1`  | typical   | 2 combinational positive_unate, 1 combinational positive_unate with when, 1 combinational negative_unate with when | 0.545 `S-X@A0&!A1/fall/between` | 0.352 `S-X@A0&!A1/fall/between` | 3.18 % plain | 0.4453   | 0.0369     | 0.5523       |
+| `sg13g2_mux2_1`  | cold-fast | 2 combinational positive_unate, 1 combinational positive_unate with when, 1 combinational negative_unate with when | 0.675 `A1-X/fall/between`       | 0.201 `A1-X/rise`               | 3.43 % plain | 0.3351   | 0.0303     | 0.2439       |
+| `sg13g2_nand2_1` | hot-slow  | 2 combinational negative_unate                                                                                     | 0.301 `A-Y/rise/between`        | 0.177 `A-Y/rise/between`        | 2.50 % plain | 0.1680   | 0.0323     | 0.2775       |
+| `sg13g2_nand2_1` | typical   | 2 combinational negative_unate                                                                                     | 0.218 `A-Y/rise/between`        | 0.233 `A-Y/rise/between`        | 3.18 % plain | 0.2113   | 0.0305     | 0.2644       |
+| `sg13g2_nand2_1` | cold-fast | 2 combinational negative_unate                                                                                     | 0.280 `B-Y/rise/between`        | 0.286 `B-Y/rise/between`        | 3.43 % plain | 0.1759   | 0.0307     | 0.2009       |
+| `sg13g2_nand3_1` | hot-slow  | 3 combinational negative_unate                                                                                     | 0.515 `C-Y/rise/between`        | 0.356 `C-Y/rise/between`        | 2.50 % plain | 0.3508   | 0.0310     | 0.2334       |
+| `sg13g2_nand3_1` | typical   | 3 combinational negative_unate                                                                                     | 0.721 `A-Y/rise/between`        | 0.515 `A-Y/rise/between`        | 3.18 % plain | 0.2302   | 0.0330     | 0.2223       |
+| `sg13g2_nand3_1` | cold-fast | 3 combinational negative_unate                                                                                     | 0.340 `C-Y/rise/between`        | 0.444 `C-Y/rise/between`        | 3.43 % plain | 0.1962   | 0.0343     | 0.2048       |
+| `sg13g2_xnor2_1` | hot-slow  | 2 combinational negative_unate with when, 2 combinational positive_unate with when                                 | 0.731 `A-Y@!B/fall/between`     | 0.468 `A-Y@!B/fall/between`     | 2.50 % plain | 0.2677   | 0.0325     | 0.3734       |
+| `sg13g2_xnor2_1` | typical   | 2 combinational negative_unate with when, 2 combinational positive_unate with when                                 | 0.313 `B-Y@!A/fall/between`     | 0.270 `B-Y@!A/rise/between`     | 3.18 % plain | 0.3650   | 0.0306     | 0.4450       |
+| `sg13g2_xnor2_1` | cold-fast | 2 combinational negative_unate with when, 2 combinational positive_unate with when                                 | 0.369 `B-Y@!A/fall/between`     | 0.285 `B-Y@!A/rise/between`     | 3.43 % plain | 0.4297   | 0.0307     | 0.4693       |
 
 ## 4. Cells left out and cells without Liberty
 
