@@ -63,14 +63,20 @@ const DECK: &str = include_str!("../../templates/playback.sp");
 // Full ramp time of a slew between thresholds spanning this share.
 pub fn ramp_ps(slew_ps: f64, span: f64) -> f64 { slew_ps / span }
 
+// Ramps from each rail to the other over delta_ps after start_ps: aup for
+// outputs held low, adn for outputs held high.
+pub fn aggressors(start_ps: f64, delta_ps: f64, vdd: f64) -> String {
+    let t0 = spice_num(units::s_from_ps(start_ps));
+    let t1 = spice_num(units::s_from_ps(start_ps + delta_ps));
+    let v = spice_num(vdd);
+    format!("Vaup  aup  0  pwl(0 0 {t0} 0 {t1} {v})\nVadn  adn  0  pwl(0 {v} {t0} {v} {t1} 0)\n")
+}
+
 // The session deck of one slew and the waveform column of each copy.
 fn deck(cell: &CellSpec, ports: &[String], copies: &[(usize, &Copy)], header: &str, vdd: f64, delta_ps: f64, waves: &str)
         -> Result<(String, Vec<String>), String> {
-    // Aggressors
-    let t0 = spice_num(units::s_from_ps(START_PS));
-    let t1 = spice_num(units::s_from_ps(START_PS + delta_ps));
+    let aggressors = aggressors(START_PS, delta_ps, vdd);
     let v = spice_num(vdd);
-    let aggressors = format!("Vaup  aup  0  pwl(0 0 {t0} 0 {t1} {v})\nVadn  adn  0  pwl(0 {v} {t0} {v} {t1} 0)\n");
 
     // Copies
     let mut text = String::new();

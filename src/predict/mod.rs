@@ -228,14 +228,16 @@ pub fn build(cell: &CellSpec, held: &[Held], setup: &Setup) -> Result<(Tables, V
     // Transistor runs of every state, fit points first
     let mut all = Vec::new();
     let mut spans = Vec::new();
+    let mut listed = Vec::new();
     for h in &driven {
         let r = h.row.r_kohm.ok_or_else(|| format!("{} state {} has no resistance", cell.name, h.row.state))?;
-        let points: Vec<Point> = unseen::of_table(setup.list, setup.preset, cell.name, &h.row.state, &fit_points)?
-            .iter().map(|u| u.point).collect();
+        let mine = unseen::of_table(setup.list, setup.preset, cell.name, &h.row.state, &fit_points)?;
+        let points: Vec<Point> = mine.iter().map(|u| u.point).collect();
         let start = all.len();
         all.extend(copies(&h.state, h.row.level, &r, h.row.cout_ff, &fit_points));
+        spans.push((start, start + fit_points.len()));
         all.extend(copies(&h.state, h.row.level, &r, h.row.cout_ff, &points));
-        spans.push((start, all.len()));
+        listed.push(mine);
     }
     let label = format!("predict {} at {}", cell.name, setup.preset);
     let peaks = canon::peaks(setup.runner, &format!("predict-{}", cell.name), cell, setup.ports, &all, vdd, span, &label)?;
@@ -266,16 +268,22 @@ pub fn build(cell: &CellSpec, held: &[Held], setup: &Setup) -> Result<(Tables, V
     let tables = Tables::parse(&tables.text(GENERATOR), cell.name, &format!("tables of {} at {}", cell.name, setup.preset))?;
 
     // Unseen points of each state
-    let mut judgements = Vec::new();
-    for ((h, (start, end)), t) in driven.iter().zip(&spans).zip(&tables.tables) {
-        let listed = unseen::of_table(setup.list, setup.preset, cell.name, &h.row.state, &fit_points)?;
-        let mut judged = Vec::new();
-        for (u, k) in listed.iter().zip(start + fit_points.len()..*end) {
-            judged.push(unseen::judge(&tables, t, u, peaks[k])?);
-        }
-        judgements.push(Judgement { state: h.row.state.clone(), level: h.row.level, judged });
-    }
+    let firsts: Vec<usize> = spans.iter().map(|(_, unseen_start)| *unseen_start).collect();
+    let judgements = judge_tables(&tables, &listed, &peaks, &firsts)?;
     Ok((tables, judgements))
+}
+
+// Every table judged at its unseen points, whose transistor peaks start
+// at the given index of the runs, in list order.
+pub fn judge_tables(tables: &Tables, listed: &[Vec<&Unseen>], peaks: &[f64], firsts: &[usize]) -> Result<Vec<Judgement>, String> {
+    let mut judgements = Vec::new();
+    for ((t, mine), first) in tables.tables.iter().zip(listed).zip(firsts) {
+        let judged = mine.iter().enumerate()
+            .map(|(k, u)| unseen::judge(tables, t, u, peaks.get(first + k).copied().unwrap_or(f64::NAN)))
+            .collect::<Result<Vec<_>, String>>()?;
+        judgements.push(Judgement { state: t.model.state.clone(), level: t.model.level, judged });
+    }
+    Ok(judgements)
 }
 
 #[cfg(test)]

@@ -413,11 +413,7 @@ struct Columns {
 // The glitch deck of one glitch over every driven state.
 fn glitch_deck(cell: &CellSpec, ports: &[String], held: &[Held], glitch: &Glitch, models: &Models, vdd: f64)
                -> Result<(String, Vec<Columns>), String> {
-    // Aggressors
-    let t0 = spice_num(units::s_from_ps(START_PS));
-    let t1 = spice_num(units::s_from_ps(START_PS + glitch.ramp_ps));
-    let v = spice_num(vdd);
-    let aggressors = format!("Vaup  aup  0  pwl(0 0 {t0} 0 {t1} {v})\nVadn  adn  0  pwl(0 {v} {t0} {v} {t1} 0)\n");
+    let aggressors = crate::predict::canon::aggressors(START_PS, glitch.ramp_ps, vdd);
 
     let cg = spice_num(units::f_from_ff(glitch.cg_ff));
     let mut copies = String::new();

@@ -90,7 +90,8 @@ pub fn evaluate(signoff: &Signoff, cell: &CellSpec, models: &Path, list: &[unsee
 
     // Copies of every table's unseen points
     let mut copies = Vec::new();
-    let mut spans = Vec::new();
+    let mut firsts = Vec::new();
+    let mut listed = Vec::new();
     for t in &tables.tables {
         let m = &t.model;
         let state = states.iter().find(|s| s.label() == m.state)
@@ -99,10 +100,11 @@ pub fn evaluate(signoff: &Signoff, cell: &CellSpec, models: &Path, list: &[unsee
             return Err(format!("{}: {} {} {} disagrees with the cell's function", path.display(), m.output, m.state, m.level));
         }
         let fits: Vec<canon::Point> = t.fits.iter().map(|f| f.point).collect();
-        let points: Vec<canon::Point> = unseen::of_table(list, preset.name, cell.name, &m.state, &fits)?.iter().map(|u| u.point).collect();
-        let start = copies.len();
+        let mine = unseen::of_table(list, preset.name, cell.name, &m.state, &fits)?;
+        let points: Vec<canon::Point> = mine.iter().map(|u| u.point).collect();
+        firsts.push(copies.len());
         copies.extend(predict::copies(state, m.level, &m.r_kohm, m.cout_ff, &points));
-        spans.push((start, copies.len()));
+        listed.push(mine);
     }
 
     // Transistor runs
@@ -112,16 +114,7 @@ pub fn evaluate(signoff: &Signoff, cell: &CellSpec, models: &Path, list: &[unsee
                              signoff.vdd, tables.span, &label)?;
 
     // Figures
-    let mut judgements = Vec::new();
-    for (t, (start, end)) in tables.tables.iter().zip(&spans) {
-        let fits: Vec<canon::Point> = t.fits.iter().map(|f| f.point).collect();
-        let listed = unseen::of_table(list, preset.name, cell.name, &t.model.state, &fits)?;
-        let mut judged = Vec::new();
-        for (u, k) in listed.iter().zip(*start..*end) {
-            judged.push(unseen::judge(&tables, t, u, peaks[k])?);
-        }
-        judgements.push(Judgement { state: t.model.state.clone(), level: t.model.level, judged });
-    }
+    let judgements = predict::judge_tables(&tables, &listed, &peaks, &firsts)?;
     let title = format!("verify predict {} at {}: {} of {} on sign-off's netlist", cell.name, preset, tables.tables.len(), path.display());
     let mut text = predict::report(&title, &tables, &judgements)?;
     for state in &missing {
