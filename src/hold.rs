@@ -8,6 +8,7 @@ use std::path::{Path, PathBuf};
 use rayon::prelude::*;
 
 use crate::cells::{CellSpec, State};
+use crate::files::write_file;
 use crate::preset::Preset;
 use crate::progress::Progress;
 use crate::spice::{render, spice_num, Models, Records, Runner, Table};
@@ -79,7 +80,7 @@ pub const NETLISTS_HEADER: &str = "cell,sha256,source";
 
 pub fn netlist_hash(kit: &crate::kit::Kit, cell: &str) -> Result<(String, String), String> {
     let subckt = kit.cell(cell)?;
-    Ok((crate::coverage::sha256(subckt.text.as_bytes()), subckt.source.display().to_string()))
+    Ok((crate::files::sha256(subckt.text.as_bytes()), subckt.source.display().to_string()))
 }
 
 pub fn write_netlists(path: &Path, kit: &crate::kit::Kit, cells: &[CellSpec]) -> Result<(), String> {
@@ -208,13 +209,6 @@ pub fn read_curves(path: &Path) -> Result<Vec<Curve>, String> {
     Ok(out)
 }
 
-fn write_file(path: &Path, text: &str) -> Result<(), String> {
-    if let Some(dir) = path.parent() {
-        std::fs::create_dir_all(dir).map_err(|e| format!("{}: {}", dir.display(), e))?;
-    }
-    std::fs::write(path, text).map_err(|e| format!("{}: {}", path.display(), e))
-}
-
 // ---------------------------------------------------------------- Selection
 
 // The state with the largest small-signal holding resistance R0 at a level.
@@ -230,6 +224,53 @@ pub fn strongest<'a>(rows: &'a [HoldRow], cell: &str, output: &str, level: Level
     rows.iter()
         .filter(|r| r.cell == cell && r.output == output && r.level == level && r.r_kohm.is_some())
         .min_by(|a, b| a.r_kohm.unwrap()[0].total_cmp(&b.r_kohm.unwrap()[0]))
+}
+
+// ---------------------------------------------------------------- States and rows
+
+// A quiet state with its holding row and, where it drives, its curve.
+#[derive(Debug, Clone)]
+pub struct Held {
+    pub state: State,
+    pub row:   HoldRow,
+    pub curve: Option<Curve>,
+}
+
+// Pairs each state of the cell with its one row and curve. A missing,
+// doubled or unknown row, and an open row on a driven state or the reverse,
+// stop the check. A row at the other driven level is kept for its figure.
+pub fn match_rows(cell: &CellSpec, states: &[State], rows: &[HoldRow], curves: &[Curve], source: &Path) -> Result<Vec<Held>, String> {
+    let mine: Vec<&HoldRow> = rows.iter().filter(|r| r.cell == cell.name).collect();
+    if mine.is_empty() {
+        return Err(format!("{}: no rows for {}", source.display(), cell.name));
+    }
+    for r in &mine {
+        if r.output != cell.output || !states.iter().any(|s| s.label() == r.state) {
+            return Err(format!("{}: {} {} state {} is not a state of the cell", source.display(), r.cell, r.output, r.state));
+        }
+    }
+    let mut out = Vec::new();
+    for state in states {
+        let label = state.label();
+        let found: Vec<&&HoldRow> = mine.iter().filter(|r| r.state == label).collect();
+        let row = match found.as_slice() {
+            [one] => (**one).clone(),
+            []    => return Err(format!("{}: no row for {} state {}", source.display(), cell.name, label)),
+            _     => return Err(format!("{}: {} rows for {} state {}", source.display(), found.len(), cell.name, label)),
+        };
+        let expected = Level::of_state(state);
+        if (expected == Level::Open) != (row.level == Level::Open) {
+            return Err(format!("{}: {} state {} is {}, the cell's function gives {}",
+                source.display(), cell.name, label, row.level, expected));
+        }
+        let curve = if row.level == Level::Open { None } else {
+            let c = curves.iter().find(|c| c.cell == row.cell && c.output == row.output && c.state == row.state && c.level == row.level)
+                .ok_or_else(|| format!("no curve for {} {} state {} {}", row.cell, row.output, row.state, row.level))?;
+            Some(c.clone())
+        };
+        out.push(Held { state: state.clone(), row, curve });
+    }
+    Ok(out)
 }
 
 // ---------------------------------------------------------------- Levels

@@ -4,6 +4,8 @@
 
 mod cells;
 mod context;
+mod factor;
+mod files;
 mod coverage;
 mod hold;
 mod kit;

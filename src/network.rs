@@ -4,7 +4,7 @@
 
 use std::collections::{BTreeMap, BTreeSet, VecDeque};
 
-use crate::noise::factor::Symmetric;
+use crate::factor::Symmetric;
 use crate::spef::{Conn, ConnKind, Direction, Net, Spef};
 
 // ---------------------------------------------------------------- Elements

@@ -11,7 +11,8 @@ use crate::liberty::write::{GENERATOR_CHAR, GENERATOR_LIB};
 use crate::preset::Preset;
 use crate::context::Context;
 
-use super::{library_name, write_file, PINCAP_HEADER};
+use super::{library_name, PINCAP_HEADER};
+use crate::files::write_file;
 
 pub fn lib_dir(build: &Path, preset: &str) -> PathBuf { build.join("lib").join(preset) }
 

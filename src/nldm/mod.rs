@@ -24,11 +24,13 @@ use crate::progress::Progress;
 use crate::spice::{Models, Runner};
 use crate::units::{ff_from_pf, ps_from_ns};
 use crate::context::Context;
+use crate::files::write_file;
 
 use arcs::{Arc, Edge, Role};
 use grid::{Kind, Refiner, Value};
 use session::Stimulus;
-use three_state::{ThreeState, ZCap};
+use arcs::ThreeState;
+use three_state::ZCap;
 
 // Input pins leave state and bias empty. A three-state output carries one
 // row a quiet state and bias with its driver off.
@@ -177,6 +179,7 @@ fn plan(ctx: &Context, preset: Preset, spec: CellSpec) -> Result<Plan, String> {
     let arcs = arcs::arcs(&spec, &inputs)?;
     let thresholds = ctx.kit.thresholds(&preset)?;
     let (slews, loads) = kit_grid(&ctx.kit, &preset)?;
+    hold::check_netlist(&ctx.build, preset.name, &ctx.kit, spec.name)?;
     let holding = holding(&ctx.build, preset.name, &spec)?;
     let area_um2 = ctx.kit.area_um2(spec.name)?;
     let stimulus = Stimulus {
@@ -446,13 +449,6 @@ fn liberty_cell(plan: &Plan, tasks: &[&Task]) -> Result<write::Cell, String> {
     })
 }
 
-pub fn write_file(path: &Path, text: &str) -> Result<(), String> {
-    if let Some(dir) = path.parent() {
-        std::fs::create_dir_all(dir).map_err(|e| format!("{}: {}", dir.display(), e))?;
-    }
-    std::fs::write(path, text).map_err(|e| format!("{}: {}", path.display(), e))
-}
-
 // ---------------------------------------------------------------- Lib command
 
 pub fn merge(ctx: &Context, fragments: &Path, fresh: Option<&Path>) -> Result<(), String> {
@@ -534,6 +530,24 @@ mod tests {
         assert!(holding(&build, "hot-slow", &nand3).unwrap_err().contains("low"));
         std::fs::write(&path, format!("{}\nhot-slow,sg13g2_nand3_1,Y,A=1,low,1,2\n", HOLDING_HEADER)).unwrap();
         assert!(holding(&build, "hot-slow", &nand3).is_err());
+        let _ = std::fs::remove_dir_all(&build);
+    }
+
+    // Char refuses holding results of another netlist, as predict does.
+    #[test]
+    fn char_refuses_holding_of_another_netlist() {
+        let build = temp("netlist");
+        let nand3 = CellSpec::by_name("sg13g2_nand3_1").unwrap();
+        let ctx = Context::open(crate::kit::KIT, &[], "hot-slow", &build).unwrap();
+        let preset = Preset::by_name("hot-slow").unwrap();
+        write_holding(&hold::holding_path(&build, "hot-slow"), &[row("A=1 B=1 C=1", Level::Low, 4.59), row("A=0 B=0 C=0", Level::High, 2.0)]).unwrap();
+        assert!(plan(&ctx, preset, nand3).err().unwrap().contains("netlists.csv"));
+        hold::write_netlists(&hold::netlists_path(&build, "hot-slow"), &ctx.kit, &[nand3]).unwrap();
+        plan(&ctx, preset, nand3).unwrap();
+        let copy = build.join("nand3.sp");
+        std::fs::write(&copy, ctx.kit.cell("sg13g2_nand3_1").unwrap().text.replacen("l=130.00n", "l=260.00n", 1)).unwrap();
+        let other = Context::open(crate::kit::KIT, &[format!("sg13g2_nand3_1={}", copy.display())], "hot-slow", &build).unwrap();
+        assert!(plan(&other, preset, nand3).err().unwrap().contains("same --netlist"));
         let _ = std::fs::remove_dir_all(&build);
     }
 

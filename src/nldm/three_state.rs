@@ -4,16 +4,14 @@
 
 // Char calls these once its three-state arcs are wired in.
 
-use std::collections::BTreeMap;
-
-use crate::cells::{eval, CellSpec};
+use crate::cells::CellSpec;
 use crate::hold::LEVEL_SHARE;
 use crate::liberty::Thresholds;
 use crate::spice::output::Record;
 use crate::spice::{render, spice_num, Records, Runner};
 use crate::units::{a_from_ma, f_from_ff, ff_from_f, ps_from_s, s_from_ps};
 
-use super::arcs::{Edge, Sense};
+use super::arcs::{Edge, Sense, Side, ThreeState};
 use super::grid::Value;
 use super::session::{column, input_threshold, point_records, Stimulus, PINCAP_SLEW_PS, START_PS, STEPS_PER_RAMP, STOP_CELL_CAP_FF};
 
@@ -67,98 +65,6 @@ pub const ZCAP_BIAS_SHARES: [f64; 3] = [0.05, 0.50, 0.95];
 // alone reads 4.15 fF where the settled charge and a 10 MHz .ac point both
 // give 5.09 fF.
 pub const ZCAP_SETTLE_PS: f64 = 2000.0;
-
-// ---------------------------------------------------------------- Enable pin
-
-type Side = Vec<(String, bool)>;
-
-// The enable pin of a three-state output, its level that opens the output,
-// and the data side states that drive the output high and low. Side states
-// list the other inputs in netlist order.
-#[derive(Debug, Clone, PartialEq)]
-pub struct ThreeState {
-    pub pin:  String,
-    pub off:  bool,
-    pub high: Vec<Side>,
-    pub low:  Vec<Side>,
-}
-
-fn side_of(names: &[&String], code: u32) -> Side {
-    names.iter().enumerate()
-        .map(|(k, n)| ((*n).clone(), (code >> (names.len() - 1 - k)) & 1 == 1))
-        .collect()
-}
-
-fn values_of(side: &[(String, bool)], pin: &str, level: bool) -> BTreeMap<String, bool> {
-    let mut values: BTreeMap<String, bool> = side.iter().cloned().collect();
-    values.insert(pin.to_string(), level);
-    values
-}
-
-impl ThreeState {
-    // The enable pin is the one input that the three_state condition
-    // depends on. Under every data state it must open the output at one
-    // level and drive it at the other.
-    pub fn of(cell: &CellSpec, inputs: &[String]) -> Result<ThreeState, String> {
-        let condition = cell.three_state
-            .ok_or_else(|| format!("{}: output {} is not three-state", cell.name, cell.output))?;
-
-        // Inputs of the condition
-        let mut pins = Vec::new();
-        for pin in inputs {
-            let others: Vec<&String> = inputs.iter().filter(|n| *n != pin).collect();
-            for code in 0..(1u32 << others.len()) {
-                let side = side_of(&others, code);
-                if eval(condition, &values_of(&side, pin, false))? != eval(condition, &values_of(&side, pin, true))? {
-                    pins.push(pin.clone());
-                    break;
-                }
-            }
-        }
-        let [pin] = pins.as_slice() else {
-            return Err(format!("{}: three_state \"{}\" depends on {} inputs ({}), and char serves one enable pin",
-                cell.name, condition, pins.len(), pins.join(", ")));
-        };
-
-        // Open level and driven level of every data state
-        let others: Vec<&String> = inputs.iter().filter(|n| *n != pin).collect();
-        let mut off = None;
-        let (mut high, mut low) = (Vec::new(), Vec::new());
-        for code in 0..(1u32 << others.len()) {
-            let side = side_of(&others, code);
-            let open = [eval(condition, &values_of(&side, pin, false))?, eval(condition, &values_of(&side, pin, true))?];
-            let opening = match open {
-                [false, true] => true,
-                [true, false] => false,
-                _ => return Err(format!("{}: {} does not open output {} under {}",
-                    cell.name, pin, cell.output, super::arcs::side_label(&side))),
-            };
-            if off.is_some_and(|level| level != opening) {
-                return Err(format!("{}: {} opens output {} at either level, by data state", cell.name, pin, cell.output));
-            }
-            off = Some(opening);
-            if eval(cell.function, &values_of(&side, pin, !opening))? { high.push(side) } else { low.push(side) }
-        }
-        if high.is_empty() || low.is_empty() {
-            return Err(format!("{}: enabled output {} never drives {}", cell.name, cell.output,
-                if high.is_empty() { "high" } else { "low" }));
-        }
-        Ok(ThreeState { pin: pin.clone(), off: off.unwrap(), high, low })
-    }
-
-    // Liberty senses: three_state_enable is negative_unate when the pin's
-    // fall drives the output, three_state_disable positive_unate when its
-    // rise releases it.
-    pub fn enable_sense(&self)  -> Sense { if self.off { Sense::Negative } else { Sense::Positive } }
-    pub fn disable_sense(&self) -> Sense { if self.off { Sense::Positive } else { Sense::Negative } }
-
-    // Enable pin edges that drive and that release the output
-    pub fn enable_edge(&self)  -> Edge { if self.off { Edge::Fall } else { Edge::Rise } }
-    pub fn disable_edge(&self) -> Edge { if self.off { Edge::Rise } else { Edge::Fall } }
-
-    // Data side states that drive the output to a level
-    pub fn sides(&self, high: bool) -> &[Side] { if high { &self.high } else { &self.low } }
-}
 
 // ---------------------------------------------------------------- Deck parts
 

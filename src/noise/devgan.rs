@@ -2,7 +2,7 @@
 // noise/devgan.rs    Devgan's bound on the victim's noise
 // ----------------------------------------------------------------------------
 
-use super::factor::{Ldl, Symmetric};
+use crate::factor::{Ldl, Symmetric};
 use crate::network::{Kind, Network, Role, Terminal};
 
 // Devgan noise metric, The algorithm: the settled noise of a ramp of this

@@ -3,7 +3,6 @@
 // ----------------------------------------------------------------------------
 
 pub mod devgan;
-pub mod factor;
 pub mod glitch;
 pub mod moments;
 pub mod pade;
@@ -157,7 +156,7 @@ pub mod tests {
     // L⁻¹ G L⁻ᵀ = Q Λ Qᵀ for C = L Lᵀ. Every node needs a capacitance. The
     // peak is the best of a dense sampling, refined by golden section.
     pub fn exact_peaks(network: &Network, swing: f64, delta: f64) -> Vec<f64> {
-        let dense = |m: &factor::Symmetric| DMatrix::from_fn(m.len(), m.len(), |i, j| m.rows[i].get(&j).copied().unwrap_or(0.0));
+        let dense = |m: &crate::factor::Symmetric| DMatrix::from_fn(m.len(), m.len(), |i, j| m.rows[i].get(&j).copied().unwrap_or(0.0));
         let (g, gs) = network.conductance();
         let (cm, cs) = network.capacitance();
         let (g, cm) = (dense(&g), dense(&cm));

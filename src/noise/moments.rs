@@ -2,7 +2,7 @@
 // noise/moments.rs    Moments of the coupled network
 // ----------------------------------------------------------------------------
 
-use super::factor::Ldl;
+use crate::factor::Ldl;
 use crate::network::Network;
 
 // x0 = G⁻¹ g, x1 = G⁻¹ (c − C x0), xk = G⁻¹ (−C x(k−1)), every solve on

@@ -15,7 +15,7 @@ use crate::hold::{self, Level};
 use crate::progress::Progress;
 use crate::spice::{render, spice_num, Runner, Table};
 use crate::units;
-use crate::verify::hold::settled_peak;
+use crate::spice::peak::settled_peak;
 
 // A point of a glitch table: coupling and ground capacitance in fF, and
 // aggressor slew in ps between the kit's slew thresholds.

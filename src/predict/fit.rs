@@ -9,9 +9,9 @@
 
 use super::canon::Point;
 use super::quasi::{self, Case, Driver};
-use super::table::Axes;
+use super::axes::Axes;
 use crate::hold::Level;
-use crate::verify::hold::allowance;
+use crate::spice::peak::allowance;
 
 pub const MAX_RUNS: usize = 4;
 

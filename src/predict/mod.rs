@@ -2,6 +2,7 @@
 // predict/mod.rs    Glitch surrogate tables (ovnix predict)
 // ----------------------------------------------------------------------------
 
+pub mod axes;
 pub mod canon;
 pub mod check;
 pub mod fit;
@@ -18,9 +19,10 @@ use crate::cells::CellSpec;
 use crate::context::Context;
 use crate::hold::{self, Level};
 use crate::spice::{Models, Runner};
-use crate::verify::hold::{match_rows, Held};
+use crate::hold::{match_rows, Held};
 use canon::{Copy, Point};
-use table::{Axes, Fit, Model, Table, Tables};
+use axes::Axes;
+use table::{Fit, Model, Table, Tables};
 use unseen::{Judged, Unseen};
 
 pub const GENERATOR: &str = "ovnix predict (src/predict)";
@@ -134,8 +136,8 @@ pub fn run(ctx: &Context, cells: &[CellSpec], unseen_path: &Path, root: &Path) -
                 println!("{} tables of {} written to {}\n", written.tables.len(), tables.tables.len(), path.display());
             }
             let all: Vec<f64> = judgements.iter().flat_map(|g| g.ratios()).collect();
-            crate::nldm::write_file(&histogram_path(root, preset.name, cell.name), &unseen::histogram_csv(&all))?;
-            crate::nldm::write_file(&root.join(preset.name).join(format!("{}.glitch.report.txt", cell.name)), &text)?;
+            crate::files::write_file(&histogram_path(root, preset.name, cell.name), &unseen::histogram_csv(&all))?;
+            crate::files::write_file(&root.join(preset.name).join(format!("{}.glitch.report.txt", cell.name)), &text)?;
         }
     }
     if let Some((w, place)) = worst {

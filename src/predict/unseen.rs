@@ -10,7 +10,7 @@ use super::table::{Table, Tables};
 use crate::hold::DELTAS;
 use crate::network::{Drive, Network};
 use crate::noise::glitch::chord_noise;
-use crate::verify::hold::allowance;
+use crate::spice::peak::allowance;
 
 pub const UNSEEN: &str = "tests/cases/predict/unseen.csv";
 

@@ -2,7 +2,7 @@
 // solve/integrate.rs    Backward-Euler transient with running peaks
 // ----------------------------------------------------------------------------
 
-use crate::noise::factor::{minimum_degree, Ldl, Symmetric};
+use crate::factor::{minimum_degree, Ldl, Symmetric};
 
 use super::deck::{Deck, Kind, GROUND};
 

@@ -4,6 +4,7 @@
 
 pub mod deck;
 pub mod output;
+pub mod peak;
 pub mod runner;
 
 pub use deck::{render, spice_num};

@@ -17,20 +17,17 @@ use std::path::{Path, PathBuf};
 
 use rayon::prelude::*;
 
-use crate::cells::{eval, label_values, CellSpec, State};
-use crate::hold::{self, Curve, HoldRow, Level, DELTAS, LEVEL_SHARE};
+use crate::cells::{eval, label_values, CellSpec};
+use crate::hold::{self, match_rows, Curve, Held, Level, DELTAS, LEVEL_SHARE};
 use crate::liberty::parse_liberty;
 use crate::preset::Preset;
 use crate::progress::Progress;
 use crate::spice::{render, spice_num, Models, Records, Runner, Table};
+use crate::spice::peak::{allowance, settled_peak};
 use crate::units;
 use crate::context::Context;
 
 // ---------------------------------------------------------------- Limits
-
-// Specification glitch limit: 5 % of the transistor-level peak or 5 mV.
-pub const PEAK_SHARE:   f64 = 0.05;
-pub const PEAK_FLOOR_V: f64 = 0.005;
 
 // Holding resistance against a fresh run, as a share of the fresh value.
 // Both sides are the same simulator and netlist, so only the sweep
@@ -147,33 +144,6 @@ impl Signoff {
 
 // ---------------------------------------------------------------- Figures
 
-// The largest |v(t) - v(0)| kept with its sign.
-pub fn peak(wave: &[f64]) -> Result<f64, String> {
-    let v0 = *wave.first().ok_or("an empty waveform has no peak")?;
-    let (mut high, mut low) = (0.0f64, 0.0f64);
-    for v in wave {
-        if !v.is_finite() { return Err("the waveform holds a value that is not finite".into()); }
-        high = high.max(v - v0);
-        low  = low.min(v - v0);
-    }
-    Ok(if -low > high { low } else { high })
-}
-
-// The peak of a glitch that has turned back before the run ends. A wave
-// still at its peak on its last point has no peak yet.
-pub fn settled_peak(wave: &[f64]) -> Result<f64, String> {
-    let top = peak(wave)?;
-    let last = wave[wave.len() - 1] - wave[0];
-    if top != 0.0 && last.abs() >= 0.99 * top.abs() {
-        return Err(format!("the glitch is still at {:.4} V of its {:.4} V peak when the run ends", last, top));
-    }
-    Ok(top)
-}
-
-pub fn allowance(peak_netlist: f64) -> f64 {
-    (PEAK_SHARE * peak_netlist.abs()).max(PEAK_FLOOR_V)
-}
-
 pub fn playback_ratio(peak_model: f64, peak_netlist: f64) -> f64 {
     (peak_model - peak_netlist).abs() / allowance(peak_netlist)
 }
@@ -205,53 +175,6 @@ pub fn worst(ratios: &[f64]) -> Result<f64, String> {
 pub struct Figure {
     pub text:  String,
     pub ratio: f64,
-}
-
-// ---------------------------------------------------------------- Holding inputs
-
-// A quiet state with its holding row and, where it drives, its curve.
-#[derive(Debug, Clone)]
-pub struct Held {
-    pub state: State,
-    pub row:   HoldRow,
-    pub curve: Option<Curve>,
-}
-
-// Pairs each state of the cell with its one row and curve. A missing,
-// doubled or unknown row, and an open row on a driven state or the reverse,
-// stop the check. A row at the other driven level is kept for its figure.
-pub fn match_rows(cell: &CellSpec, states: &[State], rows: &[HoldRow], curves: &[Curve], source: &Path) -> Result<Vec<Held>, String> {
-    let mine: Vec<&HoldRow> = rows.iter().filter(|r| r.cell == cell.name).collect();
-    if mine.is_empty() {
-        return Err(format!("{}: no rows for {}", source.display(), cell.name));
-    }
-    for r in &mine {
-        if r.output != cell.output || !states.iter().any(|s| s.label() == r.state) {
-            return Err(format!("{}: {} {} state {} is not a state of the cell", source.display(), r.cell, r.output, r.state));
-        }
-    }
-    let mut out = Vec::new();
-    for state in states {
-        let label = state.label();
-        let found: Vec<&&HoldRow> = mine.iter().filter(|r| r.state == label).collect();
-        let row = match found.as_slice() {
-            [one] => (**one).clone(),
-            []    => return Err(format!("{}: no row for {} state {}", source.display(), cell.name, label)),
-            _     => return Err(format!("{}: {} rows for {} state {}", source.display(), found.len(), cell.name, label)),
-        };
-        let expected = Level::of_state(state);
-        if (expected == Level::Open) != (row.level == Level::Open) {
-            return Err(format!("{}: {} state {} is {}, the cell's function gives {}",
-                source.display(), cell.name, label, row.level, expected));
-        }
-        let curve = if row.level == Level::Open { None } else {
-            let c = curves.iter().find(|c| c.cell == row.cell && c.output == row.output && c.state == row.state && c.level == row.level)
-                .ok_or_else(|| format!("no curve for {} {} state {} {}", row.cell, row.output, row.state, row.level))?;
-            Some(c.clone())
-        };
-        out.push(Held { state: state.clone(), row, curve });
-    }
-    Ok(out)
 }
 
 // ---------------------------------------------------------------- Fresh run
@@ -660,6 +583,8 @@ pub fn evaluate_with(build: &Path, signoff: &Signoff, cell: &CellSpec, library: 
 mod tests {
     use super::*;
     use std::collections::BTreeMap;
+    use crate::cells::State;
+    use crate::hold::HoldRow;
 
     fn nand3() -> (CellSpec, Vec<State>) {
         let cell = CellSpec::by_name("sg13g2_nand3_1").unwrap();
@@ -694,20 +619,6 @@ mod tests {
     }
 
     // ------------------------------------------------------------ Figures
-
-    #[test]
-    fn peaks_keep_their_sign() {
-        // Held high at 1.08 V, dipping 240 mV with a small overshoot
-        let high = [1.08, 1.07, 0.95, 0.84, 0.90, 1.00, 1.09, 1.08];
-        assert!((peak(&high).unwrap() + 0.240).abs() < 1e-12);
-        // Held low at 6 µV, rising 451 mV with a small undershoot
-        let low = [6e-6, 0.1, 0.451006, 0.2, -0.01, 6e-6];
-        assert!((peak(&low).unwrap() - 0.451).abs() < 1e-12);
-        assert!(peak(&[]).is_err());
-        assert!((settled_peak(&high).unwrap() + 0.240).abs() < 1e-12);
-        assert!(settled_peak(&[0.0, 0.1, 0.2, 0.3]).unwrap_err().contains("still"));
-        assert!(peak(&[0.0, f64::NAN]).is_err());
-    }
 
     #[test]
     fn ratio_just_past_and_under_one() {

@@ -121,7 +121,7 @@ pub fn evaluate(signoff: &Signoff, cell: &CellSpec, models: &Path, list: &[unsee
         text += &format!("{} {} left out, listed in {}\n", cell.name, state, PENDING);
     }
     let all: Vec<f64> = judgements.iter().flat_map(|g| g.ratios()).collect();
-    crate::nldm::write_file(&signoff.dir.join(format!("{}.glitch.histogram.csv", cell.name)), &unseen::histogram_csv(&all))?;
+    crate::files::write_file(&signoff.dir.join(format!("{}.glitch.histogram.csv", cell.name)), &unseen::histogram_csv(&all))?;
     Ok((text, judgements))
 }
 

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// noise/factor.rs    Sparse LDLᵀ factorisation of a conductance matrix
+// factor.rs    Sparse LDLᵀ factorisation of a conductance matrix
 // ----------------------------------------------------------------------------
 
 use std::collections::{BTreeMap, BTreeSet};
