@@ -71,6 +71,16 @@ impl CellSpec {
         Ok(spec)
     }
 
+    // The output of a cell by its pin name, as a SPEF connection or
+    // CELL:PIN names it.
+    pub fn by_pin(name: &str, pin: &str) -> Result<CellSpec, String> {
+        let spec = CellSpec::by_name(name)?;
+        if spec.output != pin {
+            return Err(format!("{} has no output {}: its output is {}", name, pin, spec.output));
+        }
+        Ok(spec)
+    }
+
     pub fn list(text: &str) -> Result<Vec<CellSpec>, String> {
         text.split(',').map(|s| CellSpec::by_name(s.trim())).collect()
     }
