@@ -4,14 +4,13 @@
 
 // Char calls these once its three-state arcs are wired in.
 
-use crate::cells::CellSpec;
 use crate::hold::LEVEL_SHARE;
 use crate::liberty::Thresholds;
 use crate::spice::output::Record;
 use crate::spice::{render, spice_num, Records, Runner};
 use crate::units::{a_from_ma, f_from_ff, ff_from_f, ps_from_s, s_from_ps};
 
-use super::arcs::{Edge, Sense, Side, ThreeState};
+use super::arcs::{Edge, Side, ThreeState};
 use super::grid::Value;
 use super::session::{column, input_threshold, point_records, Stimulus, PINCAP_SLEW_PS, START_PS, STEPS_PER_RAMP, STOP_CELL_CAP_FF};
 
@@ -448,6 +447,8 @@ pub fn zcap_lines(preset: &str, cell: &str, pin: &str, rows: &[ZCap]) -> String 
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::cells::CellSpec;
+    use super::super::arcs::Sense;
     use crate::kit::Kit;
     use crate::preset::Preset;
     use crate::spice::Models;
