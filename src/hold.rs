@@ -8,6 +8,7 @@ use std::path::{Path, PathBuf};
 use rayon::prelude::*;
 
 use crate::cells::{CellSpec, State};
+use crate::kit::Subckt;
 use crate::files::write_file;
 use crate::preset::Preset;
 use crate::progress::Progress;
@@ -83,6 +84,7 @@ pub fn netlist_hash(kit: &crate::kit::Kit, cell: &str) -> Result<(String, String
     Ok((crate::files::sha256(subckt.text.as_bytes()), subckt.source.display().to_string()))
 }
 
+#[cfg(test)]
 pub fn write_netlists(path: &Path, kit: &crate::kit::Kit, cells: &[CellSpec]) -> Result<(), String> {
     let mut s = format!("{}\n", NETLISTS_HEADER);
     for c in cells {
@@ -125,7 +127,7 @@ pub fn write_holding(path: &Path, rows: &[HoldRow]) -> Result<(), String> {
 
 // Data lines of a hold CSV file after its header, each with its line number
 // and fields. A wrong header or field count stops the reader.
-pub struct CsvLine { number: usize, text: String }
+pub struct CsvLine { number: usize, pub text: String }
 
 impl CsvLine {
     pub fn fields(&self) -> Vec<&str> { self.text.split(',').collect() }
@@ -338,26 +340,158 @@ pub fn chords(points: &[(f64, f64)], vdd: f64) -> Result<[f64; 4], String> {
 // ---------------------------------------------------------------- Netlist
 
 // Nodes of one cell copy in the order of the subcircuit's ports: the output
-// on its own node, the inputs tied to the rails of the state.
+// on its own node, the inputs tied to the rails of the state, and any other
+// output of the cell on a node of its own beside the output's, OUT_PIN.
 pub fn pins(ports: &[String], cell: &CellSpec, state: &State, out: &str) -> Result<String, String> {
     let mut nodes = Vec::new();
     for port in ports {
         let node = if port == cell.output {
-            out
+            out.to_string()
+        } else if cell.others.contains(&port.as_str()) {
+            format!("{}_{}", out, port)
         } else if port == "VDD" {
-            "vdd"
+            "vdd".to_string()
         } else if port == "VSS" {
-            "0"
+            "0".to_string()
         } else {
             match state.inputs.iter().find(|(n, _)| n == port) {
-                Some((_, true))  => "vdd",
-                Some((_, false)) => "0",
+                Some((_, true))  => "vdd".to_string(),
+                Some((_, false)) => "0".to_string(),
                 None => return Err(format!("{}: port {} is neither output, supply nor input", cell.name, port)),
             }
         };
         nodes.push(node);
     }
     Ok(nodes.join(" "))
+}
+
+// ---------------------------------------------------------------- Stored values
+
+// A transistor line of a cell netlist: drain, gate, source and whether it
+// is a PMOS.
+struct Device<'a> { drain: &'a str, gate: &'a str, source: &'a str, pmos: bool }
+
+fn devices(subckt: &Subckt) -> Vec<Device<'_>> {
+    subckt.text.lines().filter_map(|line| {
+        let f: Vec<&str> = line.split_whitespace().collect();
+        let first = f.first()?.chars().next()?.to_ascii_uppercase();
+        if !(first == 'X' || first == 'M') || f.len() < 6 { return None; }
+        let model = f[5].to_ascii_lowercase();
+        let pmos = if model.contains("pmos") { true } else if model.contains("nmos") { false } else { return None };
+        Some(Device { drain: f[1], gate: f[2], source: f[3], pmos })
+    }).collect()
+}
+
+// Nets and the devices of a path that can pull a net to a rail: PMOS to
+// VDD for a high level, NMOS to VSS for a low one, through series devices.
+const PATH_DEVICES: usize = 4;
+
+fn rail_paths<'a>(devices: &'a [Device<'a>], net: &str, high: bool) -> Vec<Vec<&'a Device<'a>>> {
+    let rail = if high { "VDD" } else { "VSS" };
+    let mut out = Vec::new();
+    let mut stack: Vec<(String, Vec<&Device>)> = vec![(net.to_string(), Vec::new())];
+    while let Some((at, path)) = stack.pop() {
+        if path.len() == PATH_DEVICES { continue; }
+        for d in devices.iter().filter(|d| d.pmos == high) {
+            let next = if d.drain == at { d.source } else if d.source == at { d.drain } else { continue };
+            if path.iter().any(|p| std::ptr::eq(*p, d)) || next == net { continue; }
+            let mut longer = path.clone();
+            longer.push(d);
+            if next == rail { out.push(longer); } else if next != "VDD" && next != "VSS" { stack.push((next.to_string(), longer)); }
+        }
+    }
+    out
+}
+
+// Rounds of the forward evaluation.
+const FORWARD_ROUNDS: usize = 16;
+
+// Nets that the tied inputs set alone, such as a flip-flop's inner clocks:
+// a net is high where a pull-up path conducts on known gates and every
+// pull-down path is cut by a known gate, and low the other way round.
+fn forward(devices: &[Device], known: &mut Vec<(String, bool)>) {
+    let mut nets: Vec<&str> = devices.iter().flat_map(|d| [d.drain, d.source]).collect();
+    nets.sort();
+    nets.dedup();
+    for _ in 0..FORWARD_ROUNDS {
+        let mut added = false;
+        for net in &nets {
+            if known.iter().any(|(k, _)| k == net) { continue; }
+            let value = |n: &str| known.iter().find(|(k, _)| k == n).map(|(_, v)| *v);
+            let on  = |path: &Vec<&Device>| path.iter().all(|d| value(d.gate).is_some_and(|v| v != d.pmos));
+            let off = |path: &Vec<&Device>| path.iter().any(|d| value(d.gate).is_some_and(|v| v == d.pmos));
+            let (up, down) = (rail_paths(devices, net, true), rail_paths(devices, net, false));
+            let level = if up.iter().any(on) && down.iter().all(off) { Some(true) }
+                else if down.iter().any(on) && up.iter().all(off) { Some(false) } else { None };
+            if let Some(v) = level { known.push((net.to_string(), v)); added = true; }
+        }
+        if !added { break; }
+    }
+}
+
+// Net limit of the walk back from the output.
+const STORAGE_WALK: usize = 12;
+
+// Internal nets that carry a sequential output's stored value, with their
+// levels for an output at `level`. From the output back, each net takes
+// the rail path whose gates that are already known all conduct, with the
+// fewest gates still unknown, and those gates take the level that makes
+// them conduct. A storage variable that names a net of the netlist, such
+// as a clock gate's int_GATE, is set first. These are starting guesses of
+// the DC solution only, whose level is checked afterwards.
+pub fn storage_nets(subckt: &Subckt, state: &State, output: &str, level: bool) -> Vec<(String, bool)> {
+    let devices = devices(subckt);
+    let mut known: Vec<(String, bool)> = vec![("VDD".into(), true), ("VSS".into(), false)];
+    known.extend(state.inputs.iter().cloned());
+    let inputs = known.len();
+    forward(&devices, &mut known);
+    let mut out: Vec<(String, bool)> = known.split_off(inputs);
+    if let Some((variable, stored)) = &state.stored {
+        if devices.iter().any(|d| d.drain == variable || d.source == variable || d.gate == variable) {
+            out.push((variable.clone(), *stored));
+        }
+    }
+    let mut queue = if output.is_empty() { Vec::new() } else { vec![(output.to_string(), level)] };
+    let mut walked = 0;
+    while let Some((net, high)) = queue.pop() {
+        walked += 1;
+        if walked > STORAGE_WALK { break; }
+        let value = |n: &str| known.iter().chain(out.iter()).find(|(k, _)| k == n).map(|(_, v)| *v);
+        let conducts = |d: &Device, v: bool| v != d.pmos;
+        let best = rail_paths(&devices, &net, high).into_iter()
+            .filter(|path| path.iter().all(|d| value(d.gate).is_none_or(|v| conducts(d, v))))
+            .min_by_key(|path| path.iter().filter(|d| value(d.gate).is_none()).count());
+        let Some(path) = best else { continue };
+        let unknown: Vec<(String, bool)> = path.iter()
+            .filter(|d| value(d.gate).is_none() && !subckt.ports.iter().any(|p| p == d.gate))
+            .map(|d| (d.gate.to_string(), !d.pmos)).collect();
+        for (gate, v) in unknown {
+            if out.iter().any(|(n, _)| *n == gate) { continue; }
+            out.push((gate.clone(), v));
+            queue.insert(0, (gate, v));
+        }
+    }
+    out
+}
+
+// The .nodeset line that starts the DC solution of one cell copy: every
+// inner net that the tied inputs set, and for a sequential output the nets
+// of its stored value. Without them the operating point of a session of
+// every kit cell takes minutes of gmin stepping. The DC level is checked
+// against the function afterwards.
+pub fn nodesets(subckt: &Subckt, cell: &CellSpec, state: &State, instance: &str, out: Option<&str>, vdd: f64) -> String {
+    let volts = |high: bool| spice_num(if high { vdd } else { 0.0 });
+    let nets = match state.level {
+        Some(level) => storage_nets(subckt, state, cell.output, level),
+        None => storage_nets(subckt, state, "", false),
+    };
+    let mut terms: Vec<String> = nets.iter()
+        .filter(|(net, _)| !subckt.ports.contains(net))
+        .map(|(net, high)| format!("v({}.{})={}", instance.to_ascii_lowercase(), net.to_ascii_lowercase(), volts(*high)))
+        .collect();
+    if let (Some(node), Some(level)) = (out, state.level) { terms.insert(0, format!("v({})={}", node, volts(level))); }
+    if terms.is_empty() { return String::new(); }
+    format!(".nodeset {}\n", terms.join(" "))
 }
 
 // The record "key k=K ..." of a deck, then its named values.
@@ -385,10 +519,10 @@ const CURVES_DATA: &str = "hold-dc.data";
 
 // One output and quiet state of the session, numbered k.
 struct Probe {
-    cell:  CellSpec,
-    ports: Vec<String>,
-    state: State,
-    level: Level,
+    cell:   CellSpec,
+    subckt: Subckt,
+    state:  State,
+    level:  Level,
 }
 
 // Rows and curves of one preset from one ngspice session. The level
@@ -407,7 +541,7 @@ pub fn measure(runner: &Runner, preset: &Preset, cells: &[CellSpec], job: &str,
         let subckt = kit.cell(cell.name)?;
         for state in cell.states(&subckt.ports)? {
             let level = Level::of_state(&state);
-            probes.push(Probe { cell: *cell, ports: subckt.ports.clone(), state, level });
+            probes.push(Probe { cell: *cell, subckt: subckt.clone(), state, level });
         }
     }
 
@@ -420,13 +554,16 @@ pub fn measure(runner: &Runner, preset: &Preset, cells: &[CellSpec], job: &str,
         instances += &format!("\n* {} {} {}\n", probe.cell.name, probe.state.label(), probe.level);
         match probe.level {
             Level::Open => {
-                instances += &format!("Xo{k}  {}  {}\n", pins(&probe.ports, &probe.cell, &probe.state, &format!("f{k}"))?, probe.cell.name);
+                instances += &format!("Xo{k}  {}  {}\n", pins(&probe.subckt.ports, &probe.cell, &probe.state, &format!("f{k}"))?, probe.cell.name);
+                instances += &nodesets(&probe.subckt, &probe.cell, &probe.state, &format!("Xo{k}"), None, vdd);
                 instances += &format!("Vm{k}  f{k}  mid  dc 0 ac 1\n");
                 levels    += &format!("echo \"OVX leak k={k} i=$&i(vm{k})\"\n");
             }
             Level::Low | Level::High => {
-                instances += &format!("Xu{k}  {}  {}\n", pins(&probe.ports, &probe.cell, &probe.state, &format!("u{k}"))?, probe.cell.name);
-                instances += &format!("Xf{k}  {}  {}\n", pins(&probe.ports, &probe.cell, &probe.state, &format!("f{k}"))?, probe.cell.name);
+                instances += &format!("Xu{k}  {}  {}\n", pins(&probe.subckt.ports, &probe.cell, &probe.state, &format!("u{k}"))?, probe.cell.name);
+                instances += &format!("Xf{k}  {}  {}\n", pins(&probe.subckt.ports, &probe.cell, &probe.state, &format!("f{k}"))?, probe.cell.name);
+                instances += &nodesets(&probe.subckt, &probe.cell, &probe.state, &format!("Xu{k}"), Some(&format!("u{k}")), vdd);
+                instances += &nodesets(&probe.subckt, &probe.cell, &probe.state, &format!("Xf{k}"), None, vdd);
                 instances += &format!("Vm{k}  f{k}  g{k}  dc 0 ac 1\n");
                 instances += &if probe.level == Level::Low {
                     format!("Ef{k}  g{k}  0    sw  0   1\n")
@@ -441,7 +578,8 @@ pub fn measure(runner: &Runner, preset: &Preset, cells: &[CellSpec], job: &str,
     }
 
     // Deck
-    let names: Vec<&str> = cells.iter().map(|c| c.name).collect();
+    let mut names: Vec<&str> = cells.iter().map(|c| c.name).collect();
+    names.dedup();
     let span = SWEEP_SPAN * vdd;
     let deck = render(HOLD_DECK, "hold.sp", &[
         ("models",       runner.models.header(&names)?),
@@ -522,7 +660,8 @@ pub fn measure(runner: &Runner, preset: &Preset, cells: &[CellSpec], job: &str,
 // Stages that the hold deck reports: op, dc and ac.
 const STAGES: usize = 3;
 
-pub fn run(ctx: &Context, cells: &[CellSpec]) -> Result<(), String> {
+pub fn run(ctx: &Context, list: &str) -> Result<(), String> {
+    let (cells, refused) = CellSpec::list_outputs(&ctx.kit, list)?;
     let progress = Progress::new("hold", ctx.presets.len() * STAGES);
     let root = ctx.build.join("runs");
 
@@ -530,10 +669,8 @@ pub fn run(ctx: &Context, cells: &[CellSpec]) -> Result<(), String> {
     let results: Vec<(Preset, Vec<HoldRow>)> = ctx.presets.par_iter().map(|preset| {
         let runner = Runner::new(&root, Models::Kit { kit: ctx.kit.clone(), preset: *preset });
         let job = format!("hold-{}", preset.name);
-        let (rows, curves) = measure(&runner, preset, cells, &job, &|_| progress.add(1))?;
-        write_holding(&holding_path(&ctx.build, preset.name), &rows)?;
-        write_curves(&curves_path(&ctx.build, preset.name), &curves)?;
-        write_netlists(&netlists_path(&ctx.build, preset.name), &ctx.kit, cells)?;
+        let (rows, curves) = measure(&runner, preset, &cells, &job, &|_| progress.add(1))?;
+        write_results(&ctx.build, preset.name, &ctx.kit, &cells, &refused, &rows, &curves)?;
         Ok((*preset, rows))
     }).collect::<Result<_, String>>()?;
 
@@ -541,7 +678,85 @@ pub fn run(ctx: &Context, cells: &[CellSpec]) -> Result<(), String> {
     for (preset, rows) in &results {
         print!("{}", table(preset, rows, &holding_path(&ctx.build, preset.name)));
     }
+    if !refused.is_empty() {
+        println!("\nKit cells not held, listed in {}\n", not_held_path(&ctx.build, "PRESET").display());
+        for (cell, reason) in &refused { println!("{:<20} {}", cell, reason); }
+    }
     Ok(())
+}
+
+// ---------------------------------------------------------------- Merging
+
+pub fn not_held_path(build: &Path, preset: &str) -> PathBuf { build.join("hold").join(preset).join("not_held.csv") }
+
+pub const NOT_HELD_HEADER: &str = "cell,reason";
+
+// Cells of the kit that hold cannot serve, each with its reason.
+pub fn read_not_held(path: &Path) -> Result<Vec<(String, String)>, String> {
+    let text = std::fs::read_to_string(path)
+        .map_err(|e| format!("{}: cannot read the cells not held: {} (run ovnix hold first)", path.display(), e))?;
+    let mut lines = text.lines();
+    if lines.next().map(str::trim) != Some(NOT_HELD_HEADER) {
+        return Err(format!("{}:1: header is not '{}'", path.display(), NOT_HELD_HEADER));
+    }
+    let mut out = Vec::new();
+    for (n, line) in lines.enumerate().filter(|(_, l)| !l.trim().is_empty()) {
+        let (cell, reason) = line.split_once(',').filter(|(c, r)| !c.is_empty() && !r.is_empty())
+            .ok_or_else(|| format!("{}:{}: expected CELL,REASON: {}", path.display(), n + 2, line))?;
+        out.push((cell.to_string(), reason.to_string()));
+    }
+    Ok(out)
+}
+
+// The results of this run beside those of earlier runs for other cells,
+// which are kept. A garbled earlier file stops the run rather than being
+// overwritten.
+fn write_results(build: &Path, preset: &str, kit: &crate::kit::Kit, cells: &[CellSpec], refused: &[(String, String)],
+                 rows: &[HoldRow], curves: &[Curve]) -> Result<(), String> {
+    let mut names: Vec<&str> = cells.iter().map(|c| c.name).collect();
+    names.extend(refused.iter().map(|(n, _)| n.as_str()));
+    let other = |cell: &str| !names.contains(&cell);
+    let earlier = |path: &Path| path.exists();
+
+    let mut all_rows: Vec<HoldRow> = if earlier(&holding_path(build, preset)) {
+        read_holding(&holding_path(build, preset))?.into_iter().filter(|r| other(&r.cell)).collect()
+    } else { Vec::new() };
+    if let Some(r) = all_rows.iter().find(|r| r.preset != preset) {
+        return Err(format!("{}: row of {} names preset {}, not {}", holding_path(build, preset).display(), r.cell, r.preset, preset));
+    }
+    all_rows.extend(rows.iter().cloned());
+
+    let mut all_curves: Vec<Curve> = if earlier(&curves_path(build, preset)) {
+        read_curves(&curves_path(build, preset))?.into_iter().filter(|c| other(&c.cell)).collect()
+    } else { Vec::new() };
+    all_curves.extend(curves.iter().cloned());
+
+    let mut netlists = String::from(NETLISTS_HEADER);
+    netlists.push('\n');
+    if earlier(&netlists_path(build, preset)) {
+        for line in csv_lines(&netlists_path(build, preset), NETLISTS_HEADER, 3, "the netlists of the holding results")? {
+            if other(line.fields()[0]) { netlists += &format!("{}\n", line.text); }
+        }
+    }
+    let mut done: Vec<&str> = Vec::new();
+    for c in cells {
+        if done.contains(&c.name) { continue; }
+        let (hash, source) = netlist_hash(kit, c.name)?;
+        netlists += &format!("{},{},{}\n", c.name, hash, source);
+        done.push(c.name);
+    }
+
+    let mut not_held: Vec<(String, String)> = if earlier(&not_held_path(build, preset)) {
+        read_not_held(&not_held_path(build, preset))?.into_iter().filter(|(c, _)| other(c)).collect()
+    } else { Vec::new() };
+    not_held.extend(refused.iter().cloned());
+    let mut text = format!("{}\n", NOT_HELD_HEADER);
+    for (cell, reason) in &not_held { text += &format!("{},{}\n", cell, reason.replace('\n', " ")); }
+
+    write_holding(&holding_path(build, preset), &all_rows)?;
+    write_curves(&curves_path(build, preset), &all_curves)?;
+    write_file(&netlists_path(build, preset), &netlists)?;
+    write_file(&not_held_path(build, preset), &text)
 }
 
 // The printed table of one preset.

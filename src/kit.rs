@@ -78,6 +78,16 @@ impl Kit {
         })
     }
 
+    // Names of every subcircuit of the kit's cell netlist, in file order.
+    pub fn cell_names(&self) -> Result<Vec<String>, String> {
+        let path = self.cell_spice();
+        let text = std::fs::read_to_string(&path).map_err(|e| format!("{}: cannot read: {}", path.display(), e))?;
+        Ok(text.lines().filter_map(|line| {
+            let fields: Vec<&str> = line.split_whitespace().collect();
+            (fields.len() >= 2 && fields[0].eq_ignore_ascii_case(".subckt")).then(|| fields[1].to_string())
+        }).collect())
+    }
+
     // Cell area from the kit LEF, in square micrometres.
     pub fn area_um2(&self, name: &str) -> Result<f64, String> {
         let text = std::fs::read_to_string(self.lef())

@@ -56,7 +56,7 @@ struct Cli {
 enum Command {
     /// Holding resistance and DC current curves of every quiet state
     Hold {
-        /// Comma list of cells
+        /// Comma list of cells, or kit for every kit cell with an output
         #[arg(long, default_value = cells::LIBRARY)]
         cells: String,
     },
@@ -227,7 +227,7 @@ fn run(cli: Cli) -> Result<(), String> {
     match &cli.command {
         Command::Hold { cells } => {
             let ctx = context(&cli)?;
-            hold::run(&ctx, &CellSpec::list(cells)?)
+            hold::run(&ctx, cells)
         }
         Command::Char { cells } => {
             let ctx = context(&cli)?;

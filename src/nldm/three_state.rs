@@ -491,17 +491,17 @@ mod tests {
         assert_eq!((ts.enable_edge(), ts.disable_edge()), (Edge::Fall, Edge::Rise));
 
         // An enable that opens the output at its low level
-        let high_enable = CellSpec { name: "c", output: "Z", function: "A", three_state: Some("!E") };
+        let high_enable = CellSpec { name: "c", output: "Z", function: "A", three_state: Some("!E"), storage: None, others: &[] };
         let ts = ThreeState::of(&high_enable, &names("A E")).unwrap();
         assert_eq!((ts.off, ts.enable_sense(), ts.disable_edge()), (false, Sense::Positive, Edge::Fall));
 
         let nand3 = CellSpec::by_name("sg13g2_nand3_1").unwrap();
         assert!(ThreeState::of(&nand3, &names("A B C")).unwrap_err().contains("not three-state"));
-        let two = CellSpec { name: "c", output: "Z", function: "A", three_state: Some("E1|E2") };
+        let two = CellSpec { name: "c", output: "Z", function: "A", three_state: Some("E1|E2"), storage: None, others: &[] };
         assert!(ThreeState::of(&two, &names("A E1 E2")).unwrap_err().contains("E1, E2"));
-        let none = CellSpec { name: "c", output: "Z", function: "A", three_state: Some("0") };
+        let none = CellSpec { name: "c", output: "Z", function: "A", three_state: Some("0"), storage: None, others: &[] };
         assert!(ThreeState::of(&none, &names("A E")).unwrap_err().contains("0 inputs"));
-        let stuck = CellSpec { name: "c", output: "Z", function: "E", three_state: Some("!E") };
+        let stuck = CellSpec { name: "c", output: "Z", function: "E", three_state: Some("!E"), storage: None, others: &[] };
         assert!(ThreeState::of(&stuck, &names("A E")).unwrap_err().contains("never drives"));
     }
 
