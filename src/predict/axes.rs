@@ -6,6 +6,8 @@ use super::canon::Point;
 
 // Coupling capacitance, aggressor slew and victim ground capacitance
 // (architecture 9.1). Each axis needs four points for the cubic lookup.
+// The slew axis starts at 8 ps, below the 10 to 14 ps output slew of
+// sg13g2_buf_8 at light load at typical and cold-fast (design review 20).
 #[derive(Debug, Clone, PartialEq)]
 pub struct Axes {
     pub cc_ff:   Vec<f64>,
@@ -13,9 +15,9 @@ pub struct Axes {
     pub cg_ff:   Vec<f64>,
 }
 
-pub const CC_FF:   [f64; 8] = [1.0, 1.75, 3.0, 5.0, 9.0, 16.0, 28.0, 50.0];
-pub const SLEW_PS: [f64; 8] = [20.0, 35.0, 60.0, 100.0, 175.0, 300.0, 550.0, 1000.0];
-pub const CG_FF:   [f64; 7] = [2.0, 5.0, 10.0, 20.0, 50.0, 100.0, 200.0];
+pub const CC_FF:   [f64; 8]  = [1.0, 1.75, 3.0, 5.0, 9.0, 16.0, 28.0, 50.0];
+pub const SLEW_PS: [f64; 10] = [8.0, 12.0, 20.0, 35.0, 60.0, 100.0, 175.0, 300.0, 550.0, 1000.0];
+pub const CG_FF:   [f64; 7]  = [2.0, 5.0, 10.0, 20.0, 50.0, 100.0, 200.0];
 
 pub const STENCIL: usize = 4;
 

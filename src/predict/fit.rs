@@ -176,7 +176,8 @@ mod tests {
         assert_eq!(a.len(), 4);
         assert!(a.len() <= MAX_RUNS);
         let texts: Vec<String> = a.iter().map(|p| p.text()).collect();
-        assert_eq!(texts, ["(50, 20, 2)", "(1.75, 20, 2)", "(28, 35, 2)", "(50, 20, 10)"]);
+        assert_eq!(texts, ["(Cc 50 fF, S 8 ps, Cg 2 fF)", "(Cc 1.75 fF, S 8 ps, Cg 2 fF)",
+                           "(Cc 28 fF, S 12 ps, Cg 2 fF)", "(Cc 50 fF, S 8 ps, Cg 10 fF)"]);
 
         // The smallest axes the lookup takes
         let small = Axes { cc_ff: vec![1.0, 2.0, 3.0, 4.0], slew_ps: vec![10.0, 20.0, 30.0, 40.0], cg_ff: vec![1.0, 2.0, 3.0, 4.0] };

@@ -66,11 +66,11 @@ pub fn report(title: &str, tables: &Tables, judgements: &[Judgement]) -> Result<
     s += "Unseen points, peaks in mV: transistor level, the table, and the uncorrected moment estimates of the one-node\n";
     s += "case with the chord that ovnix glitch chooses. Ratios are errors of the peak's size over the allowance of 5 % or 5 mV,\n";
     s += "positive where the estimate is pessimistic.\n\n";
-    writeln!(s, "{:<16} {:<5} {:<20} {:>9} {:>9} {:>6} {:>9} {:>9} {:>6} {:>8}  {}",
-             "state", "level", "(Cc, slew, Cg)", "netlist", "table", "ratio", "moment", "chord", "ratio", "/devgan", "reason").unwrap();
+    writeln!(s, "{:<16} {:<5} {:<34} {:>9} {:>9} {:>6} {:>9} {:>9} {:>6} {:>8}  {}",
+             "state", "level", "point", "netlist", "table", "ratio", "moment", "chord", "ratio", "/devgan", "reason").unwrap();
     for g in judgements {
         for j in &g.judged {
-            writeln!(s, "{:<16} {:<5} {:<20} {:>9.2} {:>9.2} {:>6.2} {:>9.2} {:>9} {:>6.2} {:>8.3}  {}",
+            writeln!(s, "{:<16} {:<5} {:<34} {:>9.2} {:>9.2} {:>6.2} {:>9.2} {:>9} {:>6.2} {:>8.3}  {}",
                      g.state, g.level.to_string(), j.point.text(), j.transistor * 1e3, j.table * 1e3, j.ratio(),
                      j.moment() * 1e3, unseen::chord_text(j.chord), unseen::ratio(j.moment(), j.transistor), j.over_bound(), j.reason).unwrap();
         }

@@ -96,10 +96,10 @@ fn effective_ln_r(peak: f64, cc: f64, delta: f64, c: f64, vdd: f64) -> Result<f6
 
 // The first of the four grid points around x, and the Lagrange weights of
 // those points in the logarithm of the axis.
-fn stencil(axis: &[f64], x: f64, name: &str) -> Result<(usize, [f64; STENCIL]), String> {
+fn stencil(axis: &[f64], x: f64, name: &str, unit: &str) -> Result<(usize, [f64; STENCIL]), String> {
     let (first, last) = (axis[0], axis[axis.len() - 1]);
     if !(x >= first && x <= last) {
-        return Err(format!("{} {} lies outside the table, {} to {}", name, x, first, last));
+        return Err(format!("{name} {x} {unit} lies outside the table's {name} axis, {} to {} {unit}", trim(first), trim(last)));
     }
     let interval = axis.windows(2).position(|w| x <= w[1]).unwrap_or(axis.len() - 2);
     let start = interval.saturating_sub(1).min(axis.len() - STENCIL);
@@ -127,9 +127,9 @@ impl Tables {
     // grid points.
     pub fn lookup(&self, table: &Table, p: Point) -> Result<f64, String> {
         let a = &self.axes;
-        let (i0, wi) = stencil(&a.cc_ff, p.cc_ff, "Cc")?;
-        let (j0, wj) = stencil(&a.slew_ps, p.slew_ps, "slew")?;
-        let (k0, wk) = stencil(&a.cg_ff, p.cg_ff, "Cg")?;
+        let (i0, wi) = stencil(&a.cc_ff,   p.cc_ff,   "Cc",   "fF")?;
+        let (j0, wj) = stencil(&a.slew_ps, p.slew_ps, "slew", "ps")?;
+        let (k0, wk) = stencil(&a.cg_ff,   p.cg_ff,   "Cg",   "fF")?;
         let floor = table.model.floor_ff(self.vdd);
         let mut ln_r = 0.0;
         for (di, w1) in wi.iter().enumerate() {
@@ -367,7 +367,8 @@ pub mod tests {
         let t = tables(Level::Low);
         let a = &t.axes;
         let mut corners: Vec<f64> = Vec::new();
-        for i in [0, 7] { for j in [0, 7] { for k in [0, 6] { corners.push(t.tables[0].peaks[a.index(i, j, k)]); } } }
+        let (ci, cj, ck) = (a.cc_ff.len() - 1, a.slew_ps.len() - 1, a.cg_ff.len() - 1);
+        for i in [0, ci] { for j in [0, cj] { for k in [0, ck] { corners.push(t.tables[0].peaks[a.index(i, j, k)]); } } }
         for x in 0..corners.len() { for y in 0..x { assert!((corners[x] - corners[y]).abs() > 1e-6, "{:?}", corners); } }
     }
 
@@ -388,6 +389,10 @@ pub mod tests {
                 Point { cc_ff: 40.0, slew_ps: 800.0, cg_ff: 170.0 },
                 Point { cc_ff: 5.0,  slew_ps: 300.0, cg_ff: 20.0 },
                 Point { cc_ff: 12.0, slew_ps: 45.0,  cg_ff: 7.0 },
+                Point { cc_ff: 7.0,  slew_ps: 10.0,  cg_ff: 3.5 },
+                Point { cc_ff: 1.0,  slew_ps: 10.0,  cg_ff: 2.0 },
+                Point { cc_ff: 50.0, slew_ps: 8.0,   cg_ff: 2.0 },
+                Point { cc_ff: 50.0, slew_ps: 19.2,  cg_ff: 2.0 },
             ];
             for p in points {
                 let got = t.lookup(table, p).unwrap();
@@ -403,7 +408,7 @@ pub mod tests {
     #[test]
     fn stencil_weights_are_cubic() {
         let axis = [1.0, 2.0, 4.0, 8.0, 16.0];
-        let (start, w) = stencil(&axis, 12.0, "x").unwrap();
+        let (start, w) = stencil(&axis, 12.0, "x", "ps").unwrap();
         assert_eq!(start, 1);
         assert!((w.iter().sum::<f64>() - 1.0).abs() < 1e-12);
         let f = |x: f64| { let l = x.ln(); 1.0 + l - 0.3 * l * l + 0.05 * l * l * l };
@@ -411,18 +416,31 @@ pub mod tests {
         assert!((got - f(12.0)).abs() < 1e-12);
         let straight = f(8.0) + (f(16.0) - f(8.0)) * (12.0f64 / 8.0).ln() / 2.0f64.ln();
         assert!((straight - f(12.0)).abs() > 1e-3);
-        let (start, _) = stencil(&axis, 1.5, "x").unwrap();
+        let (start, _) = stencil(&axis, 1.5, "x", "ps").unwrap();
         assert_eq!(start, 0);
-        let (start, _) = stencil(&axis, 16.0, "x").unwrap();
+        let (start, _) = stencil(&axis, 16.0, "x", "ps").unwrap();
         assert_eq!(start, 1);
     }
 
+    // Just past each end of each axis, and each end itself.
     #[test]
     fn outside_the_table_is_an_error() {
         let t = tables(Level::Low);
-        for p in [Point { cc_ff: 0.9, slew_ps: 100.0, cg_ff: 10.0 }, Point { cc_ff: 10.0, slew_ps: 1001.0, cg_ff: 10.0 },
-                  Point { cc_ff: 10.0, slew_ps: 100.0, cg_ff: 201.0 }, Point { cc_ff: 10.0, slew_ps: 19.9, cg_ff: 10.0 }] {
-            assert!(t.lookup(&t.tables[0], p).unwrap_err().contains("outside the table"), "{}", p.text());
+        let table = &t.tables[0];
+        let cases = [
+            (Point { cc_ff: 0.99,  slew_ps: 100.0,   cg_ff: 10.0 },   "Cc 0.99 fF lies outside the table's Cc axis, 1 to 50 fF"),
+            (Point { cc_ff: 50.01, slew_ps: 100.0,   cg_ff: 10.0 },   "Cc 50.01 fF lies outside the table's Cc axis, 1 to 50 fF"),
+            (Point { cc_ff: 10.0,  slew_ps: 7.99,    cg_ff: 10.0 },   "slew 7.99 ps lies outside the table's slew axis, 8 to 1000 ps"),
+            (Point { cc_ff: 10.0,  slew_ps: 1000.01, cg_ff: 10.0 },   "slew 1000.01 ps lies outside the table's slew axis, 8 to 1000 ps"),
+            (Point { cc_ff: 10.0,  slew_ps: 100.0,   cg_ff: 1.99 },   "Cg 1.99 fF lies outside the table's Cg axis, 2 to 200 fF"),
+            (Point { cc_ff: 10.0,  slew_ps: 100.0,   cg_ff: 200.01 }, "Cg 200.01 fF lies outside the table's Cg axis, 2 to 200 fF"),
+        ];
+        for (p, message) in cases {
+            let e = t.lookup(table, p).unwrap_err();
+            assert_eq!(e, message, "{}", p.text());
+        }
+        for slew_ps in [8.0, 1000.0] {
+            assert!(t.lookup(table, Point { cc_ff: 10.0, slew_ps, cg_ff: 10.0 }).is_ok());
         }
     }
 

@@ -18,6 +18,7 @@ use crate::spef::{self, Spef};
 use crate::spice::{render, spice_num, Models, Records, Runner};
 use crate::units;
 use crate::context::Context;
+use crate::predict::canon::{max_step_ps, STEP_SHARE};
 
 // ---------------------------------------------------------------- Cases
 
@@ -62,8 +63,6 @@ pub const START_PS: f64 = 20.0;
 // comes on top of the linear timing.
 pub const STOP_SHARE: f64 = 2.0;
 
-// Maximum step, a share of the aggressor ramp (architecture section 3).
-pub const STEP_SHARE: f64 = 1.0 / 200.0;
 
 // A glitch still at this share of its peak when the run ends has no peak.
 pub const SETTLED_SHARE: f64 = 0.99;
@@ -298,6 +297,11 @@ fn aggressor_pins(switch: &Switch, out: &str, input: &str) -> Result<String, Str
 // holding resistor and every driven aggressor's resistor go, and with them
 // each driver's output capacitor: the cells bring their own.
 pub fn deck(plan: &Plan, models: &Models, vdd: f64) -> Result<String, String> {
+    deck_stepped(plan, models, vdd, STEP_SHARE)
+}
+
+// The same at another share of the stop time as the maximum step.
+pub fn deck_stepped(plan: &Plan, models: &Models, vdd: f64, share: f64) -> Result<String, String> {
     let network = &plan.network;
     let rail = plan.rail(vdd);
     let swing = plan.held.swing;
@@ -350,8 +354,10 @@ pub fn deck(plan: &Plan, models: &Models, vdd: f64) -> Result<String, String> {
 
     // Peaks, the end one step early: the last time point can fall short
     // of the stop time by rounding, and a find there is out of interval.
+    // The step follows the rule of every glitch transient.
+    let step_ps = max_step_ps(plan.stop_ps, share);
     let stop = spice_num(units::s_from_ps(plan.stop_ps));
-    let last = spice_num(units::s_from_ps(plan.stop_ps - plan.delta_ps * STEP_SHARE));
+    let last = spice_num(units::s_from_ps(plan.stop_ps - step_ps));
     let mut measures = String::new();
     for (k, _) in &plan.bounds {
         measures += &format!("meas tran hi{k} max v(n{k})\nmeas tran lo{k} min v(n{k})\n");
@@ -376,7 +382,7 @@ pub fn deck(plan: &Plan, models: &Models, vdd: f64) -> Result<String, String> {
     }
 
     let names: Vec<String> = network.names.iter().enumerate().map(|(k, n)| format!("*   n{:<6} {}\n", k, n)).collect();
-    let step = spice_num(units::s_from_ps(plan.delta_ps * STEP_SHARE));
+    let step = spice_num(units::s_from_ps(step_ps));
     render(DECK, "glitch_transistor.sp", &[
         ("models",     models.header(&cells)?),
         ("vdd",        spice_num(vdd)),
@@ -846,6 +852,41 @@ mod tests {
     }
 
     // ------------------------------------------------------------ ngspice
+
+    // Step rule of glitch_transistor.sp: every victim node of bus3 at
+    // hot-slow at both held levels, at the rule's cap and at half of it, with
+    // the aggressor inputs ramped at 8 ps and at the fixed case's 40 ps. The
+    // victim's nand3_1 held low is the slow driver, and the run lasts twice
+    // the linear glitch's waveform.
+    #[test]
+    fn step_rule_holds_when_halved() {
+        use crate::predict::canon::halving_ratio;
+        let rows = nand3_rows();
+        let dir = build("halving", &rows);
+        let kit = kit();
+        let models = Models::Kit { kit: kit.clone(), preset: preset() };
+        let runner = Runner::new(&dir.join("runs"), models.clone());
+        let mut worst = 0.0f64;
+        for slew in ["8ps", "40ps"] {
+            let case = Case { aggr_slew: slew.into(), ..fixed_cases()[0].clone() };
+            for plan in plans(&dir, &kit, &preset(), &case, &rows).unwrap() {
+                let mut found = Vec::new();
+                for (job, share) in [("rule", STEP_SHARE), ("half", STEP_SHARE / 2.0)] {
+                    let text = deck_stepped(&plan, &models, 1.08, share).unwrap();
+                    let records = runner.run(job, &format!("{}-{}", plan.session(), slew), &text, &|_| {}).unwrap();
+                    found.push(peaks(&records, &plan, 1.08).unwrap());
+                }
+                for ((k, a), (_, b)) in found[0].iter().zip(&found[1]) {
+                    let ratio = halving_ratio(*a, *b);
+                    println!("glitch_transistor.sp {} {} run to {:.0} ps, node {}: {:.4} mV at the rule, {:.4} mV at half, {:.4} of the limit",
+                             slew, plan.label(), plan.stop_ps, plan.network.names[*k], a * 1e3, b * 1e3, ratio);
+                    worst = worst.max(ratio);
+                }
+            }
+        }
+        println!("glitch_transistor.sp: worst move {:.4} of 0.5 % or 0.5 mV", worst);
+        assert!(worst < 1.0, "{worst}");
+    }
 
     // bus3 at hot-slow from holding rows of the test's own, with the kit's
     // cells in ngspice.

@@ -26,6 +26,7 @@ use crate::spice::{render, spice_num, Models, Records, Runner, Table};
 use crate::spice::peak::{allowance, settled_peak};
 use crate::units;
 use crate::context::Context;
+use crate::predict::canon::STEP_SHARE;
 
 // ---------------------------------------------------------------- Limits
 
@@ -78,11 +79,10 @@ impl Glitch {
 }
 
 // Each glitch has its own transient. The peak comes by the end of the ramp,
-// so the run stops one ramp later, with a maximum step of a two-hundredth of
-// the ramp (architecture section 3).
+// so the run stops one ramp later. Its step follows the rule of every
+// glitch transient, predict::canon::STEP_SHARE of the stop time.
 const START_PS:     f64 = 20.0;
 const SETTLE_RAMPS: f64 = 1.0;
-const STEP_SHARE:   f64 = 1.0 / 200.0;
 
 const FRESH_DECK:    &str = include_str!("../../templates/playback_fresh.sp");
 const PLAYBACK_DECK: &str = include_str!("../../templates/playback.sp");
@@ -334,7 +334,7 @@ struct Columns {
 }
 
 // The glitch deck of one glitch over every driven state.
-fn glitch_deck(cell: &CellSpec, ports: &[String], held: &[Held], glitch: &Glitch, models: &Models, vdd: f64)
+fn glitch_deck(cell: &CellSpec, ports: &[String], held: &[Held], glitch: &Glitch, models: &Models, vdd: f64, share: f64)
                -> Result<(String, Vec<Columns>), String> {
     let aggressors = crate::predict::canon::aggressors(START_PS, glitch.ramp_ps, vdd);
 
@@ -366,8 +366,9 @@ fn glitch_deck(cell: &CellSpec, ports: &[String], held: &[Held], glitch: &Glitch
     if columns.is_empty() {
         return Err(format!("{}: no driven state to play back", cell.name));
     }
-    let tmax = units::s_from_ps(glitch.ramp_ps * STEP_SHARE);
-    let stop = units::s_from_ps(START_PS + glitch.ramp_ps * (1.0 + SETTLE_RAMPS));
+    let stop_ps = START_PS + glitch.ramp_ps * (1.0 + SETTLE_RAMPS);
+    let tmax = units::s_from_ps(crate::predict::canon::max_step_ps(stop_ps, share));
+    let stop = units::s_from_ps(stop_ps);
     let nodes: Vec<String> = columns.iter().flat_map(|c| [c.netlist.clone(), c.model.clone()]).collect();
     let deck = render(PLAYBACK_DECK, "playback.sp", &[
         ("models",     models.header(&[cell.name])?),
@@ -533,7 +534,7 @@ pub fn evaluate_with(build: &Path, signoff: &Signoff, cell: &CellSpec, library: 
             }
             Session::Glitch(g) => {
                 let glitch = &glitches[*g];
-                let (deck, columns) = glitch_deck(cell, &subckt.ports, &held, glitch, &models, vdd)?;
+                let (deck, columns) = glitch_deck(cell, &subckt.ports, &held, glitch, &models, vdd, STEP_SHARE)?;
                 runner.run(&job, glitch.name, &deck, &|_| progress.add(1))?;
                 let data = runner.folder(&job).join(waves_data(glitch));
                 let waves = Table::read(&data)?;
@@ -937,6 +938,52 @@ mod tests {
         let report = evaluate(&build, &signoff, &nand3, Some(&library)).unwrap();
         assert!(report.playback_ratio().unwrap() > 1.0, "{}", report.text().unwrap());
         assert!(report.resistance_ratio().unwrap() < 1.0);
+    }
+
+    // Step rule of playback.sp as verify hold runs it: both copies of every
+    // sg13g2_nand3_1 state at hot-slow, at the rule's cap and at half of it,
+    // for the bench's glitches, an 8 ps slew and a 1000 ps slew. The held-low
+    // three-NMOS stack is the slow driver, and the 1000 ps slew the long run.
+    #[test]
+    fn step_rule_holds_when_halved() {
+        use crate::predict::canon::halving_ratio;
+        let nand3 = CellSpec::by_name("sg13g2_nand3_1").unwrap();
+        let Bench { dir, build, signoff, rows, curves } = bench(&nand3, "halving");
+        let text = std::fs::read_to_string(&signoff.netlist).unwrap();
+        let ports = crate::kit::find_subckt(&text, nand3.name, &signoff.netlist).unwrap().unwrap().ports;
+        let states = nand3.states(&ports).unwrap();
+        let held = match_rows(&nand3, &states, &rows, &curves, &hold::holding_path(&build, "hot-slow")).unwrap();
+        let models = Models::Signoff { header: signoff.header.clone(), netlist: signoff.netlist.clone() };
+        let runner = Runner::new(&dir.join("runs"), models.clone());
+
+        let mut glitches = GLITCHES.to_vec();
+        glitches.push(Glitch { name: "fast", cc: Coupling::Fixed(50.0), cg_ff: 2.0, ramp_ps: 8.0 / 0.6 });
+        glitches.push(Glitch { name: "long", cc: Coupling::Fixed(50.0), cg_ff: 2.0, ramp_ps: 1000.0 / 0.6 });
+        let mut worst = 0.0f64;
+        for glitch in &glitches {
+            let mut peaks = Vec::new();
+            for (job, share) in [("rule", STEP_SHARE), ("half", STEP_SHARE / 2.0)] {
+                let (deck, columns) = glitch_deck(&nand3, &ports, &held, glitch, &models, signoff.vdd, share).unwrap();
+                runner.run(job, glitch.name, &deck, &|_| {}).unwrap();
+                let waves = Table::read(&runner.folder(job).join(waves_data(glitch))).unwrap();
+                let mut found = Vec::new();
+                for c in &columns {
+                    for name in [&c.netlist, &c.model] {
+                        found.push((held[c.k].row.state.clone(), name.clone(), settled_peak(&waves.column(name).unwrap()).unwrap()));
+                    }
+                }
+                peaks.push(found);
+            }
+            for ((state, name, a), (_, _, b)) in peaks[0].iter().zip(&peaks[1]) {
+                let ratio = halving_ratio(*a, *b);
+                println!("playback.sp {} {} {}: {:.4} mV at the rule, {:.4} mV at half, {:.4} of the limit",
+                         glitch.name, state, name, a * 1e3, b * 1e3, ratio);
+                worst = worst.max(ratio);
+            }
+        }
+        println!("playback.sp in verify hold: worst move {:.4} of 0.5 % or 0.5 mV", worst);
+        assert!(worst < 1.0, "{worst}");
+        let _ = std::fs::remove_dir_all(&dir);
     }
 
     // Listed miss plan:case/hold-fast-buf8. The quasi-static holding model of
