@@ -15,17 +15,21 @@ use crate::spice::peak::allowance;
 
 pub const MAX_RUNS: usize = 4;
 
-pub const RULE: &str = "fit points by axis index (Cc, slew, Cg): (last, 0, 0) (1, 0, 0) (last - 1, 1, 0) (last, 0, 2)";
+pub const RULE: &str = "fit points by axis index (Cc, slew, Cg): (last, 0, 0) (1, 0, 0) (last - 1, 2, 0) (last, 0, 2)";
 
 // The fit points of a set of axes: the largest glitch, the second least
-// coupling at the same slew, the next coupling down at the next slew, and
+// coupling at the same slew, the next coupling down at the third slew, and
 // the largest coupling over more ground capacitance. The small coupling at
-// the fastest slew is where Cout weighs most (design review 9.2.1).
+// the fastest slew is where Cout weighs most (design review 9.2.1), and
+// moved off it the two-stage cells miss there by up to 1.85 of the
+// allowance. The third slew, 20 ps, ties the fit to the slews above the
+// fast end, where a fit at 8 and 12 ps alone reads sg13g2_ebufn_2 high
+// (design review 10.3).
 pub fn points(axes: &Axes) -> Result<Vec<Point>, String> {
     axes.check()?;
     let last = axes.cc_ff.len() - 1;
     let mut out: Vec<Point> = Vec::new();
-    for (i, j, k) in [(last, 0, 0), (1, 0, 0), (last - 1, 1, 0), (last, 0, 2)] {
+    for (i, j, k) in [(last, 0, 0), (1, 0, 0), (last - 1, 2, 0), (last, 0, 2)] {
         let p = axes.point(i, j, k);
         if !out.contains(&p) { out.push(p); }
     }
@@ -177,7 +181,7 @@ mod tests {
         assert!(a.len() <= MAX_RUNS);
         let texts: Vec<String> = a.iter().map(|p| p.text()).collect();
         assert_eq!(texts, ["(Cc 50 fF, S 8 ps, Cg 2 fF)", "(Cc 1.75 fF, S 8 ps, Cg 2 fF)",
-                           "(Cc 28 fF, S 12 ps, Cg 2 fF)", "(Cc 50 fF, S 8 ps, Cg 10 fF)"]);
+                           "(Cc 28 fF, S 20 ps, Cg 2 fF)", "(Cc 50 fF, S 8 ps, Cg 10 fF)"]);
 
         // The smallest axes the lookup takes
         let small = Axes { cc_ff: vec![1.0, 2.0, 3.0, 4.0], slew_ps: vec![10.0, 20.0, 30.0, 40.0], cg_ff: vec![1.0, 2.0, 3.0, 4.0] };
