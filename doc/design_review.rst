@@ -905,3 +905,116 @@ after the fixes.
      - Sign-off's faults check, and ``patch -p1 -F0 --dry-run`` on each
        patch in this build.
 
+
+10. Routed designs and the fast aggressor
+=========================================
+
+The fourth round of the design review read the plan after it was changed
+for routed designs. Its findings 17 and 20 concern the glitch decks and
+tables, and section 10.1 keeps them. The change that fixed them raised one
+more finding while building, section 10.2. Figures come from the runs
+named in each row, all on 2026-12-21 at the commit that holds this
+section, with the holding results of ``make hold``.
+
+10.1 Findings of the fourth round
+---------------------------------
+
+The two findings are listed below in the review's order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - A step capped at a two-hundredth of the input ramp made fast ramps
+       over long runs the costly case: sg13g2_nand3_1 at hot-slow took
+       4.8 s at 18.6 ps input slew against 0.15 s at 2.0 ns. The glitch
+       decks had the same cap. bus3 n7 held low at hot-slow with the
+       aggressor inputs ramped at 8 ps slew, a run of 2,070 ps under a
+       0.067 ps cap, took 12.20 s.
+     - Medium
+     - Every glitch transient (``predict`` and ``verify predict``,
+       ``verify hold`` and ``verify glitch``) follows ngspice's
+       breakpoints at every PWL corner and its truncation-error control,
+       with the maximum step a two-hundredth of the stop time, one
+       constant ``predict::canon::STEP_SHARE`` for all three. The bus3
+       deck then took 0.31 s, and its peak at the victim driver's output
+       moved from 176.491 to 176.443 mV. The 8 ps session of ``predict``
+       for sg13g2_nand3_1 at hot-slow went from 7.51 s to 2.05 s.
+       ``templates/playback_fresh.sp`` holds an operating point only. The
+       decks of ``char`` keep their own cap and are not part of this
+       change.
+     - Tests ``predict::canon::tests::step_rule_holds_when_halved``,
+       ``verify::hold::tests::step_rule_holds_when_halved`` and
+       ``verify::glitch::tests::step_rule_holds_when_halved``, each with
+       8 ps slews, a slow driver and a long run, at the rule's cap and
+       at half of it. The largest moves are 0.023, 0.013 and 0.080 of
+       0.5 % or 0.5 mV. Times in ``doc/budget.md`` section 5.
+   * - 20
+     - The slew axis started at 20 ps, above sg13g2_buf_8's output slew
+       of 10.2 ps at 1 fF at cold-fast and 14.3 ps at typical.
+       sg13g2_nand3_1 held low at cold-fast, Cc 10 fF, Cg 6 fF, gives
+       558 mV at 13 ps and 508 mV at 20 ps, so a clamp reads 9 % low.
+     - Medium
+     - The slew axis of every glitch table is 8, 12, 20, 35, 60, 100,
+       175, 300, 550 and 1000 ps, and a lookup outside an axis stops with
+       the axis and its range. The review's case is an unseen point:
+       558.26 mV at transistor level and 557.94 mV in the table (-0.01).
+       The listed case ``plan:case/hold-fast-buf8``, a 19.2 ps slew, now
+       lies inside the axis: 440.26 mV in the table against 426.35 mV
+       (0.65). The delta-delay tables are not built yet
+       (``plan:delta-delay``).
+     - Unseen points at 10 ps of every table in
+       ``tests/cases/predict/unseen.csv``, worst 0.48 of the allowance
+       (sg13g2_ebufn_2 A=1 TE_B=0 at hot-slow, (Cc 1 fF, S 10 ps,
+       Cg 2 fF)). The ``predict`` run that built the committed tables
+       wrote all 114, worst 0.798. Test
+       ``predict::table::tests::outside_the_table_is_an_error`` at 7.99
+       and 1000.01 ps and just past each end of Cc and Cg.
+
+10.2 Findings while building
+----------------------------
+
+The fit rule was run with the new axis in four forms, each a whole
+``predict`` of the eight cells at three presets. The finding below gives
+the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The fit rule picks its points by axis index, so on the new axis
+       all four runs fell at 8 and 12 ps. The two-stage cells then read
+       high at 20 ps: sg13g2_ebufn_2 A=0 TE_B=0 at hot-slow gave
+       357.77 mV against 342.72 mV at (Cc 7 fF, S 20 ps, Cg 2 fF), 0.88
+       of the allowance. Moving the second least coupling off the
+       fastest slew to 20 ps gave -1.85 at (Cc 1 fF, S 8 ps, Cg 2 fF) on
+       the same table, and left 10 tables of mux2_1 and ebufn_2 unwritten.
+     - Medium
+     - The rule keeps the largest glitch, the second least coupling and
+       the largest coupling over more ground capacitance at 8 ps, where
+       the driver's capacitance weighs most, and takes its third point
+       at the third slew: (Cc 28 fF, S 20 ps, Cg 2 fF). Worst 0.798 over
+       114 tables. The fourth point moved to 20 ps as well gave 0.794,
+       and sg13g2_buf_8 A=1 at hot-slow went from -0.38 to -0.46 at
+       (Cc 7 fF, S 10 ps, Cg 3.5 fF).
+       The correction is one capacitance over the swing and cannot follow
+       a slew-dependent Miller effect of the two-stage cells, so the
+       worst stays near 0.8.
+     - Test ``predict::fit::tests::rule_is_fixed_and_at_most_four``, the
+       ``predict`` run of the committed tables, and the ``predict``
+       command of ``make validate`` over the 44 points a table of
+       ``tests/cases/predict/validate.csv``: all 114 tables within their
+       allowance, worst 0.882 on sg13g2_ebufn_2 A=1 TE_B=0 at hot-slow at
+       (Cc 2.21 fF, S 20.7 ps, Cg 2.94 fF).

@@ -24,7 +24,7 @@ pub const RULE: &str = "fit points by axis index (Cc, slew, Cg): (last, 0, 0) (1
 // moved off it the two-stage cells miss there by up to 1.85 of the
 // allowance. The third slew, 20 ps, ties the fit to the slews above the
 // fast end, where a fit at 8 and 12 ps alone reads sg13g2_ebufn_2 high
-// (design review 10.3).
+// (design review 10.2, finding 1).
 pub fn points(axes: &Axes) -> Result<Vec<Point>, String> {
     axes.check()?;
     let last = axes.cc_ff.len() - 1;

@@ -79,18 +79,30 @@ Every table has a template of its own shape that carries its indices. Every timi
 | Axis | Points |
 |---|---|
 | coupling capacitance Cc | 1, 1.75, 3, 5, 9, 16, 28 and 50 fF |
-| aggressor slew S, 20 % to 80 %, a straight ramp of full time S / 0.6 | 20, 35, 60, 100, 175, 300, 550 and 1000 ps |
+| aggressor slew S, 20 % to 80 %, a straight ramp of full time S / 0.6 | 8, 12, 20, 35, 60, 100, 175, 300, 550 and 1000 ps |
 | victim ground capacitance Cg | 2, 5, 10, 20, 50, 100 and 200 fF |
+
+The slew axis starts at 8 ps, below the fastest output slew of the written library. sg13g2_buf_8 at light load gives 10 to 14 ps at typical and cold-fast, and a table that started at 20 ps read a nand3_1 glitch 9 % low at cold-fast (design review 20).
 
 Each table is built in three steps.
 
 1. The base value is the one-node quasi-static model C dv/dt = Cc du/dt − I(v) on the whole DC current curve of `hold`, solved exactly on each straight piece of the curve. Its peak is the offset at the end of the ramp.
-2. The correction gives the driver the capacitance Cout + c0 + c1·v under a swing v. c0 and c1 are fitted by least squares, in Levenberg-Marquardt steps, to four transistor runs at fixed points of the axes: (50, 20, 2), (1.75, 20, 2), (28, 35, 2) and (50, 20, 10) in fF, ps and fF. The rule, the runs, the fitted values and how the fit ended (converged, on its round count, or on the floor of a tenth of Cout) are written in the table's file.
-3. The table is judged at the unseen points of `tests/cases/predict/unseen.csv`: one off the grid in each axis, one in the last interval of each axis, one off the grid in every axis, the corner of least Cc and Cg at the fastest slew on and off the grid, and the design review's cases. A row that names a preset, cell or state that does not exist stops the run. A table whose worst error exceeds 5 % of the transistor peak or 5 mV is not written, and must be listed in `signoff/pending` under `plan:glitch-table/CELL/PRESET` with each state and its error.
+2. The correction gives the driver the capacitance Cout + c0 + c1·v under a swing v. c0 and c1 are fitted by least squares, in Levenberg-Marquardt steps, to four transistor runs at fixed points of the axes: (Cc 50 fF, S 8 ps, Cg 2 fF), (Cc 1.75 fF, S 8 ps, Cg 2 fF), (Cc 28 fF, S 20 ps, Cg 2 fF) and (Cc 50 fF, S 8 ps, Cg 10 fF). The rule, the runs, the fitted values and how the fit ended (converged, on its round count, or on the floor of a tenth of Cout) are written in the table's file.
+3. The table is judged at the unseen points of `tests/cases/predict/unseen.csv`: one off the grid in each axis, one in the last interval of each axis, one off the grid in every axis, the corner of least Cc and Cg at the fastest slew on and off the grid, three points at 10 ps (off the grid in Cc and Cg, at the least Cc and Cg, and at the largest Cc and least Cg), and the design review's cases. A row that names a preset, cell or state that does not exist stops the run. A table whose worst error exceeds 5 % of the transistor peak or 5 mV is not written, and must be listed in `signoff/pending` under `plan:glitch-table/CELL/PRESET` with each state and its error.
+
+Every glitch transient follows one step rule: the transistor runs of `predict` and `verify predict` and the playback runs of `verify hold` through `templates/playback.sp`, and the runs of `verify glitch` through `templates/glitch_transistor.sp`. ngspice takes its breakpoints at every PWL corner and its truncation-error control, with the maximum step a two-hundredth of the run's stop time. No run takes a fixed fine step over its whole length. Each use of a template proves the rule once by a test that runs a representative deck at the rule's cap and at half of it. The table below gives the largest move of a peak over its limit of 0.5 % of the peak or 0.5 mV, from `cargo test --release step_rule_holds_when_halved` on commit 66ed201.
+
+| Test | Deck | Largest move |
+|---|---|---|
+| `predict::canon::tests::step_rule_holds_when_halved` | sg13g2_nand3_1 at hot-slow, its held-low state and weakest held-high state, S 8 ps and 1000 ps, Cc 1 to 50 fF, Cg 2 to 200 fF | 0.023 |
+| `verify::hold::tests::step_rule_holds_when_halved` | every state of sg13g2_nand3_1 at hot-slow, transistor and playback copies, the four bench glitches and ramps of 8 ps and 1000 ps slew | 0.013 |
+| `verify::glitch::tests::step_rule_holds_when_halved` | bus3 at hot-slow at both held levels, aggressor inputs at 8 ps and 40 ps, runs of 1.6 to 2.2 ns | 0.080 |
+
+`templates/playback_fresh.sp` holds one operating point and no transient, so it has no step rule.
 
 `predict` refuses holding results that `hold` measured on another netlist than its own, so `--netlist` must be given to both.
 
-The report prints every unseen point with the transistor peak, the table's peak and the uncorrected moment estimate of the same one-node case with the chord that `glitch` chooses, and per table the worst error of the table and of the one-, two- and three-moment forms, with a histogram. Each error is that of the peak's size over its allowance, positive where the estimate is pessimistic at either held level. Tables go to `build/predict/<preset>/<cell>.glitch.csv` with the histogram and the report beside them. A table is looked up by cubic interpolation in the logarithm of each axis of the effective resistance that gives each grid peak through the linear one-node formula, and a point outside the table is an error. The example below reads the committed tables.
+The report prints every unseen point, such as (Cc 50 fF, S 20 ps, Cg 2 fF), with the transistor peak, the table's peak and the uncorrected moment estimate of the same one-node case with the chord that `glitch` chooses, and per table the worst error of the table and of the one-, two- and three-moment forms, with a histogram. Each error is that of the peak's size over its allowance, positive where the estimate is pessimistic at either held level. Tables go to `build/predict/<preset>/<cell>.glitch.csv` with the histogram and the report beside them. A table is looked up by cubic interpolation in the logarithm of each axis of the effective resistance that gives each grid peak through the linear one-node formula. A point outside the axes stops the lookup with the axis and its range, such as `slew 7.99 ps lies outside the table's slew axis, 8 to 1000 ps`. The example below reads the committed tables.
 
 ```
 target/release/ovnix lookup --cell sg13g2_nand3_1 --cc 50fF --slew 450ps --cg 2fF --state "A=1 B=1 C=1"

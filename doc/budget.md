@@ -74,11 +74,20 @@ On the small decks both sides spend most of their time starting. The design revi
 
 ## 5. Glitch surrogate
 
-The `predict` step of `make models`, run alone as its command, built the glitch tables of the library's eight cells at three presets on this machine's 8 cores on 2026-12-20, with the fit rule and unseen list of design review 9.2 (the run whose tables are committed, commit 655d423). It took 82.3 s, with 1,487 transistor-level copies of the canonical case in sessions of one slew each, for 114 tables: four fit runs and nine to thirteen unseen points a table. The first build, with seven to eleven unseen points a table, took 55.7 s for 1,259 copies. More distinct slews in the list mean more sessions.
+The `predict` step of `make models`, run alone as its command with `RAYON_NUM_THREADS=3`, built the glitch tables of the library's eight cells at three presets on 3 cores of this machine's 8, shared with other work at a load of about 5, on 2026-12-21. The tables are those committed with the slew axis from 8 ps and the step rule of architecture 3 (fit rule of commit 66ed201). It took 73.9 s, with 1,944 transistor-level copies of the canonical case in sessions of one slew each, for 114 tables: four fit runs and 13 to 17 unseen points a table. The build before, with the slew axis from 20 ps, the step capped at a two-hundredth of the ramp and 1,487 copies, took 82.3 s on all 8 cores (commit 655d423).
 
-`make validate` took 88.6 s on the same cores with the fit of commit a1700e3, with `hold` at three presets and the 34 points of `tests/cases/predict/validate.csv` a table.
+The step rule was timed on one slow case of each glitch deck template, before and after, each deck run alone by `ngspice -b` on one pinned core of the same shared machine on 2026-12-21, the median of 5 runs quoted. Only the maximum step differs between the two decks of a row. The table below gives the figures.
 
-One lookup of a committed table and one transistor-level transient of the same point, (50 fF, 450 ps, 2 fF) on sg13g2_nand3_1 held low at hot-slow, were each timed as a whole process, with its start-up, on one pinned core on 2026-12-20, on the tables of commit 59d6c40. The transient is the session deck that `predict` ran for that point, one cell copy alone. The median of 10 paired runs is quoted.
+| Deck | Stop time | Cap before | Before | Cap after | After | Peaks |
+|---|---|---|---|---|---|---|
+| `glitch_transistor.sp`, bus3 n7 held low at hot-slow, nand3_1 aggressor inputs ramped at 8 ps slew | 2,070 ps | 0.067 ps | 12.20 s | 10.35 ps | 0.31 s | 176.491 and 176.443 mV at the victim driver's output u7:Y |
+| `playback.sp`, the 8 ps session of `predict` for sg13g2_nand3_1 at hot-slow, 38 cell copies | 84 ps | 0.067 ps | 7.51 s | 0.42 ps | 2.05 s | every peak within 0.026 of 0.5 % or 0.5 mV, 1,271 and 214 time points |
+
+The cap before is a two-hundredth of the 13.3 ps ramp, and the cap after a two-hundredth of the stop time. The whole `predict` of sg13g2_nand3_1 at hot-slow on 3 threads took 9.5 s before and 4.3 s after, and its 108 unseen transistor peaks moved by at most 0.038 of 0.5 % or 0.5 mV.
+
+`make validate` took 88.6 s on all 8 cores with the fit of commit a1700e3, with `hold` at three presets and the 34 points of `tests/cases/predict/validate.csv` a table. Its `predict` command alone, with the 44 points a table of the list now and the slew axis from 8 ps, took 208.0 s on 3 threads of the shared machine on 2026-12-21, for 5,016 unseen copies.
+
+One lookup of a committed table and one transistor-level transient of the same point, (Cc 50 fF, S 450 ps, Cg 2 fF) on sg13g2_nand3_1 held low at hot-slow, were each timed as a whole process, with its start-up, on one pinned core on 2026-12-20, on the tables of commit 59d6c40. The transient is the session deck that `predict` ran for that point, one cell copy alone. The median of 10 paired runs is quoted.
 
 | Command | Time | Ratio |
 |---|---|---|
