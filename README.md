@@ -90,7 +90,7 @@ Each table is built in three steps.
 2. The correction gives the driver the capacitance Cout + c0 + c1·v under a swing v. c0 and c1 are fitted by least squares, in Levenberg-Marquardt steps, to four transistor runs at fixed points of the axes: (Cc 50 fF, S 8 ps, Cg 2 fF), (Cc 1.75 fF, S 8 ps, Cg 2 fF), (Cc 28 fF, S 20 ps, Cg 2 fF) and (Cc 50 fF, S 8 ps, Cg 10 fF). The rule, the runs, the fitted values and how the fit ended (converged, on its round count, or on the floor of a tenth of Cout) are written in the table's file.
 3. The table is judged at the unseen points of `tests/cases/predict/unseen.csv`: one off the grid in each axis, one in the last interval of each axis, one off the grid in every axis, the corner of least Cc and Cg at the fastest slew on and off the grid, three points at 10 ps (off the grid in Cc and Cg, at the least Cc and Cg, and at the largest Cc and least Cg), and the design review's cases. A row that names a preset, cell or state that does not exist stops the run. A table whose worst error exceeds 5 % of the transistor peak or 5 mV is not written, and must be listed in `signoff/pending` under `plan:glitch-table/CELL/PRESET` with each state and its error.
 
-Every glitch transient follows one step rule: the transistor runs of `predict` and `verify predict` and the playback runs of `verify hold` through `templates/playback.sp`, and the runs of `verify glitch` through `templates/glitch_transistor.sp`. ngspice takes its breakpoints at every PWL corner and its truncation-error control, with the maximum step a two-hundredth of the run's stop time. No run takes a fixed fine step over its whole length. Each use of a template proves the rule once by a test that runs a representative deck at the rule's cap and at half of it. The table below gives the largest move of a peak over its limit of 0.5 % of the peak or 0.5 mV, from `cargo test --release step_rule_holds_when_halved` on commit 66ed201.
+Every glitch transient follows one step rule: the transistor runs of `predict` and `verify predict` and the playback runs of `verify hold` through `templates/playback.sp`, and the runs of `verify glitch` through `templates/glitch_transistor.sp`. ngspice takes its breakpoints at every PWL corner and its truncation-error control, with the maximum step a two-hundredth of the run's stop time. No run takes a fixed fine step over its whole length. Each use of a template proves the rule once by a test that runs a representative deck at the rule's cap and at half of it. The table below gives the largest move of a peak over its limit of 0.5 % of the peak or 0.5 mV, from `cargo test --release step_rule_holds_when_halved` on commit 96be47a.
 
 | Test | Deck | Largest move |
 |---|---|---|
