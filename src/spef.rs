@@ -120,7 +120,10 @@ fn unit_factor(kind: &str, scale: f64, unit: &str) -> Result<f64, String> {
         ("L", "HENRY") | ("L", "MH") | ("L", "UH") => return Ok(scale),
         _ => return Err(format!("unit {} is not a SPEF {} unit", unit, kind)),
     };
-    if !(scale.is_finite() && scale > 0.0) {
+    if !scale.is_finite() {
+        return Err(format!("unit scale {} is not a finite number", scale));
+    }
+    if scale <= 0.0 {
         return Err(format!("unit scale {} is not positive", scale));
     }
     Ok(scale * base)
@@ -242,6 +245,20 @@ struct Reader {
     nets:      Vec<Net>,
     index:     BTreeMap<String, usize>,
     section:   Section,
+    ids:       BTreeMap<String, usize>,
+}
+
+// A value of the file: a finite number, and positive where a load is
+// required.
+fn finite(what: &str, v: f64) -> Result<f64, String> {
+    if !v.is_finite() { return Err(format!("{} {} is not a finite number", what, v)); }
+    if v < 0.0 { return Err(format!("{} {} is negative", what, v)); }
+    Ok(v)
+}
+
+fn positive(what: &str, v: f64) -> Result<f64, String> {
+    if finite(what, v)? == 0.0 { return Err(format!("{} is zero", what)); }
+    Ok(v)
 }
 
 impl Reader {
@@ -307,6 +324,7 @@ impl Reader {
                 if self.index.insert(name.clone(), self.nets.len()).is_some() {
                     return Err(format!("net {} is described twice", name));
                 }
+                let total = finite("*D_NET total capacitance", total)?;
                 self.nets.push(Net { name, total_ff: total * units.ff, conns: Vec::new(), caps: Vec::new(), res: Vec::new(), line: number });
                 self.section = Section::Net;
             }
@@ -329,7 +347,7 @@ impl Reader {
                         let mut conn = Conn { kind, node, direction: dir, load_ff: None, cell: None, line: number };
                         for a in attrs {
                             match a {
-                                Attr::Load(v) => conn.load_ff = Some(v * ff),
+                                Attr::Load(v) => conn.load_ff = Some(positive("*L load", v)? * ff),
                                 Attr::Driver(c) => conn.cell = Some(c),
                                 Attr::Coordinates | Attr::Slews => {}
                             }
@@ -368,7 +386,8 @@ impl Reader {
                         _ => return Err("capacitor is not 'ID NODE [NODE] VALUE'".into()),
                     };
                     let v: f64 = value.parse().map_err(|_| format!("capacitance '{}' is not a number", value))?;
-                    if !(v.is_finite() && v >= 0.0) { return Err(format!("capacitance {} is negative", v)); }
+                    let v = finite("capacitance", v)?;
+                    self.first_use(first, number, "capacitor")?;
                     let cap = Cap { node: self.resolve(node)?, other: other.map(|o| self.resolve(o)).transpose()?, ff: v * units.ff, line: number };
                     if cap.other.as_ref() == Some(&cap.node) { return Err("capacitor joins a node to itself".into()); }
                     self.net()?.caps.push(cap);
@@ -379,7 +398,8 @@ impl Reader {
                         return Err("resistor is not 'ID NODE NODE VALUE'".into());
                     };
                     let v: f64 = value.parse().map_err(|_| format!("resistance '{}' is not a number", value))?;
-                    if !(v.is_finite() && v > 0.0) { return Err(format!("resistance {} is not positive", v)); }
+                    let v = positive("resistance", v)?;
+                    self.first_use(first, number, "resistor")?;
                     let res = Res { a: self.resolve(a)?, b: self.resolve(b)?, kohm: v * units.kohm, line: number };
                     if res.a == res.b { return Err("resistor joins a node to itself".into()); }
                     self.net()?.res.push(res);
@@ -396,6 +416,16 @@ impl Reader {
             return Err("section outside a *D_NET".into());
         }
         self.section = section;
+        self.ids.clear();
+        Ok(())
+    }
+
+    // Two entries with one index in one section would be summed by the
+    // network without a word, so the second is an error.
+    fn first_use(&mut self, id: &str, number: usize, what: &str) -> Result<(), String> {
+        if let Some(first) = self.ids.insert(id.to_string(), number) {
+            return Err(format!("{} index {} is given twice in this section, at lines {} and {}", what, id, first, number));
+        }
         Ok(())
     }
 }
@@ -409,6 +439,7 @@ pub fn parse_spef(text: &str, source: &str) -> Result<Spef, String> {
     let mut r = Reader {
         source: source.to_string(), design: String::new(), delimiter: ':', units: [None; 3],
         map: BTreeMap::new(), ports: Vec::new(), nets: Vec::new(), index: BTreeMap::new(), section: Section::Header,
+        ids: BTreeMap::new(),
     };
     let mut saw_spef = false;
     for (k, raw) in text.lines().enumerate() {
