@@ -872,9 +872,7 @@ pub fn run(report_path: &Path, out: &Path) -> Result<(), String> {
     let part = PathBuf::from(format!("{}.part", out.display()));
     write_file(&part, &sheet)?;
     std::fs::rename(&part, out).map_err(|e| format!("{}: {}", out.display(), e))?;
-    println!("coverage: {} rows from {}", rows.len(), shown);
-    println!("  written: {}", out.display());
-    Ok(())
+    crate::console::out(&format!("coverage: {} rows from {}\n  written: {}\n", rows.len(), shown, out.display()))
 }
 
 #[cfg(test)]

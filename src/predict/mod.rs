@@ -175,13 +175,14 @@ pub fn lookup(ctx: &Context, cell: &CellSpec, models: &Path, point: Point, state
     if lines.is_empty() {
         return Err(format!("{}: no table of state '{}'", path.display(), state.unwrap_or("")));
     }
-    println!("Glitch of {} at {}, {} from {}", cell.name, preset, point.text(), path.display());
-    for l in lines { println!("{}", l); }
+    let mut text = format!("Glitch of {} at {}, Cc {} fF, slew {} ps, Cg {} fF, from {}\n",
+                           cell.name, preset, point.cc_ff, point.slew_ps, point.cg_ff, path.display());
+    for l in lines { writeln!(text, "{}", l).unwrap(); }
     let states = cell.states(&ctx.kit.cell(cell.name)?.ports)?;
     for s in states.iter().filter(|s| s.level.is_some() && !tables.tables.iter().any(|t| t.model.state == s.label())) {
-        if wanted.is_none() { println!("{:<16} left out, see signoff/pending", s.label()); }
+        if wanted.is_none() { writeln!(text, "{:<16} left out, see signoff/pending", s.label()).unwrap(); }
     }
-    Ok(())
+    crate::console::out(&text)
 }
 
 // The tables whose worst error at the unseen points is within the limit,

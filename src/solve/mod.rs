@@ -10,6 +10,7 @@ use std::fmt::Write;
 use std::path::Path;
 use std::time::Instant;
 
+use crate::console;
 use deck::Deck;
 use integrate::{Excursion, Solution};
 
@@ -123,29 +124,30 @@ pub fn run(build: &Path, path: &Path, own_only: bool) -> Result<(), String> {
         let deck = deck::read_deck(path)?;
         let clock = Instant::now();
         let solution = integrate::solve(&deck, &integrate::LIMITS, &progress)?;
-        println!("Deck {}: {} nodes, {} printed, stop {:.3} ps. Own solver only, in {:.3} s.\n",
-                 deck.source, deck.nodes.len() - 1, deck.printed.len(), deck.stop_ps, clock.elapsed().as_secs_f64());
-        print!("{}\n", steps_text(&solution));
-        println!("{:<24} {:>10} {:>11} {:>11} {:>11}", "node", "v(0) V", "peak mV", "high mV", "low mV");
+        let mut s = format!("Deck {}: {} nodes, {} printed, stop {:.3} ps. Own solver only, in {:.3} s.\n\n",
+                            deck.source, deck.nodes.len() - 1, deck.printed.len(), deck.stop_ps, clock.elapsed().as_secs_f64());
+        s += &format!("{}\n", steps_text(&solution));
+        writeln!(s, "{:<24} {:>10} {:>11} {:>11} {:>11}", "node", "v(0) V", "peak mV", "high mV", "low mV").unwrap();
         for (p, &k) in solution.printed.iter().enumerate() {
             let e = &solution.excursions[p];
-            println!("{:<24} {:>10.4} {:>11.4} {:>11.4} {:>11.4}", deck.nodes[k], solution.v0[p], e.peak() * 1e3, e.high * 1e3, e.low * 1e3);
+            writeln!(s, "{:<24} {:>10.4} {:>11.4} {:>11.4} {:>11.4}", deck.nodes[k], solution.v0[p], e.peak() * 1e3, e.high * 1e3, e.low * 1e3).unwrap();
         }
-        return Ok(());
+        return console::out(&s);
     }
 
     let job = path.file_stem().map(|s| s.to_string_lossy().to_string()).unwrap_or_else(|| "deck".into());
     let o = evaluate(path, build, &job, &progress)?;
-    println!("Deck {}: {} nodes, {} printed, stop {:.3} ps. Own solver {:.3} s, ngspice {:.3} s.\n",
-             o.deck.source, o.deck.nodes.len() - 1, o.deck.printed.len(), o.deck.stop_ps, o.own_s, o.ngspice_s);
-    print!("{}\n", steps_text(&o.solution));
-    println!("Values in mV. The peak is the largest |v(t) - v(0)| with its sign, the larger of the highest and");
-    println!("the lowest excursion. Each excursion is allowed {} % of its ngspice value or {} mV, and the ratio is", AGREE_SHARE * 100.0, AGREE_V * 1e3);
-    println!("the larger of their differences over their allowances.\n");
-    print!("{}", rows_text(&o.rows));
+    let mut s = format!("Deck {}: {} nodes, {} printed, stop {:.3} ps. Own solver {:.3} s, ngspice {:.3} s.\n\n",
+                        o.deck.source, o.deck.nodes.len() - 1, o.deck.printed.len(), o.deck.stop_ps, o.own_s, o.ngspice_s);
+    s += &format!("{}\n", steps_text(&o.solution));
+    writeln!(s, "Values in mV. The peak is the largest |v(t) - v(0)| with its sign, the larger of the highest and").unwrap();
+    writeln!(s, "the lowest excursion. Each excursion is allowed {} % of its ngspice value or {} mV, and the ratio is", AGREE_SHARE * 100.0, AGREE_V * 1e3).unwrap();
+    writeln!(s, "the larger of their differences over their allowances.\n").unwrap();
+    s += &rows_text(&o.rows);
     let worst = worst(&o.rows)?;
     let outside = o.rows.iter().filter(|r| !r.within()).count();
-    println!("\nworst_ratio = {:.4}", worst);
+    writeln!(s, "\nworst_ratio = {:.4}", worst).unwrap();
+    console::out(&s)?;
     if outside > 0 {
         return Err(format!("{}: {} of {} nodes disagree with ngspice by more than their allowance", path.display(), outside, o.rows.len()));
     }

@@ -195,7 +195,7 @@ pub fn plans(build: &Path, kit: &Kit, preset: &Preset, case: &Case, rows: &[Hold
     let thresholds = kit.thresholds(preset)?;
     let request = Request {
         spef: case.spef.clone(), victim: case.victim.clone(), driver: None, aggr_slew: case.aggr_slew.clone(),
-        state: None, aggr_driver: None, port_load: case.port_load.clone(), write_deck: None,
+        state: None, aggr_driver: None, port_driver: None, port_load: case.port_load.clone(), write_deck: None,
     };
     let report = linear::glitch(build, preset, &thresholds, &spef, &request, slew_ps)?;
 
@@ -634,7 +634,7 @@ pub fn run(ctx: &Context) -> Result<(), String> {
             None => Models::Kit { kit: ctx.kit.clone(), preset: *preset },
         };
         let report = evaluate(&ctx.build, &ctx.kit, preset, &models, &fixed_cases())?;
-        print!("{}", report.text()?);
+        crate::console::out(&report.text()?)?;
     }
     Ok(())
 }

@@ -423,7 +423,7 @@ enum Outcome { Fresh(Vec<Fresh>), Glitch(usize, Vec<(usize, Figure)>) }
 pub fn run(ctx: &Context, cell: &CellSpec, library: Option<&Path>) -> Result<(), String> {
     let signoff = Signoff::from_env(&|name| std::env::var(name).ok())?;
     let report = evaluate(&ctx.build, &signoff, cell, library)?;
-    print!("{}", report.text()?);
+    crate::console::out(&report.text()?)?;
     Ok(())
 }
 

@@ -19,13 +19,11 @@ pub fn run(cell: &CellSpec, models: &Path) -> Result<(), String> {
     unseen::validate(&list, &crate::kit::Kit::open(crate::kit::KIT)?, unseen::UNSEEN)?;
     let pending = std::fs::read_to_string(PENDING).map_err(|e| format!("{}: {}", PENDING, e))?;
     let (text, judgements) = evaluate(&signoff, cell, models, &list, &pending)?;
-    print!("{}", text);
+    crate::console::out(&text)?;
     if judgements.is_empty() {
-        println!("No table of {} at {} is written, as signoff/pending lists: no figure.", cell.name, signoff.preset.name);
-        return Ok(());
+        return crate::console::line(&format!("No table of {} at {} is written, as signoff/pending lists: no figure.", cell.name, signoff.preset.name));
     }
-    print!("{}", figures(&judgements)?);
-    Ok(())
+    crate::console::out(&figures(&judgements)?)
 }
 
 // The pending row of the tables of a cell left out at a preset, and the

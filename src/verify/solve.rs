@@ -2,6 +2,7 @@
 // verify/solve.rs    Own solver against ngspice on the committed decks
 // ----------------------------------------------------------------------------
 
+use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
 use rayon::prelude::*;
@@ -31,37 +32,38 @@ pub fn run(build: &Path, folder: &Path) -> Result<(), String> {
         (p.clone(), o)
     }).collect();
 
-    println!("Own backward-Euler solver against ngspice on {} decks of {}.", paths.len(), folder.display());
-    println!("Ratio: peak difference over {} % of the ngspice peak or {} mV, worst node of each deck.\n",
-             solve::AGREE_SHARE * 100.0, solve::AGREE_V * 1e3);
-    println!("{:<36} {:>6} {:>8} {:>12} {:>12} {:>7} {:>9} {:>10} {:>8}",
-             "deck", "nodes", "printed", "start ps", "last ps", "passes", "own s", "ngspice s", "ratio");
+    let mut s = format!("Own backward-Euler solver against ngspice on {} decks of {}.\n", paths.len(), folder.display());
+    writeln!(s, "Ratio: peak difference over {} % of the ngspice peak or {} mV, worst node of each deck.\n",
+             solve::AGREE_SHARE * 100.0, solve::AGREE_V * 1e3).unwrap();
+    writeln!(s, "{:<36} {:>6} {:>8} {:>12} {:>12} {:>7} {:>9} {:>10} {:>8}",
+             "deck", "nodes", "printed", "start ps", "last ps", "passes", "own s", "ngspice s", "ratio").unwrap();
     let mut worst = 0.0f64;
     let mut failed = Vec::new();
     let mut misses = Vec::new();
     for (path, outcome) in &outcomes {
         let name = path.file_name().unwrap().to_string_lossy().to_string();
         match outcome {
-            Err(e) => { println!("{:<36} failed: {}", name, e); failed.push(name); }
+            Err(e) => { writeln!(s, "{:<36} failed: {}", name, e).unwrap(); failed.push(name); }
             Ok(o) => {
                 let w = solve::worst(&o.rows)?;
                 worst = worst.max(w);
                 let last = o.solution.passes.last().unwrap();
-                println!("{:<36} {:>6} {:>8} {:>12} {:>12} {:>7} {:>9.3} {:>10.3} {:>8.4}",
+                writeln!(s, "{:<36} {:>6} {:>8} {:>12} {:>12} {:>7} {:>9.3} {:>10.3} {:>8.4}",
                          name, o.deck.nodes.len() - 1, o.deck.printed.len(), solve::ps(o.solution.start.step()), solve::ps(last.step_ps),
-                         o.solution.passes.len(), o.own_s, o.ngspice_s, w);
+                         o.solution.passes.len(), o.own_s, o.ngspice_s, w).unwrap();
                 misses.extend(o.rows.iter().filter(|r| !r.within()).map(|r| (name.clone(), r.clone())));
             }
         }
     }
     if !misses.is_empty() {
-        println!("\nNodes outside their allowance:\n");
-        print!("{}", solve::rows_text(&misses.iter().map(|(d, r)| solve::Row { node: format!("{}:{}", d, r.node), ..r.clone() }).collect::<Vec<_>>()));
+        s += "\nNodes outside their allowance:\n\n";
+        s += &solve::rows_text(&misses.iter().map(|(d, r)| solve::Row { node: format!("{}:{}", d, r.node), ..r.clone() }).collect::<Vec<_>>());
     }
     if !failed.is_empty() {
+        crate::console::out(&s)?;
         return Err(format!("{} of {} decks failed: {}", failed.len(), paths.len(), failed.join(", ")));
     }
-    println!("\ndecks = {}", paths.len());
-    println!("worst_ratio = {:.4}", worst);
-    Ok(())
+    writeln!(s, "\ndecks = {}", paths.len()).unwrap();
+    writeln!(s, "worst_ratio = {:.4}", worst).unwrap();
+    crate::console::out(&s)
 }
