@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------------
 
 mod cells;
+mod console;
 mod context;
 mod factor;
 mod files;
@@ -48,6 +49,10 @@ struct Cli {
     #[arg(long, global = true, default_value = "build")]
     build: PathBuf,
 
+    /// Worker threads, at least 1 (default: RAYON_NUM_THREADS, or every core)
+    #[arg(long, global = true)]
+    jobs: Option<usize>,
+
     #[command(subcommand)]
     command: Command,
 }
@@ -75,31 +80,34 @@ enum Command {
         #[arg(long)]
         fresh: Option<PathBuf>,
     },
-    /// Glitch bound, moment estimates and waveform at every victim node
+    /// Glitch bound, moment estimates and waveform at every victim node, or the worst node of every coupled net
     Glitch {
-        /// SPEF of the victim and its aggressors
+        /// SPEF of the victim and its aggressors, or of the whole design
         #[arg(long)]
         spef: PathBuf,
-        /// Victim net
+        /// Victim net (default: every net with a coupling capacitance)
         #[arg(long)]
-        victim: String,
+        victim: Option<String>,
         /// Victim driver as CELL:PIN (default: the *D cell of its driving connection)
-        #[arg(long)]
+        #[arg(long, requires = "victim")]
         driver: Option<String>,
-        /// Aggressor slew between the kit's slew thresholds, with unit: 40ps, 0.04ns
+        /// Aggressor slew between the kit's slew thresholds, 1 ps to 100 ns, with unit: 40ps, 0.04ns
         #[arg(long)]
         aggr_slew: String,
         /// Quiet input state of the victim driver, as A=1 B=1 C=1 (default: the weakest at each level)
-        #[arg(long)]
+        #[arg(long, requires = "victim")]
         state: Option<String>,
         /// Driver of aggressors without a *D cell as CELL:PIN, or ideal for ideal ramps at every aggressor
         #[arg(long)]
         aggr_driver: Option<String>,
-        /// Load of output ports without *L, with unit: 5fF, 0.005pF
+        /// Cell behind every input port without a *D cell, as CELL:PIN
+        #[arg(long)]
+        port_driver: Option<String>,
+        /// Load of output ports without *L, 0.001 fF to 100 pF, with unit: 5fF, 0.005pF
         #[arg(long)]
         port_load: Option<String>,
         /// Write the linear network as an ngspice deck, FILE with the level before its extension when two levels run
-        #[arg(long)]
+        #[arg(long, requires = "victim")]
         write_deck: Option<PathBuf>,
     },
     /// Glitch tables of every driven quiet state, fitted and judged at their unseen points
@@ -237,12 +245,20 @@ fn run(cli: Cli) -> Result<(), String> {
             let ctx = context(&cli)?;
             nldm::merge(&ctx, fragments, fresh.as_deref())
         }
-        Command::Glitch { spef, victim, driver, aggr_slew, state, aggr_driver, port_load, write_deck } => {
+        Command::Glitch { spef, victim: None, aggr_slew, aggr_driver, port_driver, port_load, .. } => {
+            let ctx = context(&cli)?;
+            let request = noise::design::Request {
+                spef: spef.clone(), aggr_slew: aggr_slew.clone(), aggr_driver: aggr_driver.clone(),
+                port_driver: port_driver.clone(), port_load: port_load.clone(),
+            };
+            noise::design::run(&ctx, &request)
+        }
+        Command::Glitch { spef, victim: Some(victim), driver, aggr_slew, state, aggr_driver, port_driver, port_load, write_deck } => {
             let ctx = context(&cli)?;
             let request = noise::glitch::Request {
                 spef: spef.clone(), victim: victim.clone(), driver: driver.clone(), aggr_slew: aggr_slew.clone(),
-                state: state.clone(), aggr_driver: aggr_driver.clone(), port_load: port_load.clone(),
-                write_deck: write_deck.clone(),
+                state: state.clone(), aggr_driver: aggr_driver.clone(), port_driver: port_driver.clone(),
+                port_load: port_load.clone(), write_deck: write_deck.clone(),
             };
             noise::glitch::run(&ctx, &request)
         }
@@ -282,9 +298,19 @@ fn run(cli: Cli) -> Result<(), String> {
     }
 }
 
+// Worker threads of rayon. Without --jobs rayon takes RAYON_NUM_THREADS
+// or every core.
+fn workers(jobs: Option<usize>) -> Result<(), String> {
+    if jobs == Some(0) {
+        return Err("--jobs 0: give at least one worker".into());
+    }
+    rayon::ThreadPoolBuilder::new().num_threads(jobs.unwrap_or(0)).build_global()
+        .map_err(|e| format!("--jobs: {}", e))
+}
+
 fn main() {
     let cli = Cli::parse();
-    if let Err(e) = run(cli) {
+    if let Err(e) = workers(cli.jobs).and_then(|_| run(cli)) {
         eprintln!("ovnix: error: {}", e);
         std::process::exit(1);
     }

@@ -236,13 +236,88 @@ pub fn driving(net: &Net) -> Result<&Conn, String> {
     }
 }
 
-fn is_driver(c: &Conn) -> bool {
+pub fn is_driver(c: &Conn) -> bool {
     matches!((c.kind, c.direction), (ConnKind::Pin, Direction::Output) | (ConnKind::Port, Direction::Input))
 }
 
+// ---------------------------------------------------------------- Couplings
+
+// One coupling of the SPEF: an unordered node pair, the parallel
+// capacitors of one net summed, with the net of each node where known.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Pair {
+    pub a:       String,
+    pub b:       String,
+    pub ff:      f64,
+    pub owner_a: Option<String>,
+    pub owner_b: Option<String>,
+}
+
+// Every coupling of a SPEF and the net of every node, built once for all
+// victims of a run. Each net that lists a pair must give the same sum.
+#[derive(Debug, Clone)]
+pub struct Couplings {
+    pub owners: BTreeMap<String, String>,
+    pub pairs:  Vec<Pair>,
+    by_net:     BTreeMap<String, Vec<usize>>,
+}
+
+impl Couplings {
+    pub fn of(spef: &Spef) -> Result<Couplings, String> {
+        let owners = spef.owners();
+
+        // Listings of each pair, summed within a net
+        let mut listings: BTreeMap<(String, String), Vec<(String, f64, usize)>> = BTreeMap::new();
+        for net in &spef.nets {
+            for cap in &net.caps {
+                let Some(other) = &cap.other else { continue };
+                let key = if cap.node < *other { (cap.node.clone(), other.clone()) } else { (other.clone(), cap.node.clone()) };
+                let list = listings.entry(key).or_default();
+                match list.iter_mut().find(|(n, _, _)| *n == net.name) {
+                    Some(entry) => entry.1 += cap.ff,
+                    None => list.push((net.name.clone(), cap.ff, cap.line)),
+                }
+            }
+        }
+
+        // Agreement of the listings
+        let mut pairs = Vec::new();
+        let mut by_net: BTreeMap<String, Vec<usize>> = BTreeMap::new();
+        for ((a, b), list) in listings {
+            let (first, ff, line) = &list[0];
+            for (net, other, other_line) in &list[1..] {
+                if (ff - other).abs() > LISTING_AGREEMENT * ff.abs().max(other.abs()) {
+                    return Err(format!("{}: coupling {} to {} is {} fF under net {} (line {}) and {} fF under net {} (line {})",
+                        spef.source, a, b, ff, first, line, other, net, other_line));
+                }
+            }
+            let (owner_a, owner_b) = (spef.owner(&owners, &a), spef.owner(&owners, &b));
+            for owner in [&owner_a, &owner_b].into_iter().flatten() {
+                let list = by_net.entry(owner.clone()).or_default();
+                if list.last() != Some(&pairs.len()) { list.push(pairs.len()); }
+            }
+            pairs.push(Pair { a, b, ff: *ff, owner_a, owner_b });
+        }
+        Ok(Couplings { owners, pairs, by_net })
+    }
+
+    // Pairs with a node of the net, in pair order.
+    pub fn of_net(&self, net: &str) -> &[usize] {
+        self.by_net.get(net).map(|v| v.as_slice()).unwrap_or(&[])
+    }
+
+    // Some capacitance joins the net to another net or to a node of no net.
+    pub fn coupled(&self, net: &str) -> bool {
+        self.of_net(net).iter().map(|&k| &self.pairs[k])
+            .any(|p| p.ff > 0.0 && p.owner_a != p.owner_b)
+    }
+}
+
+// ---------------------------------------------------------------- Assembly
+
 struct Builder<'s> {
     spef:     &'s Spef,
-    owners:   BTreeMap<String, String>,
+    owners:   &'s BTreeMap<String, String>,
     nets:     Vec<String>,
     index:    BTreeMap<String, usize>,
     alias:    BTreeMap<String, Terminal>,
@@ -252,7 +327,7 @@ struct Builder<'s> {
 }
 
 impl Builder<'_> {
-    fn owner(&self, node: &str) -> Option<String> { self.spef.owner(&self.owners, node) }
+    fn owner(&self, node: &str) -> Option<String> { self.spef.owner(self.owners, node) }
 
     // The terminal of a node of a network net, created on first use.
     fn node(&mut self, net: usize, name: &str) -> Terminal {
@@ -275,26 +350,25 @@ impl Builder<'_> {
     }
 }
 
-pub fn assemble(spef: &Spef, victim: &str, setup: &Setup) -> Result<Network, String> {
+// The network of one victim. Its cost is that of the victim and its
+// aggressors, whatever the size of the SPEF.
+pub fn assemble(spef: &Spef, couplings: &Couplings, victim: &str, setup: &Setup) -> Result<Network, String> {
     let victim_net = spef.find_net(victim)
         .ok_or_else(|| format!("{}: net {} has no *D_NET", spef.source, victim))?;
     let victim = victim_net.name.as_str();
-    let owners = spef.owners();
     let mut b = Builder {
-        spef, owners, nets: vec![victim.to_string()], index: BTreeMap::new(), alias: BTreeMap::new(),
+        spef, owners: &couplings.owners, nets: vec![victim.to_string()], index: BTreeMap::new(), alias: BTreeMap::new(),
         names: Vec::new(), net_of: Vec::new(), elements: Vec::new(),
     };
 
     // Aggressor nets, coupled by more than nothing
     let mut aggressor_nets = BTreeSet::new();
-    for net in &spef.nets {
-        for cap in net.caps.iter().filter(|c| c.ff > 0.0) {
-            let Some(other) = &cap.other else { continue };
-            let (oa, ob) = (b.owner(&cap.node), b.owner(other));
-            for (mine, theirs) in [(&oa, &ob), (&ob, &oa)] {
-                if mine.as_deref() == Some(victim) {
-                    if let Some(t) = theirs.as_deref().filter(|t| *t != victim) { aggressor_nets.insert(t.to_string()); }
-                }
+    for &k in couplings.of_net(victim) {
+        let p = &couplings.pairs[k];
+        if p.ff <= 0.0 { continue; }
+        for (mine, theirs) in [(&p.owner_a, &p.owner_b), (&p.owner_b, &p.owner_a)] {
+            if mine.as_deref() == Some(victim) {
+                if let Some(t) = theirs.as_deref().filter(|t| *t != victim) { aggressor_nets.insert(t.to_string()); }
             }
         }
     }
@@ -355,41 +429,21 @@ pub fn assemble(spef: &Spef, victim: &str, setup: &Setup) -> Result<Network, Str
         }
     }
 
-    // Coupling capacitors, each unordered pair once. Parallel capacitors
-    // of one pair add up within a net, and every net that lists the pair
-    // must give the same sum.
-    let mut listings: BTreeMap<(String, String), Vec<(String, f64, usize)>> = BTreeMap::new();
-    for net in &spef.nets {
-        for cap in &net.caps {
-            let Some(other) = &cap.other else { continue };
-            let key = if cap.node < *other { (cap.node.clone(), other.clone()) } else { (other.clone(), cap.node.clone()) };
-            let list = listings.entry(key).or_default();
-            match list.iter_mut().find(|(n, _, _)| *n == net.name) {
-                Some(entry) => entry.1 += cap.ff,
-                None => list.push((net.name.clone(), cap.ff, cap.line)),
-            }
-        }
-    }
+    // Coupling capacitors of the network's nets, each pair once
+    let mut touched: Vec<usize> = b.nets.iter().flat_map(|n| couplings.of_net(n).iter().copied()).collect();
+    touched.sort_unstable();
+    touched.dedup();
     let mut undescribed = BTreeSet::new();
-    for (key, list) in &listings {
-        let (first, ff, line) = &list[0];
-        for (net, other, other_line) in &list[1..] {
-            if (ff - other).abs() > LISTING_AGREEMENT * ff.abs().max(other.abs()) {
-                return Err(format!("{}: coupling {} to {} is {} fF under net {} (line {}) and {} fF under net {} (line {})",
-                    spef.source, key.0, key.1, ff, first, line, other, net, other_line));
-            }
-        }
-        if *ff == 0.0 { continue; }
-
-        let terminals = [&key.0, &key.1].map(|n| {
-            let owner = b.owner(n);
-            (owner.as_ref().and_then(|o| b.nets.iter().position(|x| x == o)), owner.is_some())
-        });
+    for k in touched {
+        let p = &couplings.pairs[k];
+        if p.ff == 0.0 { continue; }
+        let position = |owner: &Option<String>| owner.as_ref().and_then(|o| b.nets.iter().position(|x| x == o));
+        let terminals = [(position(&p.owner_a), p.owner_a.is_some()), (position(&p.owner_b), p.owner_b.is_some())];
         let (ta, tb) = match terminals {
             [(None, _), (None, _)] => continue,
-            [(Some(i), _), (Some(j), _)] => (b.node(i, &key.0), b.node(j, &key.1)),
+            [(Some(i), _), (Some(j), _)] => (b.node(i, &p.a), b.node(j, &p.b)),
             [(Some(i), _), (None, described)] | [(None, described), (Some(i), _)] => {
-                let (mine, theirs) = if terminals[0].0.is_some() { (&key.0, &key.1) } else { (&key.1, &key.0) };
+                let (mine, theirs) = if terminals[0].0.is_some() { (&p.a, &p.b) } else { (&p.b, &p.a) };
                 let t = b.node(i, mine);
                 if i == 0 && !described {
                     undescribed.insert(theirs.clone());
@@ -399,7 +453,7 @@ pub fn assemble(spef: &Spef, victim: &str, setup: &Setup) -> Result<Network, Str
                 }
             }
         };
-        b.add(Kind::Capacitor, Role::Coupling, ta, tb, *ff);
+        b.add(Kind::Capacitor, Role::Coupling, ta, tb, p.ff);
     }
     for node in undescribed {
         aggressors.push(Aggressor { net: String::new(), driver: node, drive: None });

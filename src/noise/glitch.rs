@@ -5,17 +5,19 @@
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
+use std::sync::{Mutex, OnceLock};
 
 use super::{analyse, sheehan::Form, NodeNoise};
 use crate::cells::CellSpec;
+use crate::console;
+use crate::context::Context;
+use crate::files::write_file;
 use crate::hold::{self, HoldRow, Level, DELTAS};
 use crate::liberty::Thresholds;
-use crate::network::{self, AggressorDrive, Drive, Kind, Network, Role, Setup, Terminal};
-use crate::files::write_file;
+use crate::network::{self, AggressorDrive, Couplings, Drive, Kind, Network, Role, Setup, Terminal};
 use crate::nldm::PINCAP_HEADER;
 use crate::preset::Preset;
-use crate::spef::{self, Conn, ConnKind, Spef};
-use crate::context::Context;
+use crate::spef::{self, Conn, ConnKind, Net, Spef};
 
 // ---------------------------------------------------------------- Arguments
 
@@ -26,41 +28,48 @@ pub struct Request {
     pub aggr_slew:   String,
     pub state:       Option<String>,
     pub aggr_driver: Option<String>,
+    pub port_driver: Option<String>,
     pub port_load:   Option<String>,
     pub write_deck:  Option<PathBuf>,
 }
 
-// A number with one of its units, each with its factor to Ovnix units.
-fn with_unit(text: &str, units: &[(&str, f64)], what: &str) -> Result<f64, String> {
+// Physical ranges of the values on the command line, in ps and fF.
+pub const SLEW_RANGE: (f64, f64) = (1.0, 1e5);
+pub const CAP_RANGE:  (f64, f64) = (1e-3, 1e5);
+pub const SLEW_RANGE_TEXT: &str = "1 ps to 100 ns";
+pub const CAP_RANGE_TEXT:  &str = "0.001 fF to 100 pF";
+
+// A number with one of its units, each with its factor to Ovnix units,
+// within a range of Ovnix units.
+fn with_unit(text: &str, units: &[(&str, f64)], what: &str, range: (f64, f64), range_text: &str) -> Result<f64, String> {
     let t = text.trim().to_ascii_lowercase();
     let example = units.iter().map(|(u, _)| format!("1{}", u)).collect::<Vec<_>>().join(" or ");
     let (number, factor) = units.iter().find_map(|(u, f)| t.strip_suffix(u).map(|n| (n, *f)))
         .ok_or_else(|| format!("{} '{}' has no unit: write it as {}", what, text, example))?;
     let v: f64 = number.trim().parse().map_err(|_| format!("{} '{}' is not a number with its unit", what, text))?;
-    if !(v.is_finite() && v >= 0.0) { return Err(format!("{} '{}' is negative", what, text)); }
-    Ok(v * factor)
+    if !v.is_finite() { return Err(format!("{} '{}' is not a finite number", what, text)); }
+    if v < 0.0 { return Err(format!("{} '{}' is negative", what, text)); }
+    let value = v * factor;
+    if !(value >= range.0 && value <= range.1) {
+        return Err(format!("{} '{}' lies outside {}", what, text, range_text));
+    }
+    Ok(value)
 }
 
-// A time with its unit: 40ps, 0.04ns.
+// A slew with its unit: 40ps, 0.04ns.
 pub fn parse_time_ps(text: &str) -> Result<f64, String> {
-    let v = with_unit(text, &[("ps", 1.0), ("ns", 1e3)], "time")?;
-    if v == 0.0 { return Err(format!("time '{}' is not positive", text)); }
-    Ok(v)
+    with_unit(text, &[("ps", 1.0), ("ns", 1e3)], "slew", SLEW_RANGE, SLEW_RANGE_TEXT)
 }
 
 // A capacitance with its unit: 5fF, 0.005pF.
 pub fn parse_cap_ff(text: &str) -> Result<f64, String> {
-    with_unit(text, &[("ff", 1.0), ("pf", 1e3)], "capacitance")
+    with_unit(text, &[("ff", 1.0), ("pf", 1e3)], "capacitance", CAP_RANGE, CAP_RANGE_TEXT)
 }
 
-// CELL:PIN, the pin being the cell's output.
-pub fn parse_cell_pin(text: &str) -> Result<CellSpec, String> {
-    let (cell, pin) = text.split_once(':').ok_or_else(|| format!("driver '{}': expected CELL:PIN", text))?;
-    let spec = CellSpec::by_name(cell)?;
-    if pin != spec.output {
-        return Err(format!("driver '{}': the output of {} is {}", text, cell, spec.output));
-    }
-    Ok(spec)
+// CELL:PIN, the pin being an output of the cell.
+pub fn parse_cell_pin(text: &str, option: &str) -> Result<CellSpec, String> {
+    let (cell, pin) = text.split_once(':').ok_or_else(|| format!("{} '{}': expected CELL:PIN", option, text))?;
+    CellSpec::by_pin(cell, pin).map_err(|e| format!("{} '{}': {}", option, text, e))
 }
 
 // Input values of a state as NAME=0|1 words, in any order, by space or comma.
@@ -75,12 +84,93 @@ pub fn parse_state(text: &str) -> Result<BTreeMap<String, bool>, String> {
     Ok(out)
 }
 
+// Drives and loads that the SPEF does not name, and the aggressor slew.
+#[derive(Debug, Clone, Copy)]
+pub struct Choices {
+    pub port_driver: Option<CellSpec>,
+    pub aggressor:   Option<AggressorChoice>,
+    pub port_load:   Option<f64>,
+    pub slew_ps:     f64,
+}
+
+#[derive(Debug, Clone, Copy)]
+pub enum AggressorChoice { Ideal, Cell(CellSpec) }
+
+impl Choices {
+    pub fn of(aggr_driver: Option<&str>, port_driver: Option<&str>, port_load: Option<&str>, slew_ps: f64) -> Result<Choices, String> {
+        let aggressor = match aggr_driver {
+            None => None,
+            Some("ideal") => Some(AggressorChoice::Ideal),
+            Some(text) => Some(AggressorChoice::Cell(parse_cell_pin(text, "--aggr-driver")?)),
+        };
+        Ok(Choices {
+            port_driver: port_driver.map(|t| parse_cell_pin(t, "--port-driver")).transpose()?,
+            aggressor,
+            port_load:   port_load.map(parse_cap_ff).transpose()?,
+            slew_ps,
+        })
+    }
+}
+
+// ---------------------------------------------------------------- Inputs
+
+pub type Pincaps = BTreeMap<(String, String), f64>;
+
+// What every victim of a run reads, each read once: the preset and its
+// thresholds, the SPEF and its couplings, the holding results, the pin
+// capacitance file where a receiver needs it, and the cells.
+pub struct Inputs<'a> {
+    pub preset:     &'a Preset,
+    pub thresholds: &'a Thresholds,
+    pub spef:       &'a Spef,
+    pub couplings:  Couplings,
+    pub rows:       Vec<HoldRow>,
+    pub holding:    PathBuf,
+    pub pincap:     PathBuf,
+    pincaps:        OnceLock<Result<Pincaps, String>>,
+    cells:          Mutex<BTreeMap<(String, String), Result<CellSpec, String>>>,
+}
+
+impl<'a> Inputs<'a> {
+    pub fn read(build: &Path, preset: &'a Preset, thresholds: &'a Thresholds, spef: &'a Spef) -> Result<Inputs<'a>, String> {
+        let holding = hold::holding_path(build, preset.name);
+        let rows = hold::read_holding(&holding)?;
+        if let Some(r) = rows.iter().find(|r| r.preset != preset.name) {
+            return Err(format!("{}: row of {} names preset {}, not {}", holding.display(), r.cell, r.preset, preset.name));
+        }
+        Ok(Inputs {
+            preset, thresholds, spef, couplings: Couplings::of(spef)?, rows, holding,
+            pincap: build.join("lib").join(preset.name).join("pincap.csv"),
+            pincaps: OnceLock::new(), cells: Mutex::new(BTreeMap::new()),
+        })
+    }
+
+    pub fn pincaps(&self) -> Result<&Pincaps, String> {
+        self.pincaps.get_or_init(|| read_pincaps(&self.pincap, self.preset.name)).as_ref().map_err(|e| e.clone())
+    }
+
+    // A cell's output by its pin, looked up once a run, failures included.
+    pub fn cell(&self, cell: &str, pin: &str) -> Result<CellSpec, String> {
+        let mut cells = self.cells.lock().unwrap();
+        cells.entry((cell.to_string(), pin.to_string())).or_insert_with(|| CellSpec::by_pin(cell, pin)).clone()
+    }
+
+    // The victim's level and the aggressors' swing toward the other rail.
+    pub fn held(&self, row: &HoldRow) -> Held {
+        let (swing, span) = match row.level {
+            Level::Low => (self.preset.vdd, self.thresholds.slew_span_rise()),
+            _ => (-self.preset.vdd, self.thresholds.slew_span_fall()),
+        };
+        Held { level: row.level, state: row.state.clone(), chords: row.r_kohm, cout_ff: row.cout_ff, swing, slew_span: span, point: 0 }
+    }
+}
+
 // ---------------------------------------------------------------- Models
 
 // A cell output needs hold rows at the preset.
-fn has_rows(rows: &[HoldRow], cell: &CellSpec, source: &Path) -> Result<(), String> {
+pub fn has_rows(rows: &[HoldRow], cell: &CellSpec, source: &Path) -> Result<(), String> {
     if !rows.iter().any(|r| r.cell == cell.name && r.output == cell.output) {
-        return Err(format!("{}: no holding results for {} (run ovnix hold --cells {})", source.display(), cell.name, cell.name));
+        return Err(format!("{}: no holding results for {} output {} (run ovnix hold --cells {})", source.display(), cell.name, cell.output, cell.name));
     }
     Ok(())
 }
@@ -92,20 +182,86 @@ fn drive_of(row: &HoldRow) -> Drive {
 // Input pin capacitance of Ovnix's merged file: cell and pin to fF. Of rise
 // and fall the smaller is taken, which errs toward more noise. Rows of an
 // open three-state output, with a state, are no receiver's.
-pub fn read_pincaps(path: &Path) -> Result<BTreeMap<(String, String), f64>, String> {
+pub fn read_pincaps(path: &Path, preset: &str) -> Result<Pincaps, String> {
     let mut out = BTreeMap::new();
     for line in hold::csv_lines(path, PINCAP_HEADER, 7, "pin capacitance (run ovnix lib)")? {
         let f = line.fields();
         let value = |text: &str| -> Result<f64, String> {
             let v: f64 = text.parse().map_err(|_| line.bad(path, "capacitance is not a number"))?;
-            if !(v.is_finite() && v > 0.0) { return Err(line.bad(path, "capacitance is not positive")); }
+            if !v.is_finite() { return Err(line.bad(path, "capacitance is not a finite number")); }
+            if v <= 0.0 { return Err(line.bad(path, "capacitance is not positive")); }
             Ok(v)
         };
+        if f[0] != preset { return Err(line.bad(path, &format!("row of preset {}, not {}", f[0], preset))); }
         let (rise, fall) = (value(f[5])?, value(f[6])?);
         if !f[3].is_empty() { continue; }
-        out.insert((f[1].to_string(), f[2].to_string()), rise.min(fall));
+        if out.insert((f[1].to_string(), f[2].to_string()), rise.min(fall)).is_some() {
+            return Err(line.bad(path, &format!("{} pin {} is given twice", f[1], f[2])));
+        }
     }
     Ok(out)
+}
+
+// The pin of an INSTANCE:PIN node.
+fn pin_of<'n>(node: &'n str, delimiter: char) -> &'n str {
+    node.rsplit_once(delimiter).map(|(_, p)| p).unwrap_or("")
+}
+
+// The cell that the *D of a connection names. A port's *D names a cell
+// alone, so the cell must have one output, unless --port-driver names the
+// same cell with its pin.
+pub fn named_cell(inputs: &Inputs, choices: &Choices, conn: &Conn, cell: &str) -> Result<CellSpec, String> {
+    let place = |e: String| format!("{} (line {}): {}", conn.node, conn.line, e);
+    match conn.kind {
+        ConnKind::Pin => inputs.cell(cell, pin_of(&conn.node, inputs.spef.delimiter)).map_err(place),
+        ConnKind::Port => match choices.port_driver {
+            Some(spec) if spec.name == cell => Ok(spec),
+            _ => CellSpec::by_name(cell).and_then(|spec| inputs.cell(cell, spec.output)).map_err(place),
+        },
+    }
+}
+
+// The victim driver's cell: --driver, the *D of its connection, or for an
+// input port --port-driver. --driver and *D must agree where both are given.
+pub fn victim_cell(inputs: &Inputs, choices: &Choices, conn: &Conn, given: Option<&str>) -> Result<CellSpec, String> {
+    let from_file = conn.cell.as_deref();
+    let spec = match (given, from_file) {
+        (Some(g), _) => parse_cell_pin(g, "--driver")?,
+        (None, Some(c)) => named_cell(inputs, choices, conn, c)?,
+        (None, None) if conn.kind == ConnKind::Port => choices.port_driver.ok_or_else(|| format!(
+            "input port {} (line {}) drives the net and the SPEF names no driving cell: give --port-driver CELL:PIN", conn.node, conn.line))?,
+        (None, None) => return Err(format!("{} (line {}) names no *D cell: give --driver CELL:PIN", conn.node, conn.line)),
+    };
+    if let Some(c) = from_file {
+        if c != spec.name {
+            return Err(format!("--driver {} disagrees with *D {} of {} (line {})", spec.name, c, conn.node, conn.line));
+        }
+    }
+    if conn.kind == ConnKind::Pin {
+        let pin = pin_of(&conn.node, inputs.spef.delimiter);
+        if pin != spec.output {
+            return Err(format!("{} drives from pin {}, but --driver names pin {} of {}", conn.node, pin, spec.output, spec.name));
+        }
+    }
+    Ok(spec)
+}
+
+// An aggressor's cell, or None for an ideal ramp: every aggressor ideal
+// with --aggr-driver ideal, else the *D of its driving connection, else
+// --port-driver for an input port, else --aggr-driver.
+pub fn aggressor_cell(inputs: &Inputs, choices: &Choices, net: &Net, conn: &Conn) -> Result<Option<CellSpec>, String> {
+    let cell = match (choices.aggressor, &conn.cell, conn.kind, choices.port_driver) {
+        (Some(AggressorChoice::Ideal), _, _, _) => return Ok(None),
+        (_, Some(c), _, _) => named_cell(inputs, choices, conn, c).map_err(|e| format!("aggressor net {}: {}", net.name, e))?,
+        (_, None, ConnKind::Port, Some(spec)) => spec,
+        (Some(AggressorChoice::Cell(spec)), None, _, _) => spec,
+        (None, None, ConnKind::Port, None) => return Err(format!(
+            "aggressor net {} is driven by input port {} (line {}), and the SPEF names no driving cell: give --port-driver CELL:PIN, or --aggr-driver CELL:PIN or ideal",
+            net.name, conn.node, conn.line)),
+        (None, None, ConnKind::Pin, _) => return Err(format!(
+            "aggressor net {} has no *D cell at {}: name one with --aggr-driver CELL:PIN or ideal", net.name, conn.node)),
+    };
+    Ok(Some(cell))
 }
 
 // ---------------------------------------------------------------- Levels
@@ -129,30 +285,68 @@ pub fn chord_point(peak_v: f64, vdd: f64) -> usize {
     DELTAS.iter().position(|d| d * vdd >= peak_v.abs()).unwrap_or(DELTAS.len() - 1)
 }
 
-pub fn levels(all: &[HoldRow], cell: &CellSpec, state: Option<&str>, preset: &Preset, thresholds: &Thresholds) -> Result<Vec<Held>, String> {
+// The given state, or the weakest state at each level.
+pub fn levels(inputs: &Inputs, cell: &CellSpec, state: Option<&str>) -> Result<Vec<Held>, String> {
+    let all = &inputs.rows;
     let rows: Vec<&HoldRow> = all.iter().filter(|r| r.cell == cell.name && r.output == cell.output).collect();
-    let held = |row: &HoldRow| -> Held {
-        let (swing, span) = match row.level {
-            Level::Low => (preset.vdd, thresholds.slew_span_rise()),
-            _ => (-preset.vdd, thresholds.slew_span_fall()),
-        };
-        Held { level: row.level, state: row.state.clone(), chords: row.r_kohm, cout_ff: row.cout_ff, swing, slew_span: span, point: 0 }
-    };
     if let Some(text) = state {
         let wanted = parse_state(text)?;
         let row = rows.iter().find(|r| parse_state(&r.state).ok().as_ref() == Some(&wanted)).ok_or_else(|| {
             let states: Vec<&str> = rows.iter().map(|r| r.state.as_str()).collect();
             format!("state '{}' is not a state of {}: the states are {}", text, cell.name, states.join(", "))
         })?;
-        return Ok(vec![held(row)]);
+        return Ok(vec![inputs.held(row)]);
     }
     let mut out = Vec::new();
     for level in [Level::Low, Level::High] {
         let row = hold::weakest(all, cell.name, cell.output, level)
             .ok_or_else(|| format!("{} output {} has no state held {}", cell.name, cell.output, level))?;
-        out.push(held(row));
+        out.push(inputs.held(row));
     }
     Ok(out)
+}
+
+// The network and estimates of one held level, the chord following the
+// driver's glitch. A victim with no coupling has no estimates.
+pub fn level_noise(inputs: &Inputs, choices: &Choices, victim: &Net, held: &mut Held) -> Result<(Network, Vec<NodeNoise>), String> {
+    let chords = held.chords.ok_or_else(|| format!("state {} is open, so the victim floats", held.state))?;
+    let spef = inputs.spef;
+
+    // Aggressors toward the other rail, at their strongest state
+    let aggressor_level = if held.swing > 0.0 { Level::High } else { Level::Low };
+    let aggressor = |net: &Net, conn: &Conn| -> Result<AggressorDrive, String> {
+        let Some(spec) = aggressor_cell(inputs, choices, net, conn)? else { return Ok(AggressorDrive::Ideal) };
+        has_rows(&inputs.rows, &spec, &inputs.holding).map_err(|e| format!("aggressor net {}: {}", net.name, e))?;
+        let row = hold::strongest(&inputs.rows, spec.name, spec.output, aggressor_level)
+            .ok_or_else(|| format!("aggressor net {}: {} has no state held {}", net.name, spec.name, aggressor_level))?;
+        Ok(AggressorDrive::Driven(drive_of(row)))
+    };
+
+    // Receivers
+    let receiver = |c: &Conn| -> Result<f64, String> {
+        if let Some(ff) = c.load_ff { return Ok(ff); }
+        if c.kind == ConnKind::Port {
+            return choices.port_load.ok_or_else(|| "the output port has no *L: give --port-load".to_string());
+        }
+        let Some(cell) = &c.cell else {
+            return Err("capacitance is known from neither *L nor a *D cell".into());
+        };
+        let pin = pin_of(&c.node, spef.delimiter);
+        inputs.pincaps()?.get(&(cell.clone(), pin.to_string())).copied().ok_or_else(|| {
+            format!("{} pin {} is not in {}", cell, pin, inputs.pincap.display())
+        })
+    };
+
+    // Victim chord for the driver's own glitch, at most one pass a point
+    let drive = Drive { r_kohm: chords[held.point], cout_ff: held.cout_ff };
+    let setup = Setup { victim: drive, aggressor: &aggressor, receiver: &receiver };
+    let mut network = network::assemble(spef, &inputs.couplings, &victim.name, &setup)?;
+    let mut noise = Vec::new();
+    if coupled(&network) {
+        let delta = choices.slew_ps / held.slew_span;
+        noise = chord_noise(&mut network, &chords, &mut held.point, held.swing, delta, inputs.preset.vdd)?;
+    }
+    Ok((network, noise))
 }
 
 // ---------------------------------------------------------------- Command
@@ -165,13 +359,13 @@ pub fn run(ctx: &Context, request: &Request) -> Result<(), String> {
     let slew_ps = parse_time_ps(&request.aggr_slew)?;
     let thresholds = ctx.kit.thresholds(preset)?;
     let report = glitch(&ctx.build, preset, &thresholds, &spef, request, slew_ps)?;
-    print!("{}", report.text);
+    console::out(&report.text)?;
     if report.levels.iter().any(|(_, _, noise)| !noise.is_empty()) {
         let dir = ctx.build.join("glitch").join(preset.name);
         let stem = file_stem(&request.victim);
         write_file(&dir.join(format!("{}.csv", stem)), &report.rows)?;
         write_file(&dir.join(format!("{}.wave.csv", stem)), &report.waves)?;
-        println!("\nWritten: {}/{}.csv and {}.wave.csv", dir.display(), stem, stem);
+        console::out(&format!("\nWritten: {}/{}.csv and {}.wave.csv\n", dir.display(), stem, stem))?;
     }
     Ok(())
 }
@@ -194,82 +388,31 @@ pub fn glitch(build: &Path, preset: &Preset, thresholds: &Thresholds, spef: &Spe
               request: &Request, slew_ps: f64) -> Result<Report, String> {
     let victim = spef.find_net(&request.victim)
         .ok_or_else(|| format!("{}: net {} has no *D_NET", spef.source, request.victim))?;
+    let inputs = Inputs::read(build, preset, thresholds, spef)?;
+    let choices = Choices::of(request.aggr_driver.as_deref(), request.port_driver.as_deref(), request.port_load.as_deref(), slew_ps)?;
     let driver_conn = network::driving(victim)?;
-    let cell = driver_cell(driver_conn, request.driver.as_deref(), spef.delimiter)?;
-
-    // Holding results
-    let holding = hold::holding_path(build, preset.name);
-    let all_rows = hold::read_holding(&holding)?;
-    if let Some(r) = all_rows.iter().find(|r| r.preset != preset.name) {
-        return Err(format!("{}: row of {} names preset {}, not {}", holding.display(), r.cell, r.preset, preset.name));
-    }
-    has_rows(&all_rows, &cell, &holding)?;
-    let aggressor_given = match request.aggr_driver.as_deref() {
-        None => None,
-        Some("ideal") => Some(None),
-        Some(text) => Some(Some(parse_cell_pin(text)?)),
-    };
-    let port_load = request.port_load.as_deref().map(parse_cap_ff).transpose()?;
-
-    // Receivers
-    let pincap_path = build.join("lib").join(preset.name).join("pincap.csv");
-    let pincaps = std::cell::OnceCell::new();
-    let receiver = |c: &Conn| -> Result<f64, String> {
-        if let Some(ff) = c.load_ff { return Ok(ff); }
-        if c.kind == ConnKind::Port {
-            return port_load.ok_or_else(|| "the output port has no *L: give --port-load".to_string());
-        }
-        let Some(cell) = &c.cell else {
-            return Err("capacitance is known from neither *L nor a *D cell".into());
-        };
-        let pin = c.node.rsplit_once(spef.delimiter).map(|(_, p)| p).unwrap_or("");
-        if pincaps.get().is_none() { let _ = pincaps.set(read_pincaps(&pincap_path)?); }
-        pincaps.get().unwrap().get(&(cell.clone(), pin.to_string())).copied().ok_or_else(|| {
-            format!("{} pin {} is not in {}", cell, pin, pincap_path.display())
-        })
-    };
+    let cell = victim_cell(&inputs, &choices, driver_conn, request.driver.as_deref())?;
+    has_rows(&inputs.rows, &cell, &inputs.holding)?;
 
     let mut text = String::new();
     let mut rows = format!("{}\n", ROWS_HEADER);
     let mut waves = format!("{}\n", WAVES_HEADER);
     let mut levels_out = Vec::new();
     writeln!(text, "Glitch on net {} at {}, from {}", victim.name, preset, spef.source).unwrap();
-    writeln!(text, "Victim driver {}:{} at {}", cell.name, cell.output, driver_conn.node).unwrap();
+    let port = if driver_conn.kind == ConnKind::Port { ", an input port" } else { "" };
+    writeln!(text, "Victim driver {}:{} at {}{}", cell.name, cell.output, driver_conn.node, port).unwrap();
 
-    for mut held in levels(&all_rows, &cell, request.state.as_deref(), preset, thresholds)? {
+    for mut held in levels(&inputs, &cell, request.state.as_deref())? {
         let delta = slew_ps / held.slew_span;
         let direction = if held.swing > 0.0 { "rise" } else { "fall" };
         writeln!(text).unwrap();
-        let Some(chords) = held.chords else {
+        if held.chords.is_none() {
             writeln!(text, "State {}: the output is open, so the victim floats and has no bound", held.state).unwrap();
             levels_out.push((held, None, Vec::new()));
             continue;
-        };
-
-        // Aggressors toward the other rail, at their strongest state
-        let aggressor_level = if held.swing > 0.0 { Level::High } else { Level::Low };
-        let aggressor = |net: &spef::Net, conn: &Conn| -> Result<AggressorDrive, String> {
-            let spec = match (&aggressor_given, &conn.cell) {
-                (Some(None), _) => return Ok(AggressorDrive::Ideal),
-                (_, Some(_)) => driver_cell(conn, None, spef.delimiter).map_err(|e| format!("aggressor net {}: {}", net.name, e))?,
-                (Some(Some(spec)), None) => *spec,
-                (None, None) => return Err(format!("aggressor net {} has no *D cell at {}: name one with --aggr-driver CELL:PIN or ideal", net.name, conn.node)),
-            };
-            has_rows(&all_rows, &spec, &holding)?;
-            let row = hold::strongest(&all_rows, spec.name, spec.output, aggressor_level)
-                .ok_or_else(|| format!("{} has no state held {}", spec.name, aggressor_level))?;
-            Ok(AggressorDrive::Driven(drive_of(row)))
-        };
-
-        // Victim chord for the driver's own glitch, at most one pass a point
-        let drive = Drive { r_kohm: chords[held.point], cout_ff: held.cout_ff };
-        let setup = Setup { victim: drive, aggressor: &aggressor, receiver: &receiver };
-        let mut network = network::assemble(spef, &victim.name, &setup)?;
-        let mut noise = Vec::new();
-        if coupled(&network) {
-            noise = chord_noise(&mut network, &chords, &mut held.point, held.swing, delta, preset.vdd)?;
         }
-        let drive = Drive { r_kohm: chords[held.point], cout_ff: held.cout_ff };
+        let (network, noise) = level_noise(&inputs, &choices, victim, &mut held)?;
+        let drive = Drive { r_kohm: held.chords.unwrap()[held.point], cout_ff: held.cout_ff };
 
         writeln!(text, "Held {}, state {}: chord at {:.2} of the supply {:.3} kOhm, Cout {:.3} fF. Aggressors {}, slew {} ps, ramp {:.2} ps",
                  held.level, held.state, DELTAS[held.point], drive.r_kohm, drive.cout_ff, direction, slew_ps, delta).unwrap();
@@ -338,29 +481,6 @@ fn coupled(network: &Network) -> bool {
         && [e.a, e.b].iter().filter(|t| matches!(t, Terminal::Node(k) if network.is_victim(*k))).count() == 1)
 }
 
-// The victim driver's cell: --driver, or the *D of its connection, which
-// must agree where both are given.
-fn driver_cell(conn: &Conn, given: Option<&str>, delimiter: char) -> Result<CellSpec, String> {
-    let from_file = conn.cell.as_deref();
-    let spec = match (given, from_file) {
-        (Some(g), _) => parse_cell_pin(g)?,
-        (None, Some(c)) => CellSpec::by_name(c).map_err(|e| format!("{} (line {}): {}", conn.node, conn.line, e))?,
-        (None, None) => return Err(format!("{} (line {}) names no *D cell: give --driver CELL:PIN", conn.node, conn.line)),
-    };
-    if let Some(c) = from_file {
-        if c != spec.name {
-            return Err(format!("--driver {} disagrees with *D {} of {} (line {})", spec.name, c, conn.node, conn.line));
-        }
-    }
-    if conn.kind == ConnKind::Pin {
-        let pin = conn.node.rsplit_once(delimiter).map(|(_, p)| p).unwrap_or("");
-        if pin != spec.output {
-            return Err(format!("{} drives from pin {}, but the output of {} is {}", conn.node, pin, spec.name, spec.output));
-        }
-    }
-    Ok(spec)
-}
-
 // ---------------------------------------------------------------- Deck
 
 // FILE itself for one level, FILE with the level before its extension for two.
@@ -420,8 +540,8 @@ fn mv(v: f64) -> String { format!("{:.2}", v * 1e3) }
 
 fn table(network: &Network, noise: &[NodeNoise], delta_ps: f64) -> String {
     let width = noise.iter().map(|n| network.names[n.node].len()).max().unwrap_or(4).max(4);
-    let mut s = format!("\n  {:<w$} {:>9} {:>9} {:>9} {:>9} {:>9} {:<9} {:>6} {:>9} {:>2} {:>9}\n", "node",
-        "Devgan mV", "one mV", "bracket", "two mV", "three mV", "form", "rho", "wave mV", "q", "at ps", w = width);
+    let mut s = format!("\n  {:<w$} {:>10} {:>10} {:>10} {:>10} {:>10} {:<9} {:>6} {:>10} {:>2} {:>9}\n", "node",
+        "Devgan mV", "one mV", "bracket mV", "two mV", "three mV", "form", "rho", "wave mV", "q", "at ps", w = width);
     let mut notes = Vec::new();
     for n in noise {
         let e = &n.estimates;
@@ -432,7 +552,7 @@ fn table(network: &Network, noise: &[NodeNoise], delta_ps: f64) -> String {
         };
         if e.three.is_none() { notes.push(network.names[n.node].clone()); }
         let bracket = if e.bracket * e.one > 0.0 { mv(e.bracket) } else { "none".to_string() };
-        s += &format!("  {:<w$} {:>9} {:>9} {:>9} {:>9} {:>9} {:<9} {:>6.3} {:>9} {:>2} {:>9.1}\n", network.names[n.node],
+        s += &format!("  {:<w$} {:>10} {:>10} {:>10} {:>10} {:>10} {:<9} {:>6.3} {:>10} {:>2} {:>9.1}\n", network.names[n.node],
             mv(n.devgan), mv(e.one), bracket, mv(e.two), three, form, e.rho, mv(n.wave.peak), n.wave.q, n.wave.t_peak, w = width);
     }
     if !notes.is_empty() {
@@ -470,7 +590,7 @@ fn samples(network: &Network, noise: &[NodeNoise]) -> String {
     s
 }
 
-fn file_stem(net: &str) -> String {
+pub fn file_stem(net: &str) -> String {
     net.chars().map(|c| if c.is_ascii_alphanumeric() || c == '_' || c == '-' || c == '.' { c } else { '_' }).collect()
 }
 
@@ -481,14 +601,14 @@ pub mod tests {
 
     fn close(a: f64, b: f64, tol: f64) -> bool { (a - b).abs() <= tol * b.abs().max(1e-30) }
 
-    fn preset() -> Preset { Preset::by_name("hot-slow").unwrap() }
+    pub fn preset() -> Preset { Preset::by_name("hot-slow").unwrap() }
 
-    fn thresholds() -> Thresholds {
+    pub fn thresholds() -> Thresholds {
         Thresholds { input_rise: 0.5, input_fall: 0.5, output_rise: 0.5, output_fall: 0.5,
                      slew_lower_rise: 0.2, slew_lower_fall: 0.2, slew_upper_rise: 0.8, slew_upper_fall: 0.8 }
     }
 
-    fn row(cell: &str, output: &str, state: &str, level: Level, r0: f64, cout: f64) -> HoldRow {
+    pub fn row(cell: &str, output: &str, state: &str, level: Level, r0: f64, cout: f64) -> HoldRow {
         HoldRow { preset: "hot-slow".into(), cell: cell.into(), output: output.into(), state: state.into(), level,
                   r_kohm: if level == Level::Open { None } else { Some([r0, r0 * 1.1, r0 * 1.3, r0 * 1.7]) }, cout_ff: cout }
     }
@@ -511,7 +631,7 @@ pub mod tests {
 
     pub fn request(spef: &str, victim: &str) -> Request {
         Request { spef: PathBuf::from(spef), victim: victim.into(), driver: None, aggr_slew: "40ps".into(), state: None,
-                  aggr_driver: None, port_load: None, write_deck: None }
+                  aggr_driver: None, port_driver: None, port_load: None, write_deck: None }
     }
 
     pub fn run(dir: &Path, text: &str, r: &Request) -> Result<Report, String> {
@@ -719,12 +839,101 @@ pub mod tests {
     #[test]
     fn weakest_state_in_both_orders() {
         let mut rows = nand3_rows();
+        let spef = spef::parse_spef(&read("tests/cases/bus3.spef"), "bus3.spef").unwrap();
+        let (p, t) = (preset(), thresholds());
         for _ in 0..2 {
-            let held = levels(&rows, &CellSpec::by_name("sg13g2_nand3_1").unwrap(), None, &preset(), &thresholds()).unwrap();
+            let dir = build("weakest", &rows);
+            let inputs = Inputs::read(&dir, &p, &t, &spef).unwrap();
+            let held = levels(&inputs, &CellSpec::by_name("sg13g2_nand3_1").unwrap(), None).unwrap();
             assert_eq!((held[0].level, held[0].state.as_str()), (Level::Low, "A=1 B=1 C=1"));
             assert_eq!((held[1].level, held[1].state.as_str()), (Level::High, "A=0 B=1 C=1"));
             rows.reverse();
         }
+    }
+
+    // ------------------------------------------------------------ Input ports
+
+    // n7 driven by input port i7: with --port-driver it takes the holding
+    // model of that cell, and gives the values of the cell-driven net.
+    #[test]
+    fn port_driven_victim() {
+        let dir = build("port-victim", &nand3_rows());
+        let base = run(&dir, &read("tests/cases/bus3.spef"), &request("bus3.spef", "n7")).unwrap();
+        let text = read("tests/cases/bus3.spef").replace("*I u7:Y O *D sg13g2_nand3_1", "*P i7 I").replace("u7:Y", "i7");
+        let e = run(&dir, &text, &request("bus3.spef", "n7")).unwrap_err();
+        assert!(e.contains("input port i7") && e.contains("--port-driver"), "{e}");
+        let r = Request { port_driver: Some("sg13g2_nand3_1:Y".into()), ..request("bus3.spef", "n7") };
+        let port = run(&dir, &text, &r).unwrap();
+        assert!(port.text.contains("Victim driver sg13g2_nand3_1:Y at i7, an input port"), "{}", port.text);
+        for level in [Level::Low, Level::High] {
+            let (a, b) = (node(&base, level, "r7:A"), node(&port, level, "r7:A"));
+            assert!(close(b.devgan, a.devgan, 1e-12) && close(b.estimates.two, a.estimates.two, 1e-12), "{level}");
+        }
+        let input = Request { port_driver: Some("sg13g2_nand3_1:A".into()), ..request("bus3.spef", "n7") };
+        assert!(run(&dir, &text, &input).unwrap_err().contains("--port-driver"));
+    }
+
+    // Aggressor n6 driven by input port i6: --port-driver or --aggr-driver
+    // gives it the strongest state toward the other rail.
+    #[test]
+    fn port_driven_aggressor() {
+        let dir = build("port-aggressor", &nand3_rows());
+        let base = run(&dir, &read("tests/cases/bus3.spef"), &request("bus3.spef", "n7")).unwrap();
+        let text = read("tests/cases/bus3.spef").replace("*I u6:Y O *D sg13g2_nand3_1", "*P i6 I").replace("u6:Y", "i6");
+        let e = run(&dir, &text, &request("bus3.spef", "n7")).unwrap_err();
+        assert!(e.contains("aggressor net n6") && e.contains("input port i6") && e.contains("--port-driver") && e.contains("--aggr-driver"), "{e}");
+        for r in [Request { port_driver: Some("sg13g2_nand3_1:Y".into()), ..request("bus3.spef", "n7") },
+                  Request { aggr_driver: Some("sg13g2_nand3_1:Y".into()), ..request("bus3.spef", "n7") }] {
+            let port = run(&dir, &text, &r).unwrap();
+            assert!(port.text.contains("aggressor n6 from i6: driven through 0.849 kOhm"), "{}", port.text);
+            let (a, b) = (node(&base, Level::Low, "r7:A"), node(&port, Level::Low, "r7:A"));
+            assert!(close(b.estimates.two, a.estimates.two, 1e-12));
+        }
+    }
+
+    // ------------------------------------------------------------ SPEF values
+
+    // A negative, zero or not finite *L, and a negative or not finite
+    // *D_NET total or capacitor, stop the run with the file and line.
+    #[test]
+    fn bad_spef_values_stop_with_their_line() {
+        let dir = build("spef-values", &nand3_rows());
+        let text = read("tests/cases/bus3.spef");
+        let line_of = |t: &str, l: &str| t.lines().position(|x| x == l).unwrap() + 1;
+        for (good, bad, says) in [
+            ("*I r7:A I *L 3.000", "*I r7:A I *L -3.000", "negative"),
+            ("*I r7:A I *L 3.000", "*I r7:A I *L 0", "zero"),
+            ("*I r7:A I *L 3.000", "*I r7:A I *L nan", "not a finite number"),
+            ("*I r7:A I *L 3.000", "*I r7:A I *L inf", "not a finite number"),
+            ("*D_NET n7 14.200", "*D_NET n7 -14.200", "negative"),
+            ("*D_NET n7 14.200", "*D_NET n7 nan", "not a finite number"),
+            ("*D_NET n7 14.200", "*D_NET n7 inf", "not a finite number"),
+            ("5 n7:5 0.800", "5 n7:5 -0.800", "negative"),
+            ("5 n7:5 0.800", "5 n7:5 nan", "not a finite number"),
+            ("5 n7:5 0.800", "5 n7:5 1e309", "not a finite number"),
+            ("5 n7:4 r7:A 10", "5 n7:4 r7:A nan", "not a finite number"),
+            ("5 n7:4 r7:A 10", "5 n7:4 r7:A 0", "zero"),
+        ] {
+            let t = text.replacen(good, bad, 1);
+            let e = run(&dir, &t, &request("bus3.spef", "n7")).unwrap_err();
+            assert!(e.starts_with(&format!("bus3.spef:{}:", line_of(&t, bad))) && e.contains(says), "{bad}: {e}");
+        }
+    }
+
+    // Two lines with one index in one section name both lines. One index
+    // in two sections, or in two nets, is no error.
+    #[test]
+    fn one_index_twice_in_a_section() {
+        let dir = build("spef-index", &nand3_rows());
+        let text = read("tests/cases/bus3.spef");
+        let line_of = |t: &str, l: &str| t.lines().position(|x| x == l).unwrap() + 1;
+        for (after, twice) in [("5 n7:5 0.800", "5 n7:5 0.100"), ("7 n7:5 s7:A 8", "7 n7:5 s7:A 8")] {
+            let t = text.replacen(after, &format!("{}\n{}", after, twice), 1);
+            let e = run(&dir, &t, &request("bus3.spef", "n7")).unwrap_err();
+            let (first, second) = (line_of(&t, after), line_of(&t, after) + 1);
+            assert!(e.starts_with(&format!("bus3.spef:{}:", second)) && e.contains(&format!("lines {} and {}", first, second)), "{e}");
+        }
+        assert!(run(&dir, &text, &request("bus3.spef", "n7")).is_ok());
     }
 
     // ------------------------------------------------------------ OpenRCX fixture
@@ -821,7 +1030,36 @@ pub mod tests {
         assert_eq!(parse_cap_ff("0.005pF").unwrap(), 5.0);
         assert!(parse_cap_ff("5").is_err());
         assert!(parse_state("A=1 B=2").is_err() && parse_state("A=1 A=0").is_err() && parse_state("").is_err());
-        assert!(parse_cell_pin("sg13g2_nand3_1:A").is_err() && parse_cell_pin("nokit_inv:Y").is_err());
+        assert!(parse_cell_pin("sg13g2_nand3_1:A", "--driver").is_err() && parse_cell_pin("nokit_inv:Y", "--driver").is_err());
+        assert_eq!(parse_cell_pin("sg13g2_nand3_1:Y", "--driver").unwrap().output, "Y");
+    }
+
+    // Values not finite are named so, not as negative.
+    #[test]
+    fn values_not_finite() {
+        for text in ["nanps", "infps", "1e309ps", "-infps"] {
+            let e = parse_time_ps(text).unwrap_err();
+            assert!(e.contains("not a finite number"), "{text}: {e}");
+        }
+        assert!(parse_cap_ff("nanfF").unwrap_err().contains("not a finite number"));
+        assert!(parse_time_ps("-1ps").unwrap_err().contains("negative"));
+    }
+
+    // Just past each end of the slew and capacitance ranges.
+    #[test]
+    fn ranges_just_past_each_end() {
+        assert_eq!(parse_time_ps("1ps").unwrap(), 1.0);
+        assert_eq!(parse_time_ps("100ns").unwrap(), 1e5);
+        for text in ["0.999ps", "100.001ns", "1e-300ps", "1e300ps", "0ps"] {
+            let e = parse_time_ps(text).unwrap_err();
+            assert!(e.contains(SLEW_RANGE_TEXT), "{text}: {e}");
+        }
+        assert_eq!(parse_cap_ff("0.001fF").unwrap(), 1e-3);
+        assert_eq!(parse_cap_ff("100pF").unwrap(), 1e5);
+        for text in ["0.000999fF", "100.001pF", "0fF"] {
+            let e = parse_cap_ff(text).unwrap_err();
+            assert!(e.contains(CAP_RANGE_TEXT), "{text}: {e}");
+        }
     }
 
     #[test]
@@ -829,14 +1067,16 @@ pub mod tests {
         let dir = std::env::temp_dir().join(format!("ovnix-pincap-{}", std::process::id()));
         let p = dir.join("pincap.csv");
         write_file(&p, &format!("{}\nhot-slow,c,A,,,2.0,3.0\nhot-slow,c,B,,,3.0,2.5\nhot-slow,c,Z,A=1 E=1,1.026,7.3,7.3\n", PINCAP_HEADER)).unwrap();
-        let m = read_pincaps(&p).unwrap();
+        let m = read_pincaps(&p, "hot-slow").unwrap();
         assert_eq!((m[&("c".into(), "A".into())], m[&("c".into(), "B".into())]), (2.0, 2.5));
         assert!(!m.contains_key(&("c".into(), "Z".into())));
         for body in ["preset,cell\n".to_string(), format!("{}\nhot-slow,c,A,,,2.0\n", PINCAP_HEADER), format!("{}\nhot-slow,c,A,,,x,2\n", PINCAP_HEADER),
-                     format!("{}\nhot-slow,c,A,,,0,2\n", PINCAP_HEADER), format!("{}\nhot-slow,c,Z,A=1,1.0,0,2\n", PINCAP_HEADER)] {
+                     format!("{}\nhot-slow,c,A,,,0,2\n", PINCAP_HEADER), format!("{}\nhot-slow,c,Z,A=1,1.0,0,2\n", PINCAP_HEADER),
+                     format!("{}\nhot-slow,c,A,,,nan,2\n", PINCAP_HEADER), format!("{}\ntypical,c,A,,,2.0,2.0\n", PINCAP_HEADER),
+                     format!("{}\nhot-slow,c,A,,,2.0,2.0\nhot-slow,c,A,,,2.5,2.5\n", PINCAP_HEADER)] {
             write_file(&p, &body).unwrap();
-            assert!(read_pincaps(&p).is_err(), "{body}");
+            assert!(read_pincaps(&p, "hot-slow").is_err(), "{body}");
         }
-        assert!(read_pincaps(&dir.join("none.csv")).is_err());
+        assert!(read_pincaps(&dir.join("none.csv"), "hot-slow").is_err());
     }
 }

@@ -2,6 +2,7 @@
 // noise/mod.rs    Noise estimates at every victim node
 // ----------------------------------------------------------------------------
 
+pub mod design;
 pub mod devgan;
 pub mod glitch;
 pub mod moments;
