@@ -2,7 +2,10 @@
 # Makefile    Ovnix build, models and checks
 # ----------------------------------------------------------------------------
 
-OVNIX         := target/release/ovnix
+# Worker threads of every ovnix command: RAYON_NUM_THREADS where it is
+# set, every core otherwise
+JOBS          ?= $(or $(RAYON_NUM_THREADS),$(shell nproc))
+OVNIX         := target/release/ovnix --jobs $(JOBS)
 PRESETS       := hot-slow typical cold-fast
 ALL_PRESETS   := hot-slow,typical,cold-fast
 HOLD_CELLS    := sg13g2_a21oi_1,sg13g2_nand3_1,sg13g2_mux2_1,sg13g2_xnor2_1,sg13g2_ebufn_2,sg13g2_buf_8,sg13g2_inv_1,sg13g2_nand2_1

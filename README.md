@@ -13,7 +13,7 @@ This release builds the first part of the design.
 | `ovnix hold` | holding resistance, DC current curve and output capacitance of every quiet state of the library's eight cells |
 | `ovnix char` | NLDM delay and slew tables, pin capacitance and a Liberty fragment per cell and preset |
 | `ovnix lib` | merges the committed Liberty fragments of a preset into one library for the tools |
-| `ovnix glitch` | Devgan bound, one-, two- and three-moment peaks and the moment-matched waveform at every node of a victim net in a SPEF |
+| `ovnix glitch` | Devgan bound, one-, two- and three-moment peaks and the moment-matched waveform at every node of a victim net in a SPEF, or the worst node of every coupled net of a design with its noise-failure mark |
 | `ovnix predict` | a glitch table for every driven quiet state of each cell and preset, fitted to at most four transistor runs and judged at fixed unseen points |
 | `ovnix lookup` | the glitch peak of a cell's committed tables at one point |
 | `ovnix check` | the rebuilt glitch tables of the CI sample against the committed ones, and a sign-off bench for every committed table |
@@ -35,22 +35,92 @@ make setup all
 make test
 ```
 
-`ovnix glitch` reads the SPEF of a victim and its neighbours, the holding results of `ovnix hold` and the merged pin capacitance file of `ovnix lib`. It prints one row per victim node for each held level, and writes the rows and waveforms under `build/glitch/`. The example below runs the test bus at hot-slow.
-
-```
-target/release/ovnix glitch --spef tests/cases/bus3.spef --victim n7 --aggr-slew 40ps
-```
+`ovnix glitch` reads a SPEF, the holding results of `ovnix hold` and the merged pin capacitance file of `ovnix lib`. With `--victim NET` it analyses one net and prints every estimate at every node of it. Without `--victim` it analyses every net of the SPEF that has a coupling capacitance and prints the worst node of each. The kit's thresholds, the holding results, the pin capacitance file and the SPEF are read once a run.
 
 Each part of the linear network takes its model from the sources below.
 
 | Part | Model |
 |---|---|
 | victim driver | the `*D` cell of its driving connection, or `--driver CELL:PIN`, at the weakest state of each level or at `--state`. Its chord resistance from `hold` is taken at the smallest δ at or above the glitch at the driver, with its output capacitance |
-| aggressor driver | its own `*D` cell, or `--aggr-driver CELL:PIN` where the SPEF names none, at its strongest state toward the other rail, with R0 and its output capacitance. `--aggr-driver ideal` makes every aggressor an ideal ramp |
+| victim driven by an input port | the `*D` cell of the port, or the cell that `--port-driver CELL:PIN` names, in the same way as a cell driver |
+| aggressor driver | its own `*D` cell, `--port-driver CELL:PIN` where an input port drives it, or `--aggr-driver CELL:PIN` where neither names a cell. It takes its strongest state toward the other rail, with R0 and its output capacitance. `--aggr-driver ideal` makes every aggressor an ideal ramp |
 | receiver | `*L`, or the smaller of the rise and fall pin capacitance of its `*D` cell. Output ports take `--port-load` |
 | coupling | each node pair once, to the ideal ramp where the other net has no `*D_NET` |
 
-`--write-deck FILE` writes the linear network of each level as an ngspice deck that measures the peak of every victim node.
+A victim or aggressor that an input port drives stops a single-net run when neither the port's `*D` nor `--port-driver` names its cell, and the message names the port and the option. An aggressor's port may also take `--aggr-driver`.
+
+The example below runs one net of the test bus at hot-slow.
+
+```
+target/release/ovnix glitch --spef tests/cases/bus3.spef --victim n7 --aggr-slew 40ps
+```
+
+It prints one row per victim node for each held level, with the columns below. Peaks are in mV and signed as the glitch, positive on a victim held low. Δ is the full time of the aggressor ramp, the slew over the share of the swing between the kit's slew thresholds (0.6).
+
+| Column | Meaning | Reference document |
+|---|---|---|
+| `Devgan mV` | Devgan's upper bound from the victim tree, the chord as the driver's resistance and the slope VDD / Δ at every coupling | Devgan noise metric, The algorithm |
+| `one mV` | one-moment estimate VDD z1 / Δ, equal to the Devgan bound | Sheehan, 6 One Moment Noise Estimate |
+| `bracket mV` | lower end of the one-moment bracket, VDD z1 / Δ (1 - t12 / Δ), or `none` where the ramp is shorter than t12 | Sheehan, 6 One Moment Noise Estimate |
+| `two mV` | two-moment estimate VDD z1 / Δ (1 - exp(-Δ / t12)), with t12 = -z2 / z1 | Sheehan, 7 Two Moment Noise Estimate |
+| `three mV` | three-moment estimate, the peak of the ramp response of the form that ρ admits. Where no form matches, the two-moment value stands here marked `*` | Sheehan, 8 Three Moment Noise Estimate |
+| `form` | `two-pole` for ρ in [3/4, 1], `gamma` for ρ in (1/2, 3/4), `none` elsewhere | Sheehan, 8 Three Moment Noise Estimate |
+| `rho` | ρ = z3 z1 / z2², which has no unit | Sheehan, 8 Three Moment Noise Estimate |
+| `wave mV`, `at ps` | peak of the moment-matched waveform and its time | Asymptotic waveform evaluation, The algorithm |
+| `q` | order of the waveform's Padé model, at most 3, lowered where the moments lack rank or the model is unstable | Asymptotic waveform evaluation, The algorithm |
+
+The waveform of the receivers follows in mV, every fifth of its 101 samples. The rows go to `build/glitch/<preset>/<net>.csv` and the waveforms to `<net>.wave.csv` beside it. `--write-deck FILE` writes the linear network of each level as an ngspice deck that measures the peak of every victim node.
+
+Without `--victim`, every net with a coupling capacitance to another net or to an undescribed node is a victim. The nets run in parallel, each with its own network, and a progress line on standard error marks every tenth of them. `--driver`, `--state` and `--write-deck` belong to the single-net mode. The example below runs every coupled net of the OpenRCX fixture, whose input ports are taken as driven by sg13g2_buf_8 and whose output ports as loaded by 5 fF.
+
+```
+target/release/ovnix glitch --spef tests/fixtures/openrcx/xtalk_small.spef --aggr-slew 40ps \
+  --port-driver sg13g2_buf_8:X --port-load 5fF
+```
+
+It prints one row per net and held level, with the columns below, sorted by |peak| with the largest first. Rows of equal |peak| go by net name, low before high.
+
+| Column | Meaning |
+|---|---|
+| `net` | the victim, with the SPEF's escapes removed as `--victim` takes it |
+| `level` | the held level, `low` or `high` |
+| `driver` | the driver's cell and output pin, at its pin or at `port NAME` |
+| `state` | the weakest quiet state of the driver at that level |
+| `worst node` | the victim node of largest \|peak\| |
+| `Devgan mV` | the Devgan bound at that node |
+| `peak mV` | the three-moment peak at that node, or the two-moment one marked `*` where no form matches |
+| `form` | the three-moment form, as above |
+| `threshold mV` | the distance from the held rail to the receivers' delay threshold: `input_threshold_pct_rise` (held low) or 100 % less `input_threshold_pct_fall` (held high) of the kit's Liberty of the preset, 50 %, times VDD |
+| `failure` | `yes` for a noise failure, where \|peak\| >= threshold - max(5 % of \|peak\|, 5 mV), the glitch allowance of architecture section 9.2 |
+
+A net or held level that cannot be analysed is listed after the rows with its reason, and never dropped. The reasons are the ones below.
+
+| Reason | Cause |
+|---|---|
+| no driving connection | the net has none, two or more, or a bidirectional one |
+| names no `*D` cell | the driving pin names no cell |
+| input port | an input port drives the net, and neither its `*D` nor `--port-driver` names a cell |
+| driver cell not held | `hold` has no results for the cell, or the kit's cell is one Ovnix cannot yet look up, such as a flip-flop or a cell of two outputs |
+| receiver | a receiver whose capacitance is known from neither `*L`, the pin capacitance file nor `--port-load` |
+| aggressor net | an aggressor whose driver is not named or not held, or whose receivers lack a capacitance |
+| floating | level `open`: the disabled states of a three-state driver leave the net with no resistive path to a rail and no bound |
+
+The last line counts the nets: `N nets with coupling, M analysed, K not analysed, F noise failures`. A net is analysed when at least one held level has a row, and F counts the nets with a noise failure at either level. Missing or garbled holding results or pin capacitance stop the run. The rows and the reasons are also written to `build/glitch/<preset>/<design>.design.csv`, named after the SPEF's `*DESIGN`, or `design.design.csv` where it names none. The file has the header below, one line per row, then one line per reason with its status `not analysed`. Voltages are in V there.
+
+```
+net,level,status,cell,pin,driver,state,chord,r_kohm,node,devgan_v,peak_v,moments,form,threshold_v,noise_failure,reason
+```
+
+Values on the command line carry their unit and must lie in a physical range. A value outside it, one without a unit and one that is not a finite number are refused with a message that states the range.
+
+| Value | Options | Range |
+|---|---|---|
+| slew | `--aggr-slew`, and `--slew` of `lookup` | 1 ps to 100 ns |
+| capacitance | `--port-load`, and `--cc` and `--cg` of `lookup` | 0.001 fF to 100 pF |
+
+The SPEF reader stops the run with the file and line at a `*L` that is negative, zero or not a finite number, at a `*D_NET` total or capacitor value that is negative or not a finite number, at a resistance that is not positive, and at two entries with one index in one `*CAP` or `*RES` section.
+
+`--jobs N` is an option of every command. It sets the number of worker threads, and without it rayon takes `RAYON_NUM_THREADS` or every core. The Makefile passes `--jobs $(JOBS)` to every command it runs, with `JOBS` from `RAYON_NUM_THREADS` where that is set and `nproc` otherwise. `glitch`, `solve`, `lookup`, `coverage` and the `verify` commands write their standard output through one writer, so that a closed pipe or a full disk ends them with an error rather than a panic. `hold`, `char`, `lib`, `predict` and `check` do not yet, and panic there.
 
 `ovnix solve DECK` reads a linear deck of R, C and V elements with DC, PULSE or PWL sources and one `.tran` line. Its printed nodes are those of `.print tran` and `.meas tran NAME max|min` lines, or every node where the deck names none. The solver starts from the deck's operating point and halves its step until every peak moves less than 0.1 % or 0.1 mV. ngspice then runs the same deck with three measurements added per printed node. A peak is the largest |v(t) - v(0)| with its sign, the larger of the highest and the lowest excursion. Each excursion must agree with ngspice's within 2 % of the ngspice value or 1 mV, so that a node whose rise and dip are near equal is not judged by its sign. The command fails on a node outside its allowance, on a peak that has not settled after eight halvings, on work past about a minute of one core, and on any line it cannot read. `--own` runs the own solver alone.
 
@@ -126,6 +196,7 @@ The files below are written on each run. Liberty fragments and pin capacitance f
 | `build/predict/<preset>/<cell>.glitch.csv` | glitch tables just built, with `.glitch.histogram.csv` and `.glitch.report.txt` beside |
 | `build/glitch/<preset>/<net>.csv` | every estimate at every victim node and held level |
 | `build/glitch/<preset>/<net>.wave.csv` | moment-matched waveform of every victim node, 101 samples |
+| `build/glitch/<preset>/<design>.design.csv` | worst node of every coupled net and held level of a design, and the reasons of those not analysed |
 | `build/lib/<preset>/ovnix_sg13g2_<preset>.lib` | merged library that the tools read |
 | `build/solve/<deck>/` | the deck with its added measurements and the ngspice log of `solve` |
 | `build/verify/glitch/<preset>/` | transistor-level decks and logs of `verify glitch` |
