@@ -71,9 +71,13 @@ pub fn max_step_ps(stop_ps: f64, share: f64) -> f64 { stop_ps * share }
 
 // A step rule holds where halving its cap moves each measured peak by less
 // than 0.5 % of the peak or 0.5 mV. The figure is that move over its limit.
+// The halving tests of the glitch decks use it.
+#[cfg(test)]
 pub const HALVING_SHARE:   f64 = 0.005;
+#[cfg(test)]
 pub const HALVING_FLOOR_V: f64 = 0.0005;
 
+#[cfg(test)]
 pub fn halving_ratio(at_rule: f64, at_half: f64) -> f64 {
     (at_rule - at_half).abs() / (HALVING_SHARE * at_half.abs()).max(HALVING_FLOOR_V)
 }
