@@ -8,7 +8,8 @@ JOBS          ?= $(or $(RAYON_NUM_THREADS),$(shell nproc))
 OVNIX         := target/release/ovnix --jobs $(JOBS)
 PRESETS       := hot-slow typical cold-fast
 ALL_PRESETS   := hot-slow,typical,cold-fast
-HOLD_CELLS    := sg13g2_a21oi_1,sg13g2_nand3_1,sg13g2_mux2_1,sg13g2_xnor2_1,sg13g2_ebufn_2,sg13g2_buf_8,sg13g2_inv_1,sg13g2_nand2_1
+# Holding models of every kit cell with an output; glitch tables of the library
+HOLD_CELLS    := kit
 LIB_CELLS     := sg13g2_a21oi_1,sg13g2_nand3_1,sg13g2_mux2_1,sg13g2_xnor2_1,sg13g2_ebufn_2,sg13g2_buf_8,sg13g2_inv_1,sg13g2_nand2_1
 SAMPLE_CELLS  := sg13g2_nand3_1,sg13g2_xnor2_1
 SAMPLE_PRESET := hot-slow
@@ -79,10 +80,10 @@ models: hold
 	  done; \
 	done
 	$(MAKE) lib
-	$(OVNIX) predict --cells $(HOLD_CELLS) --use $(ALL_PRESETS) $(NETLISTS) > build/predict.out
+	$(OVNIX) predict --cells $(LIB_CELLS) --use $(ALL_PRESETS) $(NETLISTS) > build/predict.out
 	for p in $(PRESETS); do \
 	  mkdir -p models/$$p && rm -f models/$$p/*.glitch.csv models/$$p/*.glitch.histogram.csv && \
-	  for c in $$(echo $(HOLD_CELLS) | tr , ' '); do \
+	  for c in $$(echo $(LIB_CELLS) | tr , ' '); do \
 	    cp build/predict/$$p/$$c.glitch.histogram.csv models/$$p/ || exit 1; \
 	    if [ -f build/predict/$$p/$$c.glitch.csv ]; then cp build/predict/$$p/$$c.glitch.csv models/$$p/; \
 	    else echo "models: no glitch table of $$c at $$p, list it in signoff/pending"; fi; \
@@ -94,7 +95,7 @@ models: hold
 # under build/validate. What it writes is not committed, and its list
 # decides nothing that is.
 validate: hold
-	$(OVNIX) predict --cells $(HOLD_CELLS) --use $(ALL_PRESETS) $(NETLISTS) \
+	$(OVNIX) predict --cells $(LIB_CELLS) --use $(ALL_PRESETS) $(NETLISTS) \
 	  --unseen tests/cases/predict/validate.csv --out build/validate/predict > build/validate.out
 	grep '^Worst of every table' build/validate.out
 

@@ -176,6 +176,13 @@ impl Storage {
     }
 }
 
+// The reason of a refusal without the file names around it: the words
+// after the cell's name, up to the netlist's note.
+fn short_reason(error: &str, name: &str) -> String {
+    let after = error.find(&format!("{} ", name)).map(|k| &error[k + name.len() + 1..]).unwrap_or(error);
+    after.split(" (ports from").next().unwrap_or(after).to_string()
+}
+
 // ---------------------------------------------------------------- Catalogue
 
 // Cells read once a run. Their strings live as long as the run.
@@ -286,7 +293,7 @@ impl CellSpec {
             for name in kit.cell_names()? {
                 match CellSpec::outputs(&name) {
                     Ok(found) => specs.extend(found),
-                    Err(e) => refused.push((name, e)),
+                    Err(e) => refused.push((name.clone(), short_reason(&e, &name))),
                 }
             }
             return Ok((specs, refused));
@@ -628,7 +635,8 @@ mod tests {
         let names: Vec<&str> = refused.iter().map(|(n, _)| n.as_str()).collect();
         assert_eq!(names, ["sg13g2_antennanp", "sg13g2_decap_4", "sg13g2_decap_8", "sg13g2_sighold",
                            "sg13g2_fill_1", "sg13g2_fill_2", "sg13g2_fill_4", "sg13g2_fill_8"]);
-        assert!(refused.iter().all(|(_, why)| why.contains("no output pin")), "{refused:?}");
+        assert!(refused.iter().all(|(_, why)| why.starts_with("has no output pin")), "{refused:?}");
+        assert_eq!(refused[3].1, "has no output pin, and its inout pin SH is not served");
         let dfrbp = specs.iter().filter(|s| s.name == "sg13g2_dfrbp_1").count();
         let tie = specs.iter().find(|s| s.name == "sg13g2_tiehi").unwrap();
         assert_eq!((dfrbp, tie.output, tie.function), (2, "L_HI", "1"));

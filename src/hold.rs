@@ -504,7 +504,8 @@ pub fn indexed(records: &Records, key: &str, k: &str, names: &[&str]) -> Result<
 
 // ---------------------------------------------------------------- Session
 
-const HOLD_DECK: &str = include_str!("../templates/hold.sp");
+const HOLD_DECK:    &str = include_str!("../templates/hold.sp");
+const HOLD_CIRCUIT: &str = include_str!("../templates/hold_circuit.sp");
 
 // One small-signal point far below the cells' internal poles, so that
 // Im(Y) / ω is the output capacitance.
@@ -515,7 +516,23 @@ pub const AC_FREQ_HZ: f64 = 10e6;
 pub const OPEN_BIAS_SHARE: f64 = 0.5;
 pub const OPEN_LEAK_MA:    f64 = 1e-4;
 
-const CURVES_DATA: &str = "hold-dc.data";
+// A driven output forced to the rail of its function draws no more than
+// this, as it sits within microvolts of that rail. One that holds the other
+// level draws its full drive current there.
+pub const HELD_LEAK_MA: f64 = 1e-4;
+
+// The .ac point's conductance lies within this factor of the DC curve's
+// first slope. A latch that flipped in the .ac operating point shows the
+// output conductance of a saturated transistor instead: 0.029 mS against
+// 0.653 mS on sg13g2_dfrbp_1 Q held low at hot-slow, in a session run
+// without the nodesets of its neighbours.
+pub const AC_SLOPE_FACTOR: f64 = 2.0;
+
+// Transistors of one circuit of the session. The session loads its circuits
+// one after another, because the expansion and the operating point of one
+// circuit of every kit cell (12,400 transistors) did not end within 20
+// minutes, where the cells took 110 s one by one.
+pub const CIRCUIT_TRANSISTORS: usize = 600;
 
 // One output and quiet state of the session, numbered k.
 struct Probe {
@@ -525,8 +542,36 @@ struct Probe {
     level:  Level,
 }
 
-// Rows and curves of one preset from one ngspice session. The level
-// that the function gives each state is checked against the DC solution.
+// The probes of every listed output, cut into circuits of about
+// CIRCUIT_TRANSISTORS each. A probe is one cell copy.
+fn circuits(kit: &crate::kit::Kit, cells: &[CellSpec]) -> Result<Vec<Vec<Probe>>, String> {
+    let mut out: Vec<Vec<Probe>> = vec![Vec::new()];
+    let mut size = 0;
+    for cell in cells {
+        let subckt = kit.cell(cell.name)?;
+        let transistors = subckt.text.lines().filter(|l| l.trim_start().starts_with(['X', 'x', 'M', 'm'])).count().max(1);
+        for state in cell.states(&subckt.ports)? {
+            if size > 0 && size + transistors > CIRCUIT_TRANSISTORS {
+                out.push(Vec::new());
+                size = 0;
+            }
+            let level = Level::of_state(&state);
+            out.last_mut().unwrap().push(Probe { cell: *cell, subckt: subckt.clone(), state, level });
+            size += transistors;
+        }
+    }
+    Ok(out)
+}
+
+pub fn circuit_count(kit: &crate::kit::Kit, cells: &[CellSpec]) -> Result<usize, String> {
+    Ok(circuits(kit, cells)?.len())
+}
+
+fn curves_data(n: usize) -> String { format!("hold-dc-{}.data", n) }
+
+// Rows and curves of one preset from one ngspice session, which loads its
+// circuits one after another. Every driven output is forced by a swept
+// source away from the rail of its function, and must hold that rail.
 pub fn measure(runner: &Runner, preset: &Preset, cells: &[CellSpec], job: &str,
                progress: &(dyn Fn(&str) + Sync)) -> Result<(Vec<HoldRow>, Vec<Curve>), String> {
     let vdd = preset.vdd;
@@ -534,135 +579,150 @@ pub fn measure(runner: &Runner, preset: &Preset, cells: &[CellSpec], job: &str,
         Models::Kit { kit, .. } => kit,
         Models::Signoff { .. } | Models::Header { .. } | Models::Linear => return Err("hold measures with the kit's models only".into()),
     };
-
-    // Probes
-    let mut probes = Vec::new();
-    for cell in cells {
-        let subckt = kit.cell(cell.name)?;
-        for state in cell.states(&subckt.ports)? {
-            let level = Level::of_state(&state);
-            probes.push(Probe { cell: *cell, subckt: subckt.clone(), state, level });
-        }
-    }
-
-    // Cell copies
-    let mut instances    = format!("Vmid  mid  0  {}\n", spice_num(OPEN_BIAS_SHARE * vdd));
-    let mut levels       = String::new();
-    let mut currents     = Vec::new();
-    let mut capacitances = String::new();
-    for (k, probe) in probes.iter().enumerate() {
-        instances += &format!("\n* {} {} {}\n", probe.cell.name, probe.state.label(), probe.level);
-        match probe.level {
-            Level::Open => {
-                instances += &format!("Xo{k}  {}  {}\n", pins(&probe.subckt.ports, &probe.cell, &probe.state, &format!("f{k}"))?, probe.cell.name);
-                instances += &nodesets(&probe.subckt, &probe.cell, &probe.state, &format!("Xo{k}"), None, vdd);
-                instances += &format!("Vm{k}  f{k}  mid  dc 0 ac 1\n");
-                levels    += &format!("echo \"OVX leak k={k} i=$&i(vm{k})\"\n");
-            }
-            Level::Low | Level::High => {
-                instances += &format!("Xu{k}  {}  {}\n", pins(&probe.subckt.ports, &probe.cell, &probe.state, &format!("u{k}"))?, probe.cell.name);
-                instances += &format!("Xf{k}  {}  {}\n", pins(&probe.subckt.ports, &probe.cell, &probe.state, &format!("f{k}"))?, probe.cell.name);
-                instances += &nodesets(&probe.subckt, &probe.cell, &probe.state, &format!("Xu{k}"), Some(&format!("u{k}")), vdd);
-                instances += &nodesets(&probe.subckt, &probe.cell, &probe.state, &format!("Xf{k}"), None, vdd);
-                instances += &format!("Vm{k}  f{k}  g{k}  dc 0 ac 1\n");
-                instances += &if probe.level == Level::Low {
-                    format!("Ef{k}  g{k}  0    sw  0   1\n")
-                } else {
-                    format!("Ef{k}  g{k}  vdd  sw  0  -1\n")
-                };
-                levels += &format!("echo \"OVX level k={k} v=$&v(u{k})\"\n");
-                currents.push(format!("i(vm{k})"));
-            }
-        }
-        capacitances += &format!("let ci{k} = imag(i(vm{k}))\necho \"OVX cap k={k} im=$&ci{k}\"\n");
-    }
-
-    // Deck
-    let mut names: Vec<&str> = cells.iter().map(|c| c.name).collect();
-    names.dedup();
+    let circuits = circuits(kit, cells)?;
     let span = SWEEP_SPAN * vdd;
-    let deck = render(HOLD_DECK, "hold.sp", &[
-        ("models",       runner.models.header(&names)?),
-        ("vdd",          spice_num(vdd)),
-        ("instances",    instances),
-        ("levels",       levels),
-        ("span",         spice_num(span)),
-        ("step",         spice_num(span / SWEEP_STEPS as f64)),
-        ("curves",       CURVES_DATA.to_string()),
-        ("currents",     currents.join(" ")),
-        ("freq",         spice_num(AC_FREQ_HZ)),
-        ("capacitances", capacitances),
-    ])?;
-    let records = runner.run(job, "hold", &deck, progress)?;
-    let data = runner.folder(job).join(CURVES_DATA);
-    let table = Table::read(&data)?;
+    let folder = runner.folder(job);
+    std::fs::create_dir_all(&folder).map_err(|e| format!("{}: {}", folder.display(), e))?;
 
-    // Sweep
-    let sweep = table.column("v-sweep")?;
-    if sweep.len() != SWEEP_STEPS + 1 || (sweep[SWEEP_STEPS] - span).abs() > 1e-6 * vdd {
-        return Err(format!("{}: the sweep has {} points to {} V, expected {} points to {} V",
-            data.display(), sweep.len(), sweep.last().unwrap_or(&0.0), SWEEP_STEPS + 1, span));
+    // Circuits and their analyses
+    let mut session = String::new();
+    let mut k = 0;
+    for (n, probes) in circuits.iter().enumerate() {
+        let mut instances    = String::new();
+        let mut levels       = String::new();
+        let mut currents     = Vec::new();
+        let mut capacitances = String::new();
+        for probe in probes {
+            instances += &format!("\n* {} {} {}\n", probe.cell.name, probe.state.label(), probe.level);
+            let node = format!("f{k}");
+            match probe.level {
+                Level::Open => {
+                    instances += &format!("Xf{k}  {}  {}\n", pins(&probe.subckt.ports, &probe.cell, &probe.state, &node)?, probe.cell.name);
+                    instances += &nodesets(&probe.subckt, &probe.cell, &probe.state, &format!("Xf{k}"), None, vdd);
+                    instances += &format!("Vm{k}  f{k}  mid  dc 0 ac 1\n");
+                    levels    += &format!("echo \"OVX leak k={k} i=$&i(vm{k})\"\n");
+                }
+                Level::Low | Level::High => {
+                    instances += &format!("Xf{k}  {}  {}\n", pins(&probe.subckt.ports, &probe.cell, &probe.state, &node)?, probe.cell.name);
+                    instances += &nodesets(&probe.subckt, &probe.cell, &probe.state, &format!("Xf{k}"), None, vdd);
+                    instances += &format!("Vm{k}  f{k}  g{k}  dc 0 ac 1\n");
+                    instances += &if probe.level == Level::Low {
+                        format!("Ef{k}  g{k}  0    sw  0   1\n")
+                    } else {
+                        format!("Ef{k}  g{k}  vdd  sw  0  -1\n")
+                    };
+                    currents.push(format!("i(vm{k})"));
+                }
+            }
+            capacitances += &format!("let ci{k} = imag(i(vm{k}))\nlet cr{k} = real(i(vm{k}))\necho \"OVX cap k={k} im=$&ci{k} re=$&cr{k}\"\n");
+            k += 1;
+        }
+        let mut names: Vec<&str> = probes.iter().map(|p| p.cell.name).collect();
+        names.dedup();
+        let file = format!("hold-{}.cir", n);
+        let circuit = render(HOLD_CIRCUIT, "hold_circuit.sp", &[
+            ("number",    n.to_string()),
+            ("models",    runner.models.header(&names)?),
+            ("vdd",       spice_num(vdd)),
+            ("mid",       spice_num(OPEN_BIAS_SHARE * vdd)),
+            ("instances", instances),
+        ])?;
+        write_file(&folder.join(&file), &circuit)?;
+        if currents.is_empty() { currents.push("v(sw)".into()); }
+        if !levels.is_empty() { levels = format!("\n* Open outputs at mid-supply\nop\n{levels}"); }
+        session += &format!("\n* Circuit {n}\nsource {file}\n{levels}\n\
+                             * Current curves\ndc Vsw 0 {} {}\nwrdata {} {}\n\n* Output capacitance\nac lin 1 {} {}\n{capacitances}\
+                             remcirc\necho \"OVX progress circuit {n}\"\n",
+                            spice_num(span), spice_num(span / SWEEP_STEPS as f64), curves_data(n), currents.join(" "),
+                            spice_num(AC_FREQ_HZ), spice_num(AC_FREQ_HZ));
     }
+    let deck = render(HOLD_DECK, "hold.sp", &[("circuits", session)])?;
+    let records = runner.run(job, "hold", &deck, progress)?;
 
     // Rows and curves
     let mut rows = Vec::new();
     let mut curves = Vec::new();
-    for (k, probe) in probes.iter().enumerate() {
-        let key = k.to_string();
-        let what = format!("{} {} state {}", probe.cell.name, probe.cell.output, probe.state.label());
-        let im = indexed(&records, "cap", &key, &["im"])?[0];
-        let cout_ff = units::ff_from_f(-im / (2.0 * std::f64::consts::PI * AC_FREQ_HZ));
-        if !(cout_ff > 0.0) {
-            return Err(format!("{}: output capacitance {} fF is not positive", what, cout_ff));
+    let mut k = 0;
+    for (n, probes) in circuits.iter().enumerate() {
+        let data = folder.join(curves_data(n));
+        let table = Table::read(&data)?;
+        let sweep = table.column("v-sweep")?;
+        if sweep.len() != SWEEP_STEPS + 1 || (sweep[SWEEP_STEPS] - span).abs() > 1e-6 * vdd {
+            return Err(format!("{}: the sweep has {} points to {} V, expected {} points to {} V",
+                data.display(), sweep.len(), sweep.last().unwrap_or(&0.0), SWEEP_STEPS + 1, span));
         }
-
-        if probe.level == Level::Open {
-            let leak = units::ma_from_a(indexed(&records, "leak", &key, &["i"])?[0]);
-            if leak.abs() > OPEN_LEAK_MA {
-                return Err(format!("{}: the disabled output conducts {} mA at mid-supply", what, leak));
-            }
-            rows.push(HoldRow { preset: preset.name.into(), cell: probe.cell.name.into(), output: probe.cell.output.into(),
-                                state: probe.state.label(), level: Level::Open, r_kohm: None, cout_ff });
-            continue;
+        for probe in probes {
+            let (row, curve) = probe_results(probe, k, &records, &table, &sweep, preset)?;
+            rows.push(row);
+            curves.extend(curve);
+            k += 1;
         }
-
-        // Held level
-        let v = indexed(&records, "level", &key, &["v"])?[0];
-        let rail = probe.level.rail(vdd).unwrap();
-        if (v - rail).abs() > LEVEL_SHARE * vdd {
-            return Err(format!("{}: the DC output is {:.4} V, the function gives {} ({} V)", what, v, probe.level, rail));
-        }
-
-        // Current curve, positive where the driver pulls toward its rail
-        let amperes = table.column(&format!("i(vm{k})"))?;
-        let sign = if probe.level == Level::Low { -1.0 } else { 1.0 };
-        let mut points = Vec::with_capacity(sweep.len());
-        for (j, (dv, i)) in sweep.iter().zip(&amperes).enumerate() {
-            let pull = units::ma_from_a(sign * i);
-            if j > 0 && !(pull > 0.0) {
-                return Err(format!("{}: current {} mA at {:.4} V from the rail does not pull toward the {} rail",
-                    what, units::ma_from_a(*i), dv, probe.level));
-            }
-            points.push((*dv, pull.abs()));
-        }
-        let r_kohm = chords(&points, vdd).map_err(|e| format!("{}: {}", what, e))?;
-
-        rows.push(HoldRow { preset: preset.name.into(), cell: probe.cell.name.into(), output: probe.cell.output.into(),
-                            state: probe.state.label(), level: probe.level, r_kohm: Some(r_kohm), cout_ff });
-        curves.push(Curve { preset: preset.name.into(), cell: probe.cell.name.into(), output: probe.cell.output.into(),
-                            state: probe.state.label(), level: probe.level, points });
     }
     Ok((rows, curves))
 }
 
-// ---------------------------------------------------------------- Command
+// The row and curve of probe k.
+fn probe_results(probe: &Probe, k: usize, records: &Records, table: &Table, sweep: &[f64], preset: &Preset)
+                 -> Result<(HoldRow, Option<Curve>), String> {
+    let vdd = preset.vdd;
+    let key = k.to_string();
+    let what = format!("{} {} state {}", probe.cell.name, probe.cell.output, probe.state.label());
+    let [im, re] = indexed(records, "cap", &key, &["im", "re"])?[..] else { unreachable!() };
+    let cout_ff = units::ff_from_f(-im / (2.0 * std::f64::consts::PI * AC_FREQ_HZ));
+    if !(cout_ff > 0.0) {
+        return Err(format!("{}: output capacitance {} fF is not positive", what, cout_ff));
+    }
+    let row = |level: Level, r_kohm: Option<[f64; 4]>| HoldRow {
+        preset: preset.name.into(), cell: probe.cell.name.into(), output: probe.cell.output.into(),
+        state: probe.state.label(), level, r_kohm, cout_ff,
+    };
 
-// Stages that the hold deck reports: op, dc and ac.
-const STAGES: usize = 3;
+    if probe.level == Level::Open {
+        let leak = units::ma_from_a(indexed(records, "leak", &key, &["i"])?[0]);
+        if leak.abs() > OPEN_LEAK_MA {
+            return Err(format!("{}: the disabled output conducts {} mA at mid-supply", what, leak));
+        }
+        return Ok((row(Level::Open, None), None));
+    }
+
+    // Held level, then the current curve, positive where the driver pulls
+    // toward its rail
+    let amperes = table.column(&format!("i(vm{k})"))?;
+    let at_rail = units::ma_from_a(amperes[0]);
+    if at_rail.abs() > HELD_LEAK_MA {
+        return Err(format!("{}: the output does not hold the {} level of its function: {:.4e} mA flow at the rail",
+            what, probe.level, at_rail));
+    }
+    let sign = if probe.level == Level::Low { -1.0 } else { 1.0 };
+    let mut points = Vec::with_capacity(sweep.len());
+    for (j, (dv, i)) in sweep.iter().zip(&amperes).enumerate() {
+        let pull = units::ma_from_a(sign * i);
+        if j > 0 && !(pull > 0.0) {
+            return Err(format!("{}: current {} mA at {:.4} V from the rail does not pull toward the {} rail",
+                what, units::ma_from_a(*i), dv, probe.level));
+        }
+        points.push((*dv, pull.abs()));
+    }
+    let r_kohm = chords(&points, vdd).map_err(|e| format!("{}: {}", what, e))?;
+
+    // The .ac point solves its own operating point, which must be the held
+    // state too: its conductance against the slope of the curve's first step
+    let slope_ms = points[1].1 / points[1].0;
+    let ac_ms = -units::ma_from_a(re);
+    if !(ac_ms / slope_ms >= 1.0 / AC_SLOPE_FACTOR && ac_ms / slope_ms <= AC_SLOPE_FACTOR) {
+        return Err(format!("{}: the .ac point is not at the held state: its conductance {:.4} mS differs from the curve's {:.4} mS",
+            what, ac_ms, slope_ms));
+    }
+    let curve = Curve { preset: preset.name.into(), cell: probe.cell.name.into(), output: probe.cell.output.into(),
+                        state: probe.state.label(), level: probe.level, points };
+    Ok((row(probe.level, Some(r_kohm)), Some(curve)))
+}
+
+// ---------------------------------------------------------------- Command
 
 pub fn run(ctx: &Context, list: &str) -> Result<(), String> {
     let (cells, refused) = CellSpec::list_outputs(&ctx.kit, list)?;
-    let progress = Progress::new("hold", ctx.presets.len() * STAGES);
+    let progress = Progress::new("hold circuits", ctx.presets.len() * circuit_count(&ctx.kit, &cells)?);
     let root = ctx.build.join("runs");
 
     // One session a preset
@@ -679,7 +739,7 @@ pub fn run(ctx: &Context, list: &str) -> Result<(), String> {
         print!("{}", table(preset, rows, &holding_path(&ctx.build, preset.name)));
     }
     if !refused.is_empty() {
-        println!("\nKit cells not held, listed in {}\n", not_held_path(&ctx.build, "PRESET").display());
+        println!("\nKit cells not held, listed in not_held.csv beside each holding.csv\n");
         for (cell, reason) in &refused { println!("{:<20} {}", cell, reason); }
     }
     Ok(())

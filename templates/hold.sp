@@ -1,40 +1,16 @@
 * ----------------------------------------------------------------------------
-* hold.sp    Holding session: levels, DC current curves, output capacitance
+* hold.sp    Holding session: circuits loaded one after another
 * ----------------------------------------------------------------------------
 *
-* Every forced output follows one swept control voltage on node sw, so one
-* .dc analysis gives every current curve of the preset.
-
-* Models and cells
-{{models}}
-
-* Supply and swept control
-Vdd  vdd  0  {{vdd}}
-Vsw  sw   0  0
-
-* Cell copies
-{{instances}}
+* Each circuit forces the outputs of its cell copies by sources that follow
+* one swept control voltage on node sw, so one .dc analysis gives every
+* current curve of the circuit.
 
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-
-* Held levels
-op
-{{levels}}
-echo "OVX progress op"
-
-* Current curves
-dc Vsw 0 {{span}} {{step}}
-wrdata {{curves}} {{currents}}
-echo "OVX progress dc"
-
-* Output capacitance
-ac lin 1 {{freq}} {{freq}}
-{{capacitances}}
-echo "OVX progress ac"
-
+{{circuits}}
 echo "OVX done"
 .endc
 .end
