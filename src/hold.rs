@@ -574,12 +574,16 @@ fn curves_data(n: usize) -> String { format!("hold-dc-{}.data", n) }
 // source away from the rail of its function, and must hold that rail.
 pub fn measure(runner: &Runner, preset: &Preset, cells: &[CellSpec], job: &str,
                progress: &(dyn Fn(&str) + Sync)) -> Result<(Vec<HoldRow>, Vec<Curve>), String> {
-    let vdd = preset.vdd;
     let kit = match &runner.models {
         Models::Kit { kit, .. } => kit,
         Models::Signoff { .. } | Models::Header { .. } | Models::Linear => return Err("hold measures with the kit's models only".into()),
     };
-    let circuits = circuits(kit, cells)?;
+    run_circuits(runner, preset, &circuits(kit, cells)?, job, progress)
+}
+
+fn run_circuits(runner: &Runner, preset: &Preset, circuits: &[Vec<Probe>], job: &str,
+                progress: &(dyn Fn(&str) + Sync)) -> Result<(Vec<HoldRow>, Vec<Curve>), String> {
+    let vdd = preset.vdd;
     let span = SWEEP_SPAN * vdd;
     let folder = runner.folder(job);
     std::fs::create_dir_all(&folder).map_err(|e| format!("{}: {}", folder.display(), e))?;
@@ -1047,5 +1051,129 @@ mod tests {
 
         // Output capacitance from the .ac point against R C of the step
         assert!((c_step / low.cout_ff - 1.0).abs() < 0.05, "ac {} fF, step {c_step} fF", low.cout_ff);
+    }
+
+    // ------------------------------------------------------------ Kit cells
+
+    // A nand3 probe held low with a 4.59 kΩ curve, its rail current and the
+    // .ac conductance as a multiple of the curve's first slope.
+    fn synthetic_probe(at_rail_ma: f64, ac_factor: f64) -> Result<(HoldRow, Option<Curve>), String> {
+        let kit = crate::kit::Kit::open(crate::kit::KIT).unwrap();
+        let nand3 = CellSpec::by_name("sg13g2_nand3_1").unwrap();
+        let subckt = kit.cell(nand3.name).unwrap();
+        let state = nand3.states(&subckt.ports).unwrap().into_iter().find(|s| s.label() == "A=1 B=1 C=1").unwrap();
+        let probe = Probe { cell: nand3, subckt, state, level: Level::Low };
+        let preset = Preset::by_name("hot-slow").unwrap();
+        let span = SWEEP_SPAN * preset.vdd;
+        let sweep: Vec<f64> = (0..=SWEEP_STEPS).map(|j| span * j as f64 / SWEEP_STEPS as f64).collect();
+        let mut amperes: Vec<f64> = sweep.iter().map(|v| -units::a_from_ma(v / 4.59)).collect();
+        amperes[0] = -units::a_from_ma(at_rail_ma);
+        let table = Table { names: vec!["v-sweep".into(), "i(vm0)".into()], rows: sweep.iter().zip(&amperes).map(|(v, i)| vec![*v, *i]).collect() };
+        let conductance_a_per_v = units::a_from_ma(ac_factor / 4.59);
+        let log = format!("OVX cap k=0 im=-3.0e-10 re={:e}\n", -conductance_a_per_v);
+        let records = Records::parse(Path::new("hold.sp"), &log);
+        probe_results(&probe, 0, &records, &table, &sweep, &preset)
+    }
+
+    #[test]
+    fn held_rail_current_just_past_its_limit() {
+        let (row, curve) = synthetic_probe(0.99 * HELD_LEAK_MA, 1.0).unwrap();
+        assert!((row.r_kohm.unwrap()[0] - 4.59).abs() < 1e-9 && curve.is_some());
+        assert!(synthetic_probe(1.01 * HELD_LEAK_MA, 1.0).unwrap_err().contains("does not hold the low level"));
+        assert!(synthetic_probe(-1.01 * HELD_LEAK_MA, 1.0).is_err());
+    }
+
+    #[test]
+    fn ac_conductance_just_past_each_limit() {
+        for factor in [0.99 * AC_SLOPE_FACTOR, 1.01 / AC_SLOPE_FACTOR] {
+            synthetic_probe(0.0, factor).unwrap();
+        }
+        for factor in [1.01 * AC_SLOPE_FACTOR, 0.99 / AC_SLOPE_FACTOR, -1.0] {
+            assert!(synthetic_probe(0.0, factor).unwrap_err().contains(".ac point is not at the held state"), "{factor}");
+        }
+    }
+
+    // The stored value of sg13g2_dfrbpq_1: Q from net1, net1 from the slave
+    // node net5, whose feedback gate drives net2. The inner clocks follow
+    // CLK = 0 (clkneg high, clkpos low) in both stored values.
+    #[test]
+    fn storage_nets_of_the_flip_flop() {
+        let kit = crate::kit::Kit::open(crate::kit::KIT).unwrap();
+        let cell = CellSpec::by_name("sg13g2_dfrbpq_1").unwrap();
+        let subckt = kit.cell(cell.name).unwrap();
+        let states = cell.states(&subckt.ports).unwrap();
+        for (state, q) in states.iter().zip([false, true]) {
+            let nets = storage_nets(&subckt, state, "Q", q);
+            let value = |n: &str| nets.iter().find(|(k, _)| k == n).map(|(_, v)| *v);
+            assert_eq!((value("net1"), value("net5"), value("net2")), (Some(!q), Some(q), Some(!q)), "{:?}", nets);
+            assert_eq!((value("clkneg"), value("clkpos")), (Some(true), Some(false)));
+        }
+        let text = nodesets(&subckt, &cell, &states[1], "Xf3", None, 1.08);
+        assert!(text.starts_with(".nodeset ") && text.contains("v(xf3.net5)=1.08") && !text.contains("(q)"), "{text}");
+    }
+
+    // Both stored values of a flip-flop and a tie cell at hot-slow, and a
+    // copy started in the wrong stored value, which must fail.
+    #[test]
+    fn flip_flop_held_in_both_stored_values() {
+        let kit = crate::kit::Kit::open(crate::kit::KIT).expect("kit");
+        let preset = Preset::by_name("hot-slow").unwrap();
+        let root = std::env::temp_dir().join(format!("ovnix-hold-ff-{}", std::process::id()));
+        let runner = Runner::new(&root, Models::Kit { kit: kit.clone(), preset });
+        let dff = CellSpec::by_name("sg13g2_dfrbpq_1").unwrap();
+        let tie = CellSpec::by_name("sg13g2_tiehi").unwrap();
+        let (rows, curves) = measure(&runner, &preset, &[dff, tie], "ff", &|_| {}).unwrap();
+        let found: Vec<(String, Level)> = rows.iter().map(|r| (r.state.clone(), r.level)).collect();
+        assert_eq!(found, [("CLK=0 D=0 RESET_B=1 IQ=0".to_string(), Level::Low), ("CLK=0 D=0 RESET_B=1 IQ=1".to_string(), Level::High),
+                           ("".to_string(), Level::High)]);
+        assert_eq!(curves.len(), 3);
+        let r0: Vec<f64> = rows.iter().map(|r| r.r_kohm.unwrap()[0]).collect();
+        assert!(r0.iter().all(|r| *r > 0.3 && *r < 30.0), "{r0:?}");
+
+        // The held-high state started at the stored value of the other
+        let subckt = kit.cell(dff.name).unwrap();
+        let mut wrong = dff.states(&subckt.ports).unwrap()[1].clone();
+        wrong.stored = Some(("IQ".into(), false));
+        wrong.level = Some(false);
+        let mut probe = Probe { cell: dff, subckt, state: wrong, level: Level::High };
+        let e = run_circuits(&runner, &preset, &[vec![probe]], "ff-wrong", &|_| {}).unwrap_err();
+        assert!(e.contains("does not hold the high level") || e.contains("does not pull"), "{e}");
+        probe = Probe { cell: dff, subckt: kit.cell(dff.name).unwrap(), state: dff.states(&kit.cell(dff.name).unwrap().ports).unwrap()[1].clone(), level: Level::High };
+        run_circuits(&runner, &preset, &[vec![probe]], "ff-right", &|_| {}).unwrap();
+        let _ = std::fs::remove_dir_all(&root);
+    }
+
+    // hold --cells keeps the rows of the cells it does not measure.
+    #[test]
+    fn hold_cells_keep_other_rows() {
+        let kit = crate::kit::Kit::open(crate::kit::KIT).unwrap();
+        let build = std::env::temp_dir().join(format!("ovnix-hold-merge-{}", std::process::id()));
+        let nand3 = CellSpec::by_name("sg13g2_nand3_1").unwrap();
+        let inv = CellSpec::by_name("sg13g2_inv_1").unwrap();
+        let curve = |r: &HoldRow| Curve { preset: r.preset.clone(), cell: r.cell.clone(), output: r.output.clone(), state: r.state.clone(),
+                                          level: r.level, points: vec![(0.0, 0.0), (0.1, 0.02)] };
+        let mut a = row("A=1 B=1 C=1", Level::Low, 4.59);
+        let mut b = row("A=0", Level::High, 2.0);
+        b.cell = inv.name.into();
+        let fill = vec![("sg13g2_fill_1".to_string(), "has no output pin".to_string())];
+        write_results(&build, "hot-slow", &kit, &[nand3], &fill, &[a.clone()], &[curve(&a)]).unwrap();
+        write_results(&build, "hot-slow", &kit, &[inv], &[], &[b.clone()], &[curve(&b)]).unwrap();
+        a.r_kohm = Some([5.0; 4]);
+        write_results(&build, "hot-slow", &kit, &[nand3], &[], &[a.clone()], &[curve(&a)]).unwrap();
+        let rows = read_holding(&holding_path(&build, "hot-slow")).unwrap();
+        assert_eq!(rows.iter().map(|r| (r.cell.as_str(), r.r_kohm.unwrap()[0])).collect::<Vec<_>>(), [("sg13g2_inv_1", 2.0), ("sg13g2_nand3_1", 5.0)]);
+        assert_eq!(read_curves(&curves_path(&build, "hot-slow")).unwrap().len(), 2);
+        check_netlist(&build, "hot-slow", &kit, "sg13g2_inv_1").unwrap();
+        check_netlist(&build, "hot-slow", &kit, "sg13g2_nand3_1").unwrap();
+        assert_eq!(read_not_held(&not_held_path(&build, "hot-slow")).unwrap(), fill);
+
+        // A garbled earlier file stops the run and stays as it was
+        std::fs::write(holding_path(&build, "hot-slow"), "preset,cell\n").unwrap();
+        assert!(write_results(&build, "hot-slow", &kit, &[inv], &[], &[b.clone()], &[curve(&b)]).is_err());
+        assert_eq!(std::fs::read_to_string(holding_path(&build, "hot-slow")).unwrap(), "preset,cell\n");
+        std::fs::write(not_held_path(&build, "hot-slow"), "cell,reason\nsg13g2_fill_1\n").unwrap();
+        assert!(read_not_held(&not_held_path(&build, "hot-slow")).is_err());
+        assert!(read_not_held(&build.join("none.csv")).is_err());
+        let _ = std::fs::remove_dir_all(&build);
     }
 }
