@@ -2,6 +2,18 @@
 # Makefile    Ovnix build, models and checks
 # ----------------------------------------------------------------------------
 
+# Rust: cargo on PATH, or rustup's own place in HOME or /root
+CARGO         ?= $(or $(shell command -v cargo 2>/dev/null),$(wildcard $(HOME)/.cargo/bin/cargo),$(wildcard /root/.cargo/bin/cargo))
+export PATH   := $(if $(CARGO),$(dir $(CARGO)):)$(PATH)
+ifeq ($(RUSTUP_HOME),)
+export RUSTUP_HOME := $(firstword $(wildcard $(HOME)/.rustup) $(wildcard /root/.rustup))
+endif
+
+# Process kit: PDK_ROOT names the folder that holds ihp-sg13g2. ngspice
+# reads PDK, which the machine sets to another kit.
+export PDK_ROOT ?= /opt/pdk
+export PDK      := ihp-sg13g2
+
 # Worker threads of every ovnix command: RAYON_NUM_THREADS where it is
 # set, every core otherwise
 JOBS          ?= $(or $(RAYON_NUM_THREADS),$(shell nproc))
@@ -25,18 +37,18 @@ NETLISTS      :=
 all: sample predict-sample check
 
 setup:
-	bash scripts/setup.sh
+	CARGO="$(CARGO)" bash scripts/setup.sh
 
 build:
-	cargo build --release --locked
+	$(CARGO) build --release --locked
 
 test: build
-	cargo test --release --locked
+	$(CARGO) test --release --locked
 
 # Listed misses: ignored tests of known failing cases, each with its row in
 # signoff/pending. They are run and printed, and never gate.
 misses: build
-	-cargo test --release --locked -- --ignored
+	-$(CARGO) test --release --locked -- --ignored
 
 # ---------------------------------------------------------------- Models
 

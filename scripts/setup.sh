@@ -15,10 +15,14 @@ if [ ${#need[@]} -gt 0 ]; then
   DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${need[@]}"
 fi
 
-# Rust toolchain
-export RUSTUP_HOME="${RUSTUP_HOME:-/root/.rustup}"
-export PATH="$PATH:/root/.cargo/bin"
-command -v cargo >/dev/null || { echo "setup: cargo is missing"; exit 1; }
+# Rust toolchain, as the Makefile finds it
+cargo="${CARGO:-$(command -v cargo || true)}"
+if [ -z "$cargo" ] || [ ! -x "$cargo" ]; then
+  echo "setup: cargo is missing: put it on PATH, or install Rust with rustup into ~/.cargo, where the Makefile looks"
+  exit 1
+fi
+"$cargo" --version >/dev/null 2>&1 || { echo "setup: $cargo does not run (is RUSTUP_HOME set?)"; exit 1; }
+echo "setup: cargo is $cargo"
 
 # Tools of the chip machine, which no registry serves
 for tool in ngspice yosys sta signoff; do
@@ -27,7 +31,8 @@ done
 ngspice --version 2>/dev/null | grep -q 'ngspice-45' || { echo "setup: ngspice 45 is needed"; exit 1; }
 
 # Process kit
-: "${PDK_ROOT:?setup: PDK_ROOT must name the folder that holds ihp-sg13g2}"
+: "${PDK_ROOT:?setup: PDK_ROOT must name the folder that holds ihp-sg13g2, as make sets it by default}"
+echo "setup: kit under $PDK_ROOT/ihp-sg13g2"
 [ -f "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" ] \
   || { echo "setup: no ihp-sg13g2 under $PDK_ROOT"; exit 1; }
 
