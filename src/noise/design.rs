@@ -19,16 +19,12 @@ use crate::liberty::Thresholds;
 use crate::network;
 use crate::progress::Progress;
 use crate::spef::{self, ConnKind, Net};
+use crate::spice::peak::{allowance, PEAK_FLOOR_V, PEAK_SHARE};
 
 // ---------------------------------------------------------------- Noise failure
 
-// Glitch allowance of architecture 9.2: 5 % of the peak or 5 mV.
-pub const ALLOWANCE_SHARE: f64 = 0.05;
-pub const ALLOWANCE_V:     f64 = 0.005;
-
-pub fn allowance(peak_v: f64) -> f64 { (ALLOWANCE_SHARE * peak_v.abs()).max(ALLOWANCE_V) }
-
-// A peak within the glitch allowance of the receivers' delay threshold.
+// A peak within the glitch allowance of the receivers' delay threshold
+// (architecture 9.2).
 pub fn noise_failure(peak_v: f64, threshold_v: f64) -> bool {
     peak_v.abs() >= threshold_v - allowance(peak_v)
 }
@@ -228,7 +224,7 @@ fn level_text(level: Option<Level>) -> String { level.map(|l| l.to_string()).unw
 
 pub fn summary(design: &Design) -> String {
     let analysed = design.analysed();
-    format!("{} nets with coupling, {} analysed, {} not analysed, {} noise failures",
+    format!("{} nets with a nonzero coupling, {} analysed, {} not analysed, {} noise failures",
             design.coupled, analysed, design.coupled - analysed, design.failures())
 }
 
@@ -240,7 +236,7 @@ pub fn text(design: &Design, inputs: &Inputs, choices: &Choices) -> String {
     writeln!(s, "Aggressor slew {} ps, ramp {:.2} ps rising and {:.2} ps falling.", choices.slew_ps,
              choices.slew_ps / t.slew_span_rise(), choices.slew_ps / t.slew_span_fall()).unwrap();
     writeln!(s, "A net is a noise failure where |peak| >= threshold - max({} % of |peak|, {} mV), the threshold being {:.2} mV above",
-             ALLOWANCE_SHARE * 100.0, ALLOWANCE_V * 1e3, threshold_v(Level::Low, t, preset.vdd) * 1e3).unwrap();
+             PEAK_SHARE * 100.0, PEAK_FLOOR_V * 1e3, threshold_v(Level::Low, t, preset.vdd) * 1e3).unwrap();
     writeln!(s, "the low rail and {:.2} mV below the high rail, at the kit's input delay thresholds of {} % and {} % of {} V.",
              threshold_v(Level::High, t, preset.vdd) * 1e3, t.input_rise * 100.0, t.input_fall * 100.0, preset.vdd).unwrap();
     writeln!(s, "Rows are sorted by |peak|, the largest first.\n").unwrap();
@@ -417,7 +413,7 @@ mod tests {
     #[test]
     fn noise_failure_at_its_threshold() {
         let threshold = 0.54;
-        let edge = threshold / (1.0 + ALLOWANCE_SHARE);
+        let edge = threshold / (1.0 + PEAK_SHARE);
         assert!(noise_failure(edge * 1.0001, threshold) && noise_failure(-edge * 1.0001, threshold));
         assert!(!noise_failure(edge * 0.9999, threshold) && !noise_failure(-edge * 0.9999, threshold));
 
@@ -445,7 +441,7 @@ mod tests {
             assert_eq!((n.devgan, peak_of(n), held.state.as_str()), (r.devgan_v, r.peak_v, r.state.as_str()), "{} {}", r.net, r.level);
         }
         assert!(d.rows.windows(2).all(|w| w[0].peak_v.abs() >= w[1].peak_v.abs()));
-        assert_eq!(summary(&d), "3 nets with coupling, 3 analysed, 0 not analysed, 0 noise failures");
+        assert_eq!(summary(&d), "3 nets with a nonzero coupling, 3 analysed, 0 not analysed, 0 noise failures");
     }
 
     // Every net of the OpenRCX fixture with a coupling: 36 of its 39 nets.
@@ -474,7 +470,7 @@ mod tests {
         let ports = whole.iter().filter(|k| k.reason.starts_with(&format!("driver: input port {} ", k.net))).count();
         assert_eq!(ports, 10);
         assert_eq!(bare.coupled, 36);
-        assert_eq!(summary(&bare), format!("36 nets with coupling, {} analysed, {} not analysed, 0 noise failures", bare.analysed(), 36 - bare.analysed()));
+        assert_eq!(summary(&bare), format!("36 nets with a nonzero coupling, {} analysed, {} not analysed, 0 noise failures", bare.analysed(), 36 - bare.analysed()));
         let without: BTreeSet<&String> = bare.skipped.iter().filter(|k| k.level.is_none()).map(|k| &k.net).collect();
         assert_eq!(bare.analysed() + without.len(), 36);
     }
@@ -493,13 +489,13 @@ mod tests {
         assert!(reasons[0].0 == "n6" && reasons[0].1.is_none() && reasons[0].2.contains("sg13g2_buf_8 pin A is not in"), "{reasons:?}");
         assert!(reasons[1].0 == "n7" && reasons[1].1.is_none() && reasons[1].2.contains("aggressor net n8"), "{reasons:?}");
         assert!(reasons[2].0 == "n8" && reasons[2].2.starts_with("driver cell not held") && reasons[2].2.contains("sg13g2_inv_1"), "{reasons:?}");
-        assert_eq!(summary(&d), "3 nets with coupling, 0 analysed, 3 not analysed, 0 noise failures");
+        assert_eq!(summary(&d), "3 nets with a nonzero coupling, 0 analysed, 3 not analysed, 0 noise failures");
         assert!(csv(&d).contains("n8,-,not analysed,"));
 
         // With n6's receiver loaded by *L, n6 alone is analysed
         let loaded = text.replace("*I r6:A I *D sg13g2_buf_8", "*I r6:A I *L 3.000");
         let d = on(&dir, &loaded, "bus3.spef", &choices(None, None)).unwrap();
-        assert_eq!(summary(&d), "3 nets with coupling, 1 analysed, 2 not analysed, 0 noise failures");
+        assert_eq!(summary(&d), "3 nets with a nonzero coupling, 1 analysed, 2 not analysed, 0 noise failures");
         assert!(d.rows.iter().all(|r| r.net == "n6") && d.rows.len() == 2);
     }
 
