@@ -740,11 +740,12 @@ pub fn run(ctx: &Context, list: &str) -> Result<(), String> {
 
     // Tables
     for (preset, rows) in &results {
-        print!("{}", table(preset, rows, &holding_path(&ctx.build, preset.name)));
+        crate::console::out(&table(preset, rows, &holding_path(&ctx.build, preset.name)))?;
     }
     if !refused.is_empty() {
-        println!("\nKit cells not held, listed in not_held.csv beside each holding.csv\n");
-        for (cell, reason) in &refused { println!("{:<20} {}", cell, reason); }
+        let mut s = String::from("\nKit cells not held, listed in not_held.csv beside each holding.csv\n\n");
+        for (cell, reason) in &refused { s += &format!("{:<20} {}\n", cell, reason); }
+        crate::console::out(&s)?;
     }
     Ok(())
 }

@@ -102,7 +102,7 @@ pub fn run_tables(ctx: &crate::context::Context, cells: &[crate::cells::CellSpec
             let c = Tables::read(&super::table::path(committed, preset.name, cell.name))?;
             let b = Tables::read(&super::table::path(built, preset.name, cell.name))?;
             let (ratio, place) = compare(&c, &b)?;
-            println!("check tables: {} at {}: worst entry {:.4} of 0.5 % or 0.5 mV, {}", cell.name, preset, ratio, place);
+            crate::console::line(&format!("check tables: {} at {}: worst entry {:.4} of 0.5 % or 0.5 mV, {}", cell.name, preset, ratio, place))?;
             if ratio > 1.0 { failed.push(format!("{} at {}", cell.name, preset)); }
         }
     }
@@ -122,7 +122,7 @@ pub fn run_benches(config: &Path, models: &Path) -> Result<(), String> {
     if !missing.is_empty() {
         return Err(format!("{}: committed glitch tables with no verify predict bench: {}", config.display(), missing.join(", ")));
     }
-    println!("check benches: {} cells with committed glitch tables, each with its verify predict bench", cells.len());
+    crate::console::line(&format!("check benches: {} cells with committed glitch tables, each with its verify predict bench", cells.len()))?;
     Ok(())
 }
 

@@ -124,16 +124,16 @@ pub fn run(ctx: &Context, cells: &[CellSpec], unseen_path: &Path, root: &Path) -
                 }
             }
             let text = report(&format!("Glitch tables of {} at {}", cell.name, preset), &tables, &judgements)?;
-            print!("{}", text);
+            crate::console::out(&text)?;
 
             // Files
             let path = table::path(root, preset.name, cell.name);
             if written.tables.is_empty() {
                 let _ = std::fs::remove_file(&path);
-                println!("{}: no table of {} holds its limit, none written\n", path.display(), cell.name);
+                crate::console::line(&format!("{}: no table of {} holds its limit, none written\n", path.display(), cell.name))?;
             } else {
                 written.write(&path, GENERATOR)?;
-                println!("{} tables of {} written to {}\n", written.tables.len(), tables.tables.len(), path.display());
+                crate::console::line(&format!("{} tables of {} written to {}\n", written.tables.len(), tables.tables.len(), path.display()))?;
             }
             let all: Vec<f64> = judgements.iter().flat_map(|g| g.ratios()).collect();
             crate::files::write_file(&histogram_path(root, preset.name, cell.name), &unseen::histogram_csv(&all))?;
@@ -141,11 +141,12 @@ pub fn run(ctx: &Context, cells: &[CellSpec], unseen_path: &Path, root: &Path) -
         }
     }
     if let Some((w, place)) = worst {
-        println!("Worst of every table at the unseen points of {}: {:.3} of the allowance, {}", unseen_path.display(), w, place);
+        crate::console::line(&format!("Worst of every table at the unseen points of {}: {:.3} of the allowance, {}", unseen_path.display(), w, place))?;
     }
     if !missed.is_empty() {
-        println!("Tables left out, to be listed in signoff/pending:");
-        for m in &missed { println!("  {}", m); }
+        let mut s = String::from("Tables left out, to be listed in signoff/pending:\n");
+        for m in &missed { s += &format!("  {}\n", m); }
+        crate::console::out(&s)?;
     }
     Ok(())
 }
