@@ -225,6 +225,24 @@ enum CheckCommand {
         #[arg(long, default_value = "models")]
         models: PathBuf,
     },
+    /// Design-wide glitch analyses every coupled net of a SPEF, or the pending list names it
+    Nets {
+        /// SPEF of the whole design
+        #[arg(long)]
+        spef: PathBuf,
+        /// Aggressor slew, 1 ps to 100 ns, with unit: 40ps, 0.04ns
+        #[arg(long)]
+        aggr_slew: String,
+        /// Cell behind every input port without a *D cell, as CELL:PIN
+        #[arg(long)]
+        port_driver: Option<String>,
+        /// Load of output ports without *L, 0.001 fF to 100 pF, with unit: 5fF, 0.005pF
+        #[arg(long)]
+        port_load: Option<String>,
+        /// The pending list
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
+    },
 }
 
 fn context(cli: &Cli) -> Result<Context, String> {
@@ -288,6 +306,14 @@ fn run(cli: Cli) -> Result<(), String> {
             predict::check::run_tables(&ctx, &CellSpec::list(cells)?, committed, built)
         }
         Command::Check { what: CheckCommand::Benches { config, models } } => predict::check::run_benches(config, models),
+        Command::Check { what: CheckCommand::Nets { spef, aggr_slew, port_driver, port_load, pending } } => {
+            let ctx = context(&cli)?;
+            let request = noise::design::Request {
+                spef: spef.clone(), aggr_slew: aggr_slew.clone(), aggr_driver: None,
+                port_driver: port_driver.clone(), port_load: port_load.clone(),
+            };
+            noise::design::check(&ctx, &request, pending)
+        }
         Command::Verify { what: VerifyCommand::Predict { cell, models } } => {
             verify::predict::run(&CellSpec::by_name(cell)?, models)
         }

@@ -314,6 +314,51 @@ pub struct Request {
     pub port_load:   Option<String>,
 }
 
+// ---------------------------------------------------------------- Check
+
+// Key of the pending row of a net that design-wide glitch cannot analyse.
+pub fn pending_key(design: &str, net: &str) -> String { format!("plan:glitch-net/{}/{}", design, net) }
+
+// Nets without a row against the pending rows of the design: every net not
+// analysed must be listed, and a listed net that is analysed must leave the
+// list. Disabled three-state levels of an analysed net are not misses.
+pub fn compare(design: &Design, name: &str, rows: &[(String, String)]) -> Result<String, String> {
+    let analysed: BTreeSet<&str> = design.rows.iter().map(|r| r.net.as_str()).collect();
+    let missed: BTreeSet<&str> = design.skipped.iter().map(|k| k.net.as_str()).filter(|n| !analysed.contains(n)).collect();
+    let prefix = pending_key(name, "");
+    let listed: BTreeSet<&str> = rows.iter().filter_map(|(k, _)| k.strip_prefix(&prefix)).collect();
+    let unlisted: Vec<String> = missed.iter().filter(|n| !listed.contains(*n)).map(|n| {
+        let reason = design.skipped.iter().find(|k| k.net == *n).map(|k| k.reason.as_str()).unwrap_or("");
+        format!("  {} {}", pending_key(name, n), reason)
+    }).collect();
+    let stale: Vec<&str> = listed.iter().copied().filter(|n| !missed.contains(n)).collect();
+    let mut errors = Vec::new();
+    if !unlisted.is_empty() {
+        errors.push(format!("{} nets not analysed and not in the pending list:\n{}", unlisted.len(), unlisted.join("\n")));
+    }
+    if !stale.is_empty() {
+        errors.push(format!("pending rows of nets that are analysed or have no coupling, to be removed: {}", stale.join(", ")));
+    }
+    if !errors.is_empty() { return Err(errors.join("\n")); }
+    Ok(format!("check nets: design {}: {}, {} listed in the pending list", name, summary(design), missed.len()))
+}
+
+pub fn check(ctx: &Context, request: &Request, pending: &Path) -> Result<(), String> {
+    let [preset] = ctx.presets.as_slice() else {
+        return Err("check nets runs at one preset: give --use with one name".into());
+    };
+    let text = std::fs::read_to_string(pending).map_err(|e| format!("{}: cannot read the pending list: {}", pending.display(), e))?;
+    let slew_ps = glitch::parse_time_ps(&request.aggr_slew)?;
+    let choices = Choices::of(request.aggr_driver.as_deref(), request.port_driver.as_deref(), request.port_load.as_deref(), slew_ps)?;
+    let spef = spef::read_spef(&request.spef)?;
+    if spef.design.is_empty() { return Err(format!("{}: the SPEF names no *DESIGN, which keys its pending rows", spef.source)); }
+    let thresholds = ctx.kit.thresholds(preset)?;
+    let inputs = Inputs::read(&ctx.build, preset, &thresholds, &spef)?;
+    let design = design(&inputs, &choices, &|| {})?;
+    let line = compare(&design, &spef.design, &crate::coverage::pending_rows(&text))?;
+    console::line(&line)
+}
+
 pub fn run(ctx: &Context, request: &Request) -> Result<(), String> {
     let [preset] = ctx.presets.as_slice() else {
         return Err("glitch runs at one preset: give --use with one name".into());
@@ -539,5 +584,20 @@ mod tests {
         for line in text.lines() { assert_eq!(fields(line), 17, "{line}"); }
         assert_eq!(csv_path(Path::new("b"), "hot-slow", "x y"), PathBuf::from("b/glitch/hot-slow/x_y.design.csv"));
         assert_eq!(csv_path(Path::new("b"), "hot-slow", ""), PathBuf::from("b/glitch/hot-slow/design.design.csv"));
+    }
+
+    // Every net not analysed must be listed, and a listed net that is
+    // analysed must leave the list.
+    #[test]
+    fn nets_not_analysed_against_the_pending_list() {
+        let skip = |net: &str, level: Option<Level>| Skip { net: net.into(), level, reason: "driver cell not held".into() };
+        let d = Design { coupled: 3, rows: vec![made("a", Level::Low, 0.1), made("c", Level::Low, 0.1)],
+                         skipped: vec![skip("b", None), skip("c", Some(Level::Open))] };
+        let row = |net: &str| (pending_key("top", net), "reason".to_string());
+        assert!(compare(&d, "top", &[row("b")]).unwrap().contains("1 listed"));
+        let e = compare(&d, "top", &[]).unwrap_err();
+        assert!(e.contains("plan:glitch-net/top/b driver cell not held") && !e.contains("top/c"), "{e}");
+        assert!(compare(&d, "top", &[row("b"), row("a")]).unwrap_err().contains("to be removed: a"));
+        assert!(compare(&d, "other", &[row("b")]).is_err());
     }
 }
