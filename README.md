@@ -10,13 +10,13 @@ This release builds the first part of the design.
 
 | Command | What it does |
 |---|---|
-| `ovnix hold` | holding resistance, DC current curve and output capacitance of every quiet state of the library's eight cells |
+| `ovnix hold` | holding resistance, DC current curve and output capacitance of every quiet state of every kit cell with an output, combinational, constant, three-state or sequential |
 | `ovnix char` | NLDM delay and slew tables, pin capacitance and a Liberty fragment per cell and preset |
 | `ovnix lib` | merges the committed Liberty fragments of a preset into one library for the tools |
 | `ovnix glitch` | Devgan bound, one-, two- and three-moment peaks and the moment-matched waveform at every node of a victim net in a SPEF, or the worst node of every coupled net of a design with its noise-failure mark |
 | `ovnix predict` | a glitch table for every driven quiet state of each cell and preset, fitted to at most four transistor runs and judged at fixed unseen points |
 | `ovnix lookup` | the glitch peak of a cell's committed tables at one point |
-| `ovnix check` | the rebuilt glitch tables of the CI sample against the committed ones, and a sign-off bench for every committed table |
+| `ovnix check` | the rebuilt glitch tables of the CI sample against the committed ones, a sign-off bench for every committed table, and design-wide `glitch` on a routed design against the pending rows of the nets it cannot analyse |
 | `ovnix solve` | integrates a linear deck by its own backward-Euler solver, runs the same deck in ngspice, and compares the peaks of every printed node |
 | `ovnix coverage` | writes the coverage datasheet `doc/coverage.md` from sign-off's report and the `verify` output it holds |
 | `ovnix verify hold` | plays the holding model back in ngspice against the netlist that sign-off supplies, and compares every published holding resistance with a fresh run |
@@ -34,6 +34,21 @@ Two commands cover a fresh machine. The first sets up, builds, runs `hold` at th
 make setup all
 make test
 ```
+
+The Makefile takes cargo from PATH, or from rustup's place in `~/.cargo/bin` or `/root/.cargo/bin`, and puts its folder on PATH. It sets `PDK_ROOT` to `/opt/pdk` unless the environment names another folder that holds `ihp-sg13g2`, and sets `PDK=ihp-sg13g2` for ngspice, because the machine's default names another kit. `make setup` stops with a plain message when cargo, ngspice 45, Yosys, OpenSTA, `signoff` or the kit is missing. `JOBS=N` limits every ovnix command of the Makefile to N workers.
+
+`ovnix hold` measures the holding model of every output of the cells it is given, or of every kit cell with `--cells kit`, which `make hold` uses. Each output is forced by a voltage source from the rail of its function to 0.95 of the supply away from it in 48 steps, and the current through the source is the driver's DC current curve. A driven output must draw less than 0.1 µA at its rail, which shows that it holds the level of its function. A disabled three-state output is measured at mid-supply and listed as open. A small-signal `.ac` point gives the output capacitance, and its conductance must lie within a factor of 2 of the curve's first slope, which shows that its own operating point is the held state. The quiet states are these.
+
+| Output | Quiet states |
+|---|---|
+| combinational | every input vector |
+| constant, such as sg13g2_tiehi | the one state, with no inputs |
+| three-state | every input vector, open where the `three_state` condition holds |
+| sequential, a flip-flop, latch or clock gate | one input vector, clock at the level where the storage keeps its value, clear and preset inactive, data inputs low, and each stored value, labelled with the storage variable as in `CLK=0 D=0 RESET_B=1 IQ=1` |
+
+The storage, its clock and its quiet level come from the `ff`, `latch` or `statetable` group of the kit's Liberty. The stored value is set through the DC solution's starting guess: a `.nodeset` on every inner net that the tied inputs set, found by a switch-level walk of the netlist, and on the nets from the output back to the latch node, each at the level that the stored value gives. The DC result is then checked as for every output, so a copy that settles in the other value stops the run. A cell with two outputs, such as sg13g2_dfrbp_1 with Q and Q_N, has rows for each. A kit cell that cannot be held is listed in `not_held.csv` beside `holding.csv` with its reason: the fill, decap and antenna cells, which have no output pin, and sg13g2_sighold, whose one pin is an inout bus keeper.
+
+All cells of one preset run in one ngspice session, which loads circuits of about 600 transistors one after another, so that no operating point has to settle the whole kit at once. `hold --cells LIST` replaces the rows of the listed cells and keeps every other row of `holding.csv`, `curves.csv`, `netlists.csv` and `not_held.csv`. A garbled earlier file stops the run and is left as it was.
 
 `ovnix glitch` reads a SPEF, the holding results of `ovnix hold` and the merged pin capacitance file of `ovnix lib`. With `--victim NET` it analyses one net and prints every estimate at every node of it. Without `--victim` it analyses every net of the SPEF that has a coupling capacitance and prints the worst node of each. The kit's thresholds, the holding results, the pin capacitance file and the SPEF are read once a run.
 
@@ -100,7 +115,7 @@ A net or held level that cannot be analysed is listed after the rows with its re
 | no driving connection | the net has none, two or more, or a bidirectional one |
 | names no `*D` cell | the driving pin names no cell |
 | input port | an input port drives the net, and neither its `*D` nor `--port-driver` names a cell |
-| driver cell not held | `hold` has no results for the cell, or the kit's cell is one Ovnix cannot yet look up, such as a flip-flop or a cell of two outputs |
+| driver cell not held | `hold` has no results for the cell, or the cell is one that `hold` cannot serve, which `not_held.csv` lists |
 | receiver | a receiver whose capacitance is known from neither `*L`, the pin capacitance file nor `--port-load` |
 | aggressor net | an aggressor whose driver is not named or not held, or whose receivers lack a capacitance |
 | floating | level `open`: the disabled states of a three-state driver leave the net with no resistive path to a rail and no bound |
