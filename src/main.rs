@@ -176,7 +176,7 @@ enum Command {
 enum VerifyCommand {
     /// Holding model playback and holding resistance against fresh runs
     Hold {
-        /// The cell whose netlist sign-off supplies
+        /// The cell whose netlist sign-off supplies, as CELL:PIN for a cell of two outputs
         #[arg(long)]
         cell: String,
         /// Written Liberty, for steady_state_resistance (default: the merged library of the preset)
@@ -293,7 +293,7 @@ fn run(cli: Cli) -> Result<(), String> {
         }
         Command::Verify { what: VerifyCommand::Hold { cell, liberty } } => {
             let ctx = context(&cli)?;
-            verify::hold::run(&ctx, &CellSpec::by_name(cell)?, liberty.as_deref())
+            verify::hold::run(&ctx, &verify::hold::cell_of(cell)?, liberty.as_deref())
         }
     }
 }

@@ -1,24 +1,14 @@
 // ----------------------------------------------------------------------------
 // verify/hold.rs    Holding model playback and fresh holding resistance
 // ----------------------------------------------------------------------------
-//
-// Runs as a sign-off bench. Five ngspice sessions on the netlist that
-// sign-off supplies, a fresh DC run and one transient a glitch, give two
-// figures:
-//
-//   playback_ratio    glitch peak of the playback model (the measured I(v)
-//                     curve and output capacitance) against the transistor
-//                     netlist, over the glitch allowance
-//   resistance_ratio  every resistance of holding.csv and of the written
-//                     Liberty against δ / |I| with the output forced to
-//                     rail ± δ·VDD, over RESISTANCE_LIMIT
 
 use std::path::{Path, PathBuf};
 
 use rayon::prelude::*;
 
-use crate::cells::{eval, label_values, CellSpec};
-use crate::hold::{self, match_rows, Curve, Held, Level, DELTAS, LEVEL_SHARE};
+use crate::cells::{eval, label_values, CellSpec, State};
+use crate::hold::{self, match_rows, Curve, Held, HoldRow, Level, DELTAS, LEVEL_SHARE};
+use crate::kit::Subckt;
 use crate::liberty::parse_liberty;
 use crate::preset::Preset;
 use crate::progress::Progress;
@@ -87,9 +77,6 @@ const SETTLE_RAMPS: f64 = 1.0;
 const FRESH_DECK:    &str = include_str!("../../templates/playback_fresh.sp");
 const PLAYBACK_DECK: &str = include_str!("../../templates/playback.sp");
 
-// OSDI device models of the kit, loaded by the deck itself because the
-// runner writes an empty .spiceinit for sign-off's models.
-
 // ---------------------------------------------------------------- Sign-off
 
 pub const SIGNOFF_VARS: [&str; 6] = [
@@ -142,7 +129,26 @@ impl Signoff {
     }
 }
 
+// ---------------------------------------------------------------- Cell
+
+// The output of a bench: CELL for a cell of one output, CELL:PIN for one
+// output of a cell of two. A bench judges one output, so a cell of two
+// outputs takes a bench for each.
+pub fn cell_of(text: &str) -> Result<CellSpec, String> {
+    match text.split_once(':') {
+        Some((cell, pin)) => CellSpec::by_pin(cell, pin).map_err(|e| format!("--cell '{}': {}", text, e)),
+        None => CellSpec::by_name(text),
+    }
+}
+
 // ---------------------------------------------------------------- Figures
+
+// The bench prints two figures for sign-off. playback_ratio is the glitch
+// peak of the playback model, the measured I(v) curve and output
+// capacitance, against the transistor netlist, over the glitch allowance.
+// resistance_ratio is every resistance of holding.csv and of the written
+// Liberty against δ / |I| with the output forced to rail ± δ·VDD, over
+// RESISTANCE_LIMIT.
 
 pub fn playback_ratio(peak_model: f64, peak_netlist: f64) -> f64 {
     (peak_model - peak_netlist).abs() / allowance(peak_netlist)
@@ -177,6 +183,17 @@ pub struct Figure {
     pub ratio: f64,
 }
 
+// The state column is as wide as the cell's labels, which all have one
+// length, and at least STATE_COLUMN.
+const STATE_COLUMN: usize = 16;
+
+fn state_width(label: &str) -> usize { label.len().max(STATE_COLUMN) }
+
+// Cell, output, state and level columns of a printed line.
+fn head(cell: &str, output: &str, state: &str, level: &str) -> String {
+    format!("{:<16} {:<6} {:<w$} {:<5}", cell, output, state, level, w = state_width(state))
+}
+
 // ---------------------------------------------------------------- Fresh run
 
 // A driven state of sign-off's netlist: held voltage and δ / |I| at DELTAS.
@@ -194,7 +211,7 @@ pub fn resistance_figures(held: &[Held], fresh: &[Fresh], vdd: f64) -> Result<Ve
     for entry in held {
         let row = &entry.row;
         if row.level == Level::Open { continue; }
-        let head = format!("{:<16} {:<6} {:<16} {:<5}", row.cell, row.output, row.state, row.level.to_string());
+        let head = head(&row.cell, &row.output, &row.state, &row.level.to_string());
         let run = fresh.iter().find(|f| f.state == row.state)
             .ok_or_else(|| format!("no fresh run for {} state {}", row.cell, row.state))?;
 
@@ -276,7 +293,7 @@ pub fn liberty_figures(cell: &CellSpec, values: &[LibertyValue], fresh: &[Fresh]
         let weakest = allowed.into_iter().max_by(|a, b| a.r_kohm[0].total_cmp(&b.r_kohm[0]))
             .ok_or_else(|| format!("{} has no {} state for {} in the fresh run", cell.name, value.level, value.timing))?;
         let ratio = resistance_ratio(value.r_kohm, weakest.r_kohm[0]);
-        let head = format!("{:<16} {:<6} {:<16} {:<5}", cell.name, cell.output, weakest.state, value.level.to_string());
+        let head = head(cell.name, cell.output, &weakest.state, &value.level.to_string());
         out.push(Figure { ratio, text: format!("{} Liberty      {:<18} {:>10.4} {:>10.4} {:>10.2}",
             head, value.timing, value.r_kohm, weakest.r_kohm[0], ratio) });
     }
@@ -301,21 +318,31 @@ fn model_source(name: &str, node: &str, level: Level, curve: &Curve) -> Result<S
     Ok(s)
 }
 
-// The fresh DC deck: held levels and currents at rail ± δ·VDD.
-fn fresh_deck(cell: &CellSpec, ports: &[String], held: &[Held], models: &Models, vdd: f64) -> Result<String, String> {
+// The fresh DC deck: held levels and currents at rail ± δ·VDD. Every copy
+// starts its operating point at the nets that hold::nodesets gives, which
+// for a sequential state hold its stored value.
+fn fresh_deck(cell: &CellSpec, subckt: &Subckt, held: &[Held], models: &Models, vdd: f64) -> Result<String, String> {
     let mut copies = String::new();
     let mut levels = String::new();
     for (k, entry) in held.iter().enumerate() {
         let level = Level::of_state(&entry.state);
         let rail = match level.rail(vdd) { Some(r) => r, None => continue };
         let sign = if level == Level::Low { 1.0 } else { -1.0 };
+
+        // Unforced copy
+        let node = format!("u{k}");
         copies += &format!("\n* {} {}\n", entry.state.label(), level);
-        copies += &format!("Xu{k}  {}  {}\n", hold::pins(ports, cell, &entry.state, &format!("u{k}"))?, cell.name);
+        copies += &format!("Xu{k}  {}  {}\n", hold::pins(&subckt.ports, cell, &entry.state, &node)?, cell.name);
+        copies += &hold::nodesets(subckt, cell, &entry.state, &format!("Xu{k}"), Some(&node), vdd);
         levels += &format!("echo \"OVX level k={k} v=$&v(u{k})\"\n");
+
+        // Forced copies
         for (j, share) in DELTAS.iter().enumerate() {
-            copies += &format!("Xr{k}_{j}  {}  {}\n", hold::pins(ports, cell, &entry.state, &format!("r{k}_{j}"))?, cell.name);
-            copies += &format!("Vr{k}_{j}  r{k}_{j}  0  dc {}\n", spice_num(rail + sign * share * vdd));
-            levels += &format!("echo \"OVX force k={k}_{j} i=$&i(vr{k}_{j})\"\n");
+            let node = format!("r{k}_{j}");
+            copies += &format!("X{node}  {}  {}\n", hold::pins(&subckt.ports, cell, &entry.state, &node)?, cell.name);
+            copies += &hold::nodesets(subckt, cell, &entry.state, &format!("X{node}"), None, vdd);
+            copies += &format!("V{node}  {node}  0  dc {}\n", spice_num(rail + sign * share * vdd));
+            levels += &format!("echo \"OVX force k={k}_{j} i=$&i(v{node})\"\n");
         }
     }
     render(FRESH_DECK, "playback_fresh.sp", &[
@@ -333,8 +360,9 @@ struct Columns {
     model:   String,
 }
 
-// The glitch deck of one glitch over every driven state.
-fn glitch_deck(cell: &CellSpec, ports: &[String], held: &[Held], glitch: &Glitch, models: &Models, vdd: f64, share: f64)
+// The glitch deck of one glitch over every driven state. Each transistor
+// copy starts at the nets that hold::nodesets gives, as in the fresh deck.
+fn glitch_deck(cell: &CellSpec, subckt: &Subckt, held: &[Held], glitch: &Glitch, models: &Models, vdd: f64, share: f64)
                -> Result<(String, Vec<Columns>), String> {
     let aggressors = crate::predict::canon::aggressors(START_PS, glitch.ramp_ps, vdd);
 
@@ -354,7 +382,8 @@ fn glitch_deck(cell: &CellSpec, ports: &[String], held: &[Held], glitch: &Glitch
         // Copies
         let (t, m) = (format!("t{k}"), format!("m{k}"));
         copies += &format!("\n* {} {}\n", entry.state.label(), level);
-        copies += &format!("X{t}  {}  {}\n", hold::pins(ports, cell, &entry.state, &t)?, cell.name);
+        copies += &format!("X{t}  {}  {}\n", hold::pins(&subckt.ports, cell, &entry.state, &t)?, cell.name);
+        copies += &hold::nodesets(subckt, cell, &entry.state, &format!("X{t}"), Some(&t), vdd);
         copies += &format!("Cg{t}  {t}  0  {cg}\nCc{t}  {t}  {agg}  {cc}\n");
         copies += &model_source(&format!("B{m}"), &m, entry.row.level, curve)?;
         copies += &format!("Co{m}  {m}  0  {}\n", spice_num(units::f_from_ff(entry.row.cout_ff)));
@@ -386,6 +415,15 @@ fn glitch_deck(cell: &CellSpec, ports: &[String], held: &[Held], glitch: &Glitch
 
 fn waves_data(glitch: &Glitch) -> String { format!("playback-{}.data", glitch.name) }
 
+// What a copy at the wrong level means: for a sequential state, that it
+// settled in the other stored value.
+fn wrong_level(state: &State) -> String {
+    match &state.stored {
+        Some((variable, value)) => format!(": the copy settled in the other stored value, {}={}", variable, !*value as u8),
+        None => String::new(),
+    }
+}
+
 // Held levels and resistances of the fresh run.
 fn fresh_results(records: &Records, cell: &CellSpec, held: &[Held], vdd: f64) -> Result<Vec<Fresh>, String> {
     let mut out = Vec::new();
@@ -393,25 +431,61 @@ fn fresh_results(records: &Records, cell: &CellSpec, held: &[Held], vdd: f64) ->
         let level = Level::of_state(&entry.state);
         if level == Level::Open { continue; }
         let label = entry.state.label();
+
+        // Held level
         let v = hold::indexed(records, "level", &k.to_string(), &["v"])?[0];
         if hold::level_of(v, vdd) != Some(level) {
-            return Err(format!("{} state {}: sign-off's netlist holds the output at {:.4} V, the function gives {}",
-                cell.name, label, v, level));
+            return Err(format!("{} {} state {}: sign-off's netlist holds the output at {:.4} V, the function gives {}{}",
+                cell.name, cell.output, label, v, level, wrong_level(&entry.state)));
         }
+
+        // Forced currents
         let sign = if level == Level::Low { -1.0 } else { 1.0 };
         let mut r_kohm = [0.0; 4];
         for (j, share) in DELTAS.iter().enumerate() {
             let i = hold::indexed(records, "force", &format!("{k}_{j}"), &["i"])?[0];
             let pull = units::ma_from_a(sign * i);
             if !(pull > 0.0) {
-                return Err(format!("{} state {}: current {} mA at d={} does not pull toward the {} rail",
-                    cell.name, label, units::ma_from_a(i), share, level));
+                return Err(format!("{} {} state {}: current {} mA at d={} does not pull toward the {} rail{}",
+                    cell.name, cell.output, label, units::ma_from_a(i), share, level, wrong_level(&entry.state)));
             }
             r_kohm[j] = share * vdd / pull;
         }
         out.push(Fresh { state: label, level, held_v: v, r_kohm });
     }
     Ok(out)
+}
+
+// Playback figures of one glitch run. A transistor copy must start at the
+// level of its state before its peak is taken.
+fn glitch_figures(cell: &CellSpec, held: &[Held], columns: &[Columns], glitch: &Glitch, data: &Path, vdd: f64)
+                  -> Result<Vec<(usize, Figure)>, String> {
+    let waves = Table::read(data)?;
+    let mut figures = Vec::new();
+    for pair in columns {
+        let entry = &held[pair.k];
+        let level = Level::of_state(&entry.state);
+
+        // Starting level
+        let netlist = waves.column(&pair.netlist)?;
+        let start = *netlist.first().ok_or_else(|| format!("{}: {} holds no point", data.display(), pair.netlist))?;
+        if hold::level_of(start, vdd) != Some(level) {
+            return Err(format!("{}: {} {} state {}: the transistor copy starts at {:.4} V, the function gives {}{}",
+                data.display(), cell.name, cell.output, entry.row.state, start, level, wrong_level(&entry.state)));
+        }
+
+        // Peaks
+        let settled = |name: &str, wave: &[f64]| -> Result<f64, String> {
+            settled_peak(wave).map_err(|e| format!("{}: {}: {}", data.display(), name, e))
+        };
+        let peak_netlist = settled(&pair.netlist, &netlist)?;
+        let peak_model   = settled(&pair.model, &waves.column(&pair.model)?)?;
+        let ratio = playback_ratio(peak_model, peak_netlist);
+        figures.push((pair.k, Figure { ratio, text: format!("{} {:<6} {:>10.2} {:>10.2} {:>8.2}",
+            head(cell.name, cell.output, &entry.row.state, &level.to_string()), glitch.name,
+            peak_netlist * 1e3, peak_model * 1e3, ratio) }));
+    }
+    Ok(figures)
 }
 
 // ---------------------------------------------------------------- Command
@@ -430,13 +504,14 @@ pub fn run(ctx: &Context, cell: &CellSpec, library: Option<&Path>) -> Result<(),
 
 // Both figures of one cell with their printed lines.
 pub struct Report {
-    pub title:      String,
-    pub cell:       String,
-    pub playback:   Vec<Figure>,
-    pub resistance: Vec<Figure>,
-    pub library:    PathBuf,
-    pub liberty:    bool,
-    pub open:       Vec<String>,
+    pub title:        String,
+    pub cell:         String,
+    pub playback:     Vec<Figure>,
+    pub resistance:   Vec<Figure>,
+    pub library:      PathBuf,
+    pub liberty:      bool,
+    pub open:         Vec<String>,
+    pub state_column: usize,
 }
 
 impl Report {
@@ -452,8 +527,8 @@ impl Report {
     pub fn text(&self) -> Result<String, String> {
         let mut s = format!("{}\n\n", self.title);
         s += "Glitch peaks in mV on sign-off's netlist and on the playback model, and their ratio to the allowance.\n\n";
-        s += &format!("{:<16} {:<6} {:<16} {:<5} {:<6} {:>10} {:>10} {:>8}\n",
-                      "cell", "output", "state", "level", "glitch", "netlist", "model", "ratio");
+        s += &format!("{:<16} {:<6} {:<w$} {:<5} {:<6} {:>10} {:>10} {:>8}\n",
+                      "cell", "output", "state", "level", "glitch", "netlist", "model", "ratio", w = self.state_column);
         for f in &self.playback { s += &format!("{}\n", f.text); }
         s += &format!("playback_ratio = {:.4}\n\n", self.playback_ratio()?);
         s += &format!("Holding resistance in kOhm against a fresh run on sign-off's netlist, and its ratio to the {} % limit.\n",
@@ -463,8 +538,8 @@ impl Report {
         } else {
             format!("Liberty {} does not hold {}: holding.csv compared alone.\n\n", self.library.display(), self.cell)
         };
-        s += &format!("{:<16} {:<6} {:<16} {:<5} {:<12} {:<18} {:>10} {:>10} {:>10}\n",
-                      "cell", "output", "state", "level", "source", "point", "written", "fresh", "ratio");
+        s += &format!("{:<16} {:<6} {:<w$} {:<5} {:<12} {:<18} {:>10} {:>10} {:>10}\n",
+                      "cell", "output", "state", "level", "source", "point", "written", "fresh", "ratio", w = self.state_column);
         for f in &self.resistance { s += &format!("{}\n", f.text); }
         for line in &self.open { s += &format!("{}\n", line); }
         s += &format!("resistance_ratio = {:.4}\n", self.resistance_ratio()?);
@@ -497,6 +572,12 @@ pub fn evaluate_with(build: &Path, signoff: &Signoff, cell: &CellSpec, library: 
         return Err(format!("{}: row of preset {} in the file of {}", holding.display(), r.preset, preset.name));
     }
     let curves = hold::read_curves(&hold::curves_path(build, preset.name))?;
+
+    // hold::match_rows takes every row of the cell for this output, so the
+    // rows of its other output are set aside first.
+    let other = |name: &str, output: &str| name == cell.name && cell.others.contains(&output);
+    let rows: Vec<HoldRow> = rows.into_iter().filter(|r| !other(&r.cell, &r.output)).collect();
+    let curves: Vec<Curve> = curves.into_iter().filter(|c| !other(&c.cell, &c.output)).collect();
     let held = match_rows(cell, &states, &rows, &curves, &holding)?;
 
     // Written Liberty, as the tools read it
@@ -516,13 +597,13 @@ pub fn evaluate_with(build: &Path, signoff: &Signoff, cell: &CellSpec, library: 
     // Sessions in parallel, one run folder a worker
     let models = Models::Signoff { header: signoff.header.clone(), netlist: signoff.netlist.clone() };
     let runner = Runner::new(&signoff.dir.join("runs"), models.clone());
-    let job = format!("verify-hold-{}", cell.name);
+    let job = format!("verify-hold-{}-{}", cell.name, cell.output);
     let sessions: Vec<Session> = std::iter::once(Session::Fresh).chain((0..glitches.len()).map(Session::Glitch)).collect();
-    let progress = Progress::new(&format!("verify hold {}", cell.name), sessions.len());
+    let progress = Progress::new(&format!("verify hold {} {}", cell.name, cell.output), sessions.len());
     let outcomes: Vec<Outcome> = sessions.par_iter().map(|session| -> Result<Outcome, String> {
         match session {
             Session::Fresh => {
-                let deck = fresh_deck(cell, &subckt.ports, &held, &models, vdd)?;
+                let deck = fresh_deck(cell, &subckt, &held, &models, vdd)?;
                 let records = runner.run(&job, "fresh", &deck, &|_| progress.add(1))?;
                 let param = records.all("param").next()
                     .ok_or_else(|| format!("{}: no header supply", records.deck.display()))?;
@@ -534,24 +615,10 @@ pub fn evaluate_with(build: &Path, signoff: &Signoff, cell: &CellSpec, library: 
             }
             Session::Glitch(g) => {
                 let glitch = &glitches[*g];
-                let (deck, columns) = glitch_deck(cell, &subckt.ports, &held, glitch, &models, vdd, STEP_SHARE)?;
+                let (deck, columns) = glitch_deck(cell, &subckt, &held, glitch, &models, vdd, STEP_SHARE)?;
                 runner.run(&job, glitch.name, &deck, &|_| progress.add(1))?;
                 let data = runner.folder(&job).join(waves_data(glitch));
-                let waves = Table::read(&data)?;
-                let mut figures = Vec::new();
-                for pair in &columns {
-                    let entry = &held[pair.k];
-                    let settled = |name: &str| -> Result<f64, String> {
-                        settled_peak(&waves.column(name)?).map_err(|e| format!("{}: {}: {}", data.display(), name, e))
-                    };
-                    let peak_netlist = settled(&pair.netlist)?;
-                    let peak_model   = settled(&pair.model)?;
-                    let ratio = playback_ratio(peak_model, peak_netlist);
-                    figures.push((pair.k, Figure { ratio, text: format!("{:<16} {:<6} {:<16} {:<5} {:<6} {:>10.2} {:>10.2} {:>8.2}",
-                        cell.name, cell.output, entry.row.state, Level::of_state(&entry.state).to_string(), glitch.name,
-                        peak_netlist * 1e3, peak_model * 1e3, ratio) }));
-                }
-                Ok(Outcome::Glitch(*g, figures))
+                Ok(Outcome::Glitch(*g, glitch_figures(cell, &held, &columns, glitch, &data, vdd)?))
             }
         }
     }).collect::<Result<_, String>>()?;
@@ -574,10 +641,11 @@ pub fn evaluate_with(build: &Path, signoff: &Signoff, cell: &CellSpec, library: 
 
     // Report
     let open = held.iter().filter(|h| h.row.level == Level::Open).map(|h| {
-        format!("{:<16} {:<6} {:<16} {:<5} holding.csv  open, no resistance", cell.name, cell.output, h.row.state, "open")
+        format!("{} holding.csv  open, no resistance", head(cell.name, cell.output, &h.row.state, "open"))
     }).collect();
-    Ok(Report { title: format!("verify hold {} at {}", cell.name, preset), cell: cell.name.to_string(), playback, resistance,
-                library, liberty: liberty.is_some(), open })
+    Ok(Report { title: format!("verify hold {} {} at {}", cell.name, cell.output, preset), cell: cell.name.to_string(), playback, resistance,
+                library, liberty: liberty.is_some(), open,
+                state_column: held.first().map_or(STATE_COLUMN, |h| state_width(&h.row.state)) })
 }
 
 #[cfg(test)]
@@ -585,7 +653,6 @@ mod tests {
     use super::*;
     use std::collections::BTreeMap;
     use crate::cells::State;
-    use crate::hold::HoldRow;
 
     fn nand3() -> (CellSpec, Vec<State>) {
         let cell = CellSpec::by_name("sg13g2_nand3_1").unwrap();
@@ -841,6 +908,12 @@ mod tests {
     struct Bench { dir: PathBuf, build: PathBuf, signoff: Signoff, rows: Vec<HoldRow>, curves: Vec<hold::Curve> }
 
     fn bench(cell: &CellSpec, tag: &str) -> Bench {
+        bench_of(&[*cell], tag)
+    }
+
+    // The same with the holding results of several outputs of one cell.
+    fn bench_of(outputs: &[CellSpec], tag: &str) -> Bench {
+        let cell = &outputs[0];
         let kit = crate::kit::Kit::open(crate::kit::KIT).expect("kit");
         let preset = Preset::by_name("hot-slow").unwrap();
         let dir = std::env::temp_dir().join(format!("ovnix-verify-{}-{}", tag, std::process::id()));
@@ -849,7 +922,7 @@ mod tests {
 
         // Holding results
         let runner = Runner::new(&build.join("runs"), Models::Kit { kit: kit.clone(), preset });
-        let (rows, curves) = hold::measure(&runner, &preset, &[*cell], "hold", &|_| {}).unwrap();
+        let (rows, curves) = hold::measure(&runner, &preset, outputs, "hold", &|_| {}).unwrap();
         hold::write_holding(&hold::holding_path(&build, preset.name), &rows).unwrap();
         hold::write_curves(&hold::curves_path(&build, preset.name), &curves).unwrap();
 
@@ -950,8 +1023,8 @@ mod tests {
         let nand3 = CellSpec::by_name("sg13g2_nand3_1").unwrap();
         let Bench { dir, build, signoff, rows, curves } = bench(&nand3, "halving");
         let text = std::fs::read_to_string(&signoff.netlist).unwrap();
-        let ports = crate::kit::find_subckt(&text, nand3.name, &signoff.netlist).unwrap().unwrap().ports;
-        let states = nand3.states(&ports).unwrap();
+        let subckt = crate::kit::find_subckt(&text, nand3.name, &signoff.netlist).unwrap().unwrap();
+        let states = nand3.states(&subckt.ports).unwrap();
         let held = match_rows(&nand3, &states, &rows, &curves, &hold::holding_path(&build, "hot-slow")).unwrap();
         let models = Models::Signoff { header: signoff.header.clone(), netlist: signoff.netlist.clone() };
         let runner = Runner::new(&dir.join("runs"), models.clone());
@@ -963,7 +1036,7 @@ mod tests {
         for glitch in &glitches {
             let mut peaks = Vec::new();
             for (job, share) in [("rule", STEP_SHARE), ("half", STEP_SHARE / 2.0)] {
-                let (deck, columns) = glitch_deck(&nand3, &ports, &held, glitch, &models, signoff.vdd, share).unwrap();
+                let (deck, columns) = glitch_deck(&nand3, &subckt, &held, glitch, &models, signoff.vdd, share).unwrap();
                 runner.run(job, glitch.name, &deck, &|_| {}).unwrap();
                 let waves = Table::read(&runner.folder(job).join(waves_data(glitch))).unwrap();
                 let mut found = Vec::new();
@@ -983,6 +1056,146 @@ mod tests {
         }
         println!("playback.sp in verify hold: worst move {:.4} of 0.5 % or 0.5 mV", worst);
         assert!(worst < 1.0, "{worst}");
+        let _ = std::fs::remove_dir_all(&dir);
+    }
+
+    // ------------------------------------------------------------ Sequential, tie and two-output cells
+
+    // The flip-flop of the routed design in both stored values, with the
+    // kit netlist standing in for sign-off's. It is outside the written
+    // Liberty, so holding.csv is compared alone.
+    #[test]
+    fn flip_flop_in_both_stored_values() {
+        let dff = CellSpec::by_name("sg13g2_dfrbpq_1").unwrap();
+        let Bench { dir, build, signoff, .. } = bench(&dff, "dfrbpq");
+        let report = evaluate(&build, &signoff, &dff, Some(&empty_library(&dir))).unwrap();
+        let text = report.text().unwrap();
+        assert_eq!((report.playback.len(), report.resistance.len()), (2 * GLITCHES.len(), 8), "{text}");
+        assert!(report.playback_ratio().unwrap() < 1.0, "{text}");
+        assert!(report.resistance_ratio().unwrap() < 1.0, "{text}");
+        assert!(!report.liberty && text.contains("does not hold sg13g2_dfrbpq_1"), "{text}");
+        for (stored, level) in [("IQ=0", "low"), ("IQ=1", "high")] {
+            let lines: Vec<&str> = text.lines().filter(|l| l.contains(&format!("RESET_B=1 {stored} {level}"))).collect();
+            assert_eq!(lines.len(), GLITCHES.len() + DELTAS.len(), "{stored}: {text}");
+        }
+        let _ = std::fs::remove_dir_all(&dir);
+    }
+
+    // Both stored values of the flip-flop: held entries, decks and runner.
+    fn flip_flop_decks(tag: &str) -> (PathBuf, CellSpec, Subckt, Vec<Held>, Models, Runner, f64) {
+        let dff = CellSpec::by_name("sg13g2_dfrbpq_1").unwrap();
+        let Bench { dir, build, signoff, rows, curves } = bench(&dff, tag);
+        let text = std::fs::read_to_string(&signoff.netlist).unwrap();
+        let subckt = crate::kit::find_subckt(&text, dff.name, &signoff.netlist).unwrap().unwrap();
+        let states = dff.states(&subckt.ports).unwrap();
+        let held = match_rows(&dff, &states, &rows, &curves, &hold::holding_path(&build, "hot-slow")).unwrap();
+        assert_eq!((held[0].state.label().as_str(), held[1].state.label().as_str()),
+                   ("CLK=0 D=0 RESET_B=1 IQ=0", "CLK=0 D=0 RESET_B=1 IQ=1"));
+        let models = Models::Signoff { header: signoff.header.clone(), netlist: signoff.netlist.clone() };
+        let runner = Runner::new(&dir.join("runs"), models.clone());
+        (dir, dff, subckt, held, models, runner, signoff.vdd)
+    }
+
+    // The deck with the copies of state IQ=1 given the nodesets of IQ=0.
+    fn other_value(deck: &str, dff: &CellSpec, subckt: &Subckt, held: &[Held], copies: &[(&str, Option<&str>)], vdd: f64) -> String {
+        let mut out = deck.to_string();
+        for (instance, node) in copies {
+            let right = hold::nodesets(subckt, dff, &held[1].state, instance, *node, vdd);
+            let wrong = hold::nodesets(subckt, dff, &held[0].state, instance, *node, vdd);
+            assert!(out.contains(&right) && right != wrong, "{instance}: {right}");
+            out = out.replace(&right, &wrong);
+        }
+        out
+    }
+
+    // A copy forced into the other stored value by the nodesets of the
+    // other state fails the bench with its message: the unforced copy of
+    // the fresh deck, its forced copies, and the transistor copy of a glitch.
+    #[test]
+    fn copy_in_the_other_stored_value_fails() {
+        let (dir, dff, subckt, held, models, runner, vdd) = flip_flop_decks("dfrbpq-other");
+        let fresh = fresh_deck(&dff, &subckt, &held, &models, vdd).unwrap();
+
+        // Unedited deck
+        let records = runner.run("right", "fresh", &fresh, &|_| {}).unwrap();
+        assert_eq!(fresh_results(&records, &dff, &held, vdd).unwrap().len(), 2);
+
+        // Unforced copy
+        let deck = other_value(&fresh, &dff, &subckt, &held, &[("Xu1", Some("u1"))], vdd);
+        let records = runner.run("unforced", "fresh", &deck, &|_| {}).unwrap();
+        let e = fresh_results(&records, &dff, &held, vdd).unwrap_err();
+        assert!(e.contains("holds the output at") && e.contains("other stored value, IQ=0"), "{e}");
+
+        // Forced copies
+        let forced: Vec<String> = (0..DELTAS.len()).map(|j| format!("Xr1_{j}")).collect();
+        let copies: Vec<(&str, Option<&str>)> = forced.iter().map(|x| (x.as_str(), None)).collect();
+        let deck = other_value(&fresh, &dff, &subckt, &held, &copies, vdd);
+        let records = runner.run("forced", "fresh", &deck, &|_| {}).unwrap();
+        let e = fresh_results(&records, &dff, &held, vdd).unwrap_err();
+        assert!(e.contains("does not pull toward the high rail") && e.contains("other stored value, IQ=0"), "{e}");
+
+        // Transistor copy of a glitch
+        let glitch = &GLITCHES[0];
+        let (deck, columns) = glitch_deck(&dff, &subckt, &held, glitch, &models, vdd, STEP_SHARE).unwrap();
+        runner.run("glitch", glitch.name, &deck, &|_| {}).unwrap();
+        let data = runner.folder("glitch").join(waves_data(glitch));
+        assert_eq!(glitch_figures(&dff, &held, &columns, glitch, &data, vdd).unwrap().len(), 2);
+        let deck = other_value(&deck, &dff, &subckt, &held, &[("Xt1", Some("t1"))], vdd);
+        runner.run("glitch", glitch.name, &deck, &|_| {}).unwrap();
+        let e = glitch_figures(&dff, &held, &columns, glitch, &data, vdd).unwrap_err();
+        assert!(e.contains("the transistor copy starts at") && e.contains("other stored value, IQ=0"), "{e}");
+        let _ = std::fs::remove_dir_all(&dir);
+    }
+
+    // A tie cell: one state, no inputs, outside the written Liberty.
+    #[test]
+    fn tie_cell_one_state() {
+        let tie = CellSpec::by_name("sg13g2_tiehi").unwrap();
+        let Bench { dir, build, signoff, rows, .. } = bench(&tie, "tiehi");
+        assert_eq!(rows.len(), 1);
+        assert_eq!((rows[0].state.as_str(), rows[0].level), ("", Level::High));
+        let report = evaluate(&build, &signoff, &tie, Some(&empty_library(&dir))).unwrap();
+        let text = report.text().unwrap();
+        assert_eq!((report.playback.len(), report.resistance.len()), (GLITCHES.len(), DELTAS.len()), "{text}");
+        assert!(report.playback_ratio().unwrap() < 1.0, "{text}");
+        assert!(report.resistance_ratio().unwrap() < 1.0, "{text}");
+        assert!(!report.liberty && text.contains("does not hold sg13g2_tiehi"), "{text}");
+        let _ = std::fs::remove_dir_all(&dir);
+    }
+
+    // A bench judges one output: CELL for a cell of one output, CELL:PIN
+    // for either output of a cell of two.
+    #[test]
+    fn two_output_cell_named_by_pin() {
+        assert_eq!(cell_of("sg13g2_nand3_1").unwrap().output, "Y");
+        assert_eq!(cell_of("sg13g2_nand3_1:Y").unwrap().output, "Y");
+        assert_eq!(cell_of("sg13g2_dfrbp_1:Q_N").unwrap().function, "IQN");
+        let e = cell_of("sg13g2_dfrbp_1").unwrap_err();
+        assert!(e.contains("Q and Q_N") && e.contains("CELL:PIN"), "{e}");
+        for bad in ["sg13g2_dfrbp_1:X", "sg13g2_dfrbp_1:", ":Q", "sg13g2_nand3_1:Q", "sg13g2_nocell_1:Q"] {
+            assert!(cell_of(bad).is_err(), "{bad}");
+        }
+    }
+
+    // Each output of sg13g2_dfrbp_1 from holding results of both outputs:
+    // the rows of the other output are set aside, and the levels are the
+    // inverse of each other.
+    #[test]
+    fn two_output_cell_bench_for_each_output() {
+        let q  = cell_of("sg13g2_dfrbp_1:Q").unwrap();
+        let qn = cell_of("sg13g2_dfrbp_1:Q_N").unwrap();
+        let Bench { dir, build, signoff, rows, .. } = bench_of(&[q, qn], "dfrbp");
+        assert_eq!(rows.len(), 4);
+        let library = empty_library(&dir);
+        for (cell, low) in [(q, "IQ=0 low"), (qn, "IQ=1 low")] {
+            let report = evaluate(&build, &signoff, &cell, Some(&library)).unwrap();
+            let text = report.text().unwrap();
+            assert_eq!(report.playback.len(), 2 * GLITCHES.len(), "{text}");
+            assert!(report.playback.iter().all(|f| f.text.contains(&format!(" {:<6} ", cell.output))), "{text}");
+            assert!(report.playback.iter().filter(|f| f.text.contains(low)).count() == GLITCHES.len(), "{text}");
+            assert!(report.playback_ratio().unwrap() < 1.0, "{text}");
+            assert!(report.resistance_ratio().unwrap() < 1.0, "{text}");
+        }
         let _ = std::fs::remove_dir_all(&dir);
     }
 
