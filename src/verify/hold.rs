@@ -415,12 +415,17 @@ fn glitch_deck(cell: &CellSpec, subckt: &Subckt, held: &[Held], glitch: &Glitch,
 
 fn waves_data(glitch: &Glitch) -> String { format!("playback-{}.data", glitch.name) }
 
-// What a copy at the wrong level means: for a sequential state, that it
-// settled in the other stored value.
-fn wrong_level(state: &State) -> String {
+fn other_level(level: Level) -> Level {
+    match level { Level::Low => Level::High, Level::High => Level::Low, Level::Open => Level::Open }
+}
+
+// A sequential copy found at the other driven level settled in the other
+// stored value, and the message says so.
+fn wrong_level(state: &State, found: Option<Level>) -> String {
     match &state.stored {
-        Some((variable, value)) => format!(": the copy settled in the other stored value, {}={}", variable, !*value as u8),
-        None => String::new(),
+        Some((variable, value)) if found == Some(other_level(Level::of_state(state))) =>
+            format!(": the copy settled in the other stored value, {}={}", variable, !*value as u8),
+        _ => String::new(),
     }
 }
 
@@ -436,7 +441,7 @@ fn fresh_results(records: &Records, cell: &CellSpec, held: &[Held], vdd: f64) ->
         let v = hold::indexed(records, "level", &k.to_string(), &["v"])?[0];
         if hold::level_of(v, vdd) != Some(level) {
             return Err(format!("{} {} state {}: sign-off's netlist holds the output at {:.4} V, the function gives {}{}",
-                cell.name, cell.output, label, v, level, wrong_level(&entry.state)));
+                cell.name, cell.output, label, v, level, wrong_level(&entry.state, hold::level_of(v, vdd))));
         }
 
         // Forced currents
@@ -446,8 +451,9 @@ fn fresh_results(records: &Records, cell: &CellSpec, held: &[Held], vdd: f64) ->
             let i = hold::indexed(records, "force", &format!("{k}_{j}"), &["i"])?[0];
             let pull = units::ma_from_a(sign * i);
             if !(pull > 0.0) {
+                let pulls_to = if pull < 0.0 { Some(other_level(level)) } else { None };
                 return Err(format!("{} {} state {}: current {} mA at d={} does not pull toward the {} rail{}",
-                    cell.name, cell.output, label, units::ma_from_a(i), share, level, wrong_level(&entry.state)));
+                    cell.name, cell.output, label, units::ma_from_a(i), share, level, wrong_level(&entry.state, pulls_to)));
             }
             r_kohm[j] = share * vdd / pull;
         }
@@ -471,7 +477,7 @@ fn glitch_figures(cell: &CellSpec, held: &[Held], columns: &[Columns], glitch: &
         let start = *netlist.first().ok_or_else(|| format!("{}: {} holds no point", data.display(), pair.netlist))?;
         if hold::level_of(start, vdd) != Some(level) {
             return Err(format!("{}: {} {} state {}: the transistor copy starts at {:.4} V, the function gives {}{}",
-                data.display(), cell.name, cell.output, entry.row.state, start, level, wrong_level(&entry.state)));
+                data.display(), cell.name, cell.output, entry.row.state, start, level, wrong_level(&entry.state, hold::level_of(start, vdd))));
         }
 
         // Peaks
@@ -1106,6 +1112,21 @@ mod tests {
             out = out.replace(&right, &wrong);
         }
         out
+    }
+
+    // The stored-value message only where a sequential copy sits at the
+    // other driven level.
+    #[test]
+    fn other_stored_value_named_at_the_other_level_only() {
+        let dff = CellSpec::by_name("sg13g2_dfrbpq_1").unwrap();
+        let ports: Vec<String> = ["Q", "CLK", "D", "RESET_B", "VDD", "VSS"].iter().map(|s| s.to_string()).collect();
+        let states = dff.states(&ports).unwrap();
+        assert_eq!(wrong_level(&states[1], Some(Level::Low)), ": the copy settled in the other stored value, IQ=0");
+        assert_eq!(wrong_level(&states[0], Some(Level::High)), ": the copy settled in the other stored value, IQ=1");
+        assert_eq!(wrong_level(&states[1], None), "");
+        assert_eq!(wrong_level(&states[1], Some(Level::High)), "");
+        let (_, nand3) = nand3();
+        assert_eq!(wrong_level(&nand3[7], Some(Level::High)), "");
     }
 
     // A copy forced into the other stored value by the nodesets of the

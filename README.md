@@ -19,7 +19,7 @@ This release builds the first part of the design.
 | `ovnix check` | the rebuilt glitch tables of the CI sample against the committed ones, and a sign-off bench for every committed table |
 | `ovnix solve` | integrates a linear deck by its own backward-Euler solver, runs the same deck in ngspice, and compares the peaks of every printed node |
 | `ovnix coverage` | writes the coverage datasheet `doc/coverage.md` from sign-off's report and the `verify` output it holds |
-| `ovnix verify hold` | plays the holding model back in ngspice against the netlist that sign-off supplies, and compares every published holding resistance with a fresh run |
+| `ovnix verify hold` | plays the holding model of one output back in ngspice against the netlist that sign-off supplies, and compares every published holding resistance with a fresh run. A cell of two outputs takes `--cell CELL:PIN` and a bench for each output. Each copy of a sequential state starts at its stored value and must hold the level of its state |
 | `ovnix verify solve` | runs `solve` on every deck of `tests/cases/decks/` and prints the worst peak difference over its allowance |
 | `ovnix verify glitch` | runs bus3 and the OpenRCX fixture at transistor level with the kit's cells as drivers, and lists every node whose peak exceeds the Devgan bound |
 | `ovnix verify predict` | runs the unseen points of a cell's committed glitch tables on the netlist that sign-off supplies, with the moment estimates and the Devgan bound beside |
