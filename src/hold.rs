@@ -242,7 +242,8 @@ pub struct Held {
 // doubled or unknown row, and an open row on a driven state or the reverse,
 // stop the check. A row at the other driven level is kept for its figure.
 pub fn match_rows(cell: &CellSpec, states: &[State], rows: &[HoldRow], curves: &[Curve], source: &Path) -> Result<Vec<Held>, String> {
-    let mine: Vec<&HoldRow> = rows.iter().filter(|r| r.cell == cell.name).collect();
+    let ours = |r: &&HoldRow| r.cell == cell.name && !cell.others.contains(&r.output.as_str());
+    let mine: Vec<&HoldRow> = rows.iter().filter(ours).collect();
     if mine.is_empty() {
         return Err(format!("{}: no rows for {}", source.display(), cell.name));
     }
@@ -1176,5 +1177,25 @@ mod tests {
         assert!(read_not_held(&not_held_path(&build, "hot-slow")).is_err());
         assert!(read_not_held(&build.join("none.csv")).is_err());
         let _ = std::fs::remove_dir_all(&build);
+    }
+
+    // The rows of a two-output cell's other output are not this output's,
+    // and a row of an output the cell does not have is refused.
+    #[test]
+    fn rows_of_the_other_output_set_aside() {
+        let q = CellSpec::by_pin("sg13g2_dfrbp_1", "Q").unwrap();
+        let ports = crate::kit::Kit::open(crate::kit::KIT).unwrap().cell(q.name).unwrap().ports;
+        let states = q.states(&ports).unwrap();
+        let row_of = |output: &str, state: &State, level: Level| HoldRow {
+            preset: "hot-slow".into(), cell: q.name.into(), output: output.into(), state: state.label(), level,
+            r_kohm: Some([1.5, 1.7, 2.2, 3.0]), cout_ff: 1.8 };
+        let mut rows = vec![row_of("Q", &states[0], Level::Low), row_of("Q", &states[1], Level::High),
+                            row_of("Q_N", &states[0], Level::High), row_of("Q_N", &states[1], Level::Low)];
+        let curves: Vec<Curve> = rows.iter().map(|r| Curve { preset: r.preset.clone(), cell: r.cell.clone(), output: r.output.clone(),
+            state: r.state.clone(), level: r.level, points: vec![(0.0, 0.0), (0.1, 0.05)] }).collect();
+        let held = match_rows(&q, &states, &rows, &curves, Path::new("h.csv")).unwrap();
+        assert!(held.iter().all(|h| h.row.output == "Q") && held.len() == 2);
+        rows.push(row_of("QX", &states[0], Level::Low));
+        assert!(match_rows(&q, &states, &rows, &curves, Path::new("h.csv")).unwrap_err().contains("QX"));
     }
 }

@@ -7,7 +7,7 @@ use std::path::{Path, PathBuf};
 use rayon::prelude::*;
 
 use crate::cells::{eval, label_values, CellSpec, State};
-use crate::hold::{self, match_rows, Curve, Held, HoldRow, Level, DELTAS, LEVEL_SHARE};
+use crate::hold::{self, match_rows, Curve, Held, Level, DELTAS, LEVEL_SHARE};
 use crate::kit::Subckt;
 use crate::liberty::parse_liberty;
 use crate::preset::Preset;
@@ -579,11 +579,6 @@ pub fn evaluate_with(build: &Path, signoff: &Signoff, cell: &CellSpec, library: 
     }
     let curves = hold::read_curves(&hold::curves_path(build, preset.name))?;
 
-    // hold::match_rows takes every row of the cell for this output, so the
-    // rows of its other output are set aside first.
-    let other = |name: &str, output: &str| name == cell.name && cell.others.contains(&output);
-    let rows: Vec<HoldRow> = rows.into_iter().filter(|r| !other(&r.cell, &r.output)).collect();
-    let curves: Vec<Curve> = curves.into_iter().filter(|c| !other(&c.cell, &c.output)).collect();
     let held = match_rows(cell, &states, &rows, &curves, &holding)?;
 
     // Written Liberty, as the tools read it
@@ -659,6 +654,7 @@ mod tests {
     use super::*;
     use std::collections::BTreeMap;
     use crate::cells::State;
+    use crate::hold::HoldRow;
 
     fn nand3() -> (CellSpec, Vec<State>) {
         let cell = CellSpec::by_name("sg13g2_nand3_1").unwrap();
