@@ -98,8 +98,18 @@ impl Kit {
 
 // ---------------------------------------------------------------- Netlists
 
+// The subcircuit of a cell, its continuation lines (+) joined to the
+// statement they continue, so that every device and the port list stand on
+// one line each.
 pub fn find_subckt(text: &str, name: &str, source: &Path) -> Result<Option<Subckt>, String> {
-    let mut lines = text.lines().enumerate();
+    let mut statements: Vec<(usize, String)> = Vec::new();
+    for (n, line) in text.lines().enumerate() {
+        match (line.trim_start().strip_prefix('+'), statements.last_mut()) {
+            (Some(rest), Some((_, last))) => { last.push(' '); last.push_str(rest.trim()); }
+            _ => statements.push((n, line.to_string())),
+        }
+    }
+    let mut lines = statements.into_iter();
     while let Some((n, line)) = lines.next() {
         let fields: Vec<&str> = line.split_whitespace().collect();
         if fields.len() < 2 || !fields[0].eq_ignore_ascii_case(".subckt") || fields[1] != name {
@@ -112,8 +122,9 @@ pub fn find_subckt(text: &str, name: &str, source: &Path) -> Result<Option<Subck
         loop {
             match lines.next() {
                 Some((_, l)) => {
-                    body.push(l.to_string());
-                    if l.trim_start().to_ascii_lowercase().starts_with(".ends") { break; }
+                    let end = l.trim_start().to_ascii_lowercase().starts_with(".ends");
+                    body.push(l);
+                    if end { break; }
                 }
                 None => return Err(format!("{}:{}: subckt {} has no .ends", source.display(), n + 1, name)),
             }
@@ -155,6 +166,12 @@ mod tests {
         assert!(s.text.contains("XN0"));
         assert!(find_subckt(text, "nand", Path::new("t.sp")).unwrap().is_none());
         assert!(find_subckt(".subckt inv Y\nXN0\n", "inv", Path::new("t.sp")).is_err());
+
+        // Continuation lines join their statement
+        let split = "* x\n.subckt inv Y A\n+ VDD VSS\nXN0 Y A VSS VSS\n+ nmos w=1u\n.ends\n";
+        let s = find_subckt(split, "inv", Path::new("t.sp")).unwrap().unwrap();
+        assert_eq!(s.ports, vec!["Y", "A", "VDD", "VSS"]);
+        assert!(s.text.contains("XN0 Y A VSS VSS nmos w=1u"), "{}", s.text);
     }
 
     #[test]
