@@ -117,7 +117,7 @@ fn unit_factor(kind: &str, scale: f64, unit: &str) -> Result<f64, String> {
         ("R", "OHM")  => 1e-3, ("R", "KOHM") => 1.0,
         ("C", "PF")   => 1e3,  ("C", "FF")   => 1.0,
         ("T", "NS")   => 1e3,  ("T", "PS")   => 1.0,
-        ("L", "HENRY") | ("L", "MH") | ("L", "UH") => return Ok(scale),
+        ("L", "HENRY") | ("L", "MH") | ("L", "UH") => 1.0,
         _ => return Err(format!("unit {} is not a SPEF {} unit", unit, kind)),
     };
     if !scale.is_finite() {
@@ -164,13 +164,13 @@ fn end(i: &str) -> IResult<&str, ()> {
 
 // Attributes after a port or connection: *C x y, *L cap, *S r f, *D cell.
 #[derive(Debug, Clone, PartialEq)]
-enum Attr { Coordinates, Load(f64), Slews, Driver(String) }
+enum Attr { Coordinates(f64, f64), Load(f64), Slews(f64, f64), Driver(String) }
 
 fn attr(i: &str) -> IResult<&str, Attr> {
     alt((
-        map((keyword("*C"), number, number), |_| Attr::Coordinates),
+        map((keyword("*C"), number, number), |(_, x, y)| Attr::Coordinates(x, y)),
         map(preceded(keyword("*L"), number), Attr::Load),
-        map((keyword("*S"), number, number), |_| Attr::Slews),
+        map((keyword("*S"), number, number), |(_, r, f)| Attr::Slews(r, f)),
         map(preceded(keyword("*D"), name), |s| Attr::Driver(s.to_string())),
     )).parse(i)
 }
@@ -349,7 +349,10 @@ impl Reader {
                             match a {
                                 Attr::Load(v) => conn.load_ff = Some(positive("*L load", v)? * ff),
                                 Attr::Driver(c) => conn.cell = Some(c),
-                                Attr::Coordinates | Attr::Slews => {}
+                                Attr::Coordinates(a, b) | Attr::Slews(a, b) if !(a.is_finite() && b.is_finite()) => {
+                                    return Err(format!("*C or *S value {} {} is not a finite number", a, b));
+                                }
+                                Attr::Coordinates(..) | Attr::Slews(..) => {}
                             }
                         }
                         if kind == ConnKind::Pin && !conn.node.contains(self.delimiter) {
@@ -553,6 +556,10 @@ in1 I
             ("2 *1:1 *3:1 0.0015", "2 *1:1 *9:1 0.0015"),
             ("1 *2:Y *1:1 25.5", "1 *2:Y *1:1 -25.5"),
             ("*R_UNIT 1 OHM", "*R_UNIT OHM"),
+            ("*L_UNIT 1 HENRY", "*L_UNIT nan HENRY"),
+            ("*L_UNIT 1 HENRY", "*L_UNIT 0 HENRY"),
+            ("*I *2:Y O *C 1.0 2.0", "*I *2:Y O *C nan 2.0"),
+            ("*I r7:A I *L 0.0031", "*I r7:A I *S 1 inf *L 0.0031"),
         ] {
             let text = SMALL.replacen(bad, line, 1);
             let e = parse_spef(&text, "g.spef").unwrap_err();
