@@ -1018,3 +1018,92 @@ the figures.
        ``tests/cases/predict/validate.csv``: all 114 tables within their
        allowance, worst 0.882 on sg13g2_ebufn_2 A=1 TE_B=0 at hot-slow at
        (Cc 2.21 fF, S 20.7 ps, Cg 2.94 fF).
+
+11. Review of the routed-design repair
+=====================================
+
+The repair makes ``glitch`` reach a routed design: holding models of every
+kit cell, pin capacitance of every kit input pin, input-port drivers, the
+design-wide mode, and ``verify hold`` benches for the new kinds of output.
+Section 11.1 keeps the findings made while building it, with the runs of
+2026-12-21 named in each row. Section 11.2 keeps the findings of a fresh
+reviewer who read the change in three passes.
+
+11.1 Findings while building
+----------------------------
+
+The findings below are in the order they were met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Every input vector of every kit cell, sequential ones with each
+       stored value, made 764 states and 34,600 transistors at one
+       preset. sg13g2_sdfbbp_1 alone did not finish in 120 s, and one
+       circuit of the whole kit did not reach its operating point in
+       20 minutes.
+     - High
+     - A sequential output is held at one input vector, clock quiet,
+       clear and preset inactive and data low, in each stored value. The
+       unforced copy of each state is gone: the forced copy must draw
+       less than 0.1 µA at its rail. One session a preset loads circuits
+       of about 600 transistors one after another. The kit then holds
+       498 states in 12,408 transistors, 45.8 s at hot-slow and 47.6 s
+       for three presets on 3 cores.
+     - ``make hold``, and the budget in ``doc/budget.md`` section 2.
+   * - 2
+     - A starting guess found by searching rail paths backward from the
+       output set the inner clocks of sg13g2_dfrbpq_1 as a path needed
+       them, clkpos high at CLK = 0, and the latch settled in the other
+       value: Q held low read 1.080 V.
+     - High
+     - A switch-level forward pass first sets every net that the tied
+       inputs decide (clkneg high, clkpos low), and the backward walk
+       from the output works on top of it. Its nets are ``.nodeset``
+       values only, and the DC result is checked.
+     - Tests ``hold::tests::storage_nets_of_the_flip_flop`` and
+       ``hold::tests::flip_flop_held_in_both_stored_values``, which also
+       starts a copy in the wrong stored value and sees it refused.
+   * - 3
+     - Without starting values on its combinational neighbours, the
+       operating point of the ``.ac`` point of sg13g2_dfrbp_1 Q held low
+       settled in the other stored value, while the DC sweep held: Cout
+       read 2.170 fF against 1.785 fF, and Q_N 6.715 fF against
+       1.950 fF. Nothing checked the ``.ac`` operating point.
+     - High
+     - Every cell copy gets ``.nodeset`` values of its decided nets, and
+       the ``.ac`` point's conductance must lie within a factor of 2 of
+       the DC curve's first slope. On the flipped copy it read 0.029 mS
+       against 0.653 mS.
+     - Test ``hold::tests::ac_conductance_just_past_each_limit``, and the
+       session run without the neighbours' values, which the check
+       stopped.
+   * - 4
+     - ``match_rows`` refused the rows of the other output of a
+       two-output cell, so ``verify hold`` and ``predict`` failed on
+       sg13g2_dfrbp_1 (found by the helper that built the benches).
+     - Medium
+     - Rows of the cell's other outputs are set aside, and a row of an
+       output the cell does not have is refused.
+     - Test ``hold::tests::rows_of_the_other_output_set_aside``.
+   * - 5
+     - The netlist readers took one line a statement, so a netlist with
+       ``+`` continuation lines would lose ports and devices, and with
+       them the starting values of a stored value.
+     - Low
+     - Continuation lines are joined to their statement when a
+       subcircuit is read.
+     - Test ``kit::tests::subckt_found_with_ports``.
+   * - 6
+     - The SPEF reader accepted ``nan`` in ``*C`` coordinates and ``*S``
+       slews, which it does not use, and any ``*L_UNIT`` scale.
+     - Low
+     - Both are refused with their file and line.
+     - Test ``spef::tests::garbled_lines_fail_with_place``.
