@@ -1,9 +1,9 @@
 * ----------------------------------------------------------------------------
 * char_pincap.sp    Input pin capacitance as charge over swing
 * ----------------------------------------------------------------------------
-* Rendered by ovnix char. Every input has its own instance, ramp source and
-* small load. The source current is integrated over the rising and the
-* falling ramp.
+* Rendered by ovnix char and ovnix pincap. Every input has its own instance
+* and ramp source, and every output a small load. The source current is
+* integrated over the rising and the falling ramp.
 
 {{models}}
 Vdd vdd 0 {{vdd}}

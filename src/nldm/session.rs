@@ -202,11 +202,67 @@ impl Stimulus {
 
     // ------------------------------------------------------------ Pin capacitance
 
-    // Every input rises, settles and falls. The source current is integrated
-    // over each ramp, so the charge is what the input takes while it swings.
-    fn pincap_times(&self) -> [f64; 5] {
+    // The cell as a pin capacitance session wires it: its output and any
+    // other output each loaded.
+    pub fn pincap_cell(&self) -> PincapCell<'_> {
+        let mut outputs = vec![self.cell.output];
+        outputs.extend(self.cell.others.iter().copied());
+        PincapCell { name: self.cell.name, ports: &self.ports, outputs, vdd: self.vdd,
+                     thresholds: &self.thresholds, r_stop_kohm: self.r_stop_kohm }
+    }
+
+    // One probe a pin, at the first side state of its arc.
+    fn pincap_probes(&self, arcs: &[Arc]) -> Result<Vec<PinProbe>, String> {
+        arcs.iter().map(|arc| {
+            let side = arc.sides.first().ok_or_else(|| format!("{}: pin {} has no side state", self.cell.name, arc.pin))?;
+            Ok(PinProbe { pin: arc.pin.clone(), side: side.clone(), guesses: Vec::new() })
+        }).collect()
+    }
+
+    // Rise and fall capacitance in fF of each arc's pin, in arc order.
+    pub fn run_pincap(&self, runner: &Runner, job: &str, arcs: &[Arc], progress: &(dyn Fn(&str) + Sync))
+                      -> Result<Vec<(String, f64, f64)>, String> {
+        let header = runner.models.header(&[self.cell.name])?;
+        self.pincap_cell().run(runner, job, &header, &self.pincap_probes(arcs)?, progress)
+    }
+}
+
+// ---------------------------------------------------------------- Pin capacitance
+
+// One input of a pin capacitance session: the pin that swings, the other
+// inputs tied to the rails, and inner nets with a starting level for the
+// operating point of a cell with storage.
+#[derive(Debug, Clone, PartialEq)]
+pub struct PinProbe {
+    pub pin:     String,
+    pub side:    Vec<(String, bool)>,
+    pub guesses: Vec<(String, bool)>,
+}
+
+// A cell at a preset as a pin capacitance session wires it. Every output
+// has a node of its own with the small load. A cell without an output has
+// no load and nothing to settle but its inputs.
+#[derive(Debug, Clone)]
+pub struct PincapCell<'a> {
+    pub name:        &'a str,
+    pub ports:       &'a [String],
+    pub outputs:     Vec<&'a str>,
+    pub vdd:         f64,
+    pub thresholds:  &'a Thresholds,
+    // Held high, held low, the largest over the outputs
+    pub r_stop_kohm: [f64; 2],
+}
+
+impl PincapCell<'_> {
+    // Every input rises, settles and falls. The source current is
+    // integrated over each ramp, so the charge is what the input takes
+    // while it swings. The settling time is the stop rule of an arc with
+    // no ramp at the small load.
+    fn times(&self) -> [f64; 5] {
         let ramp = PINCAP_SLEW_PS / self.thresholds.slew_span_rise().min(self.thresholds.slew_span_fall());
-        let settle = Edge::BOTH.iter().map(|edge| self.stop_ps(0.0, PINCAP_LOAD_FF, *edge)).fold(0.0, f64::max) - START_PS;
+        let settle = self.r_stop_kohm.iter()
+            .map(|r| STOP_RC_FACTOR * r * (PINCAP_LOAD_FF + STOP_CELL_CAP_FF) + STOP_EXTRA_PS)
+            .fold(0.0, f64::max);
         let t0 = START_PS;
         let t1 = t0 + ramp;
         let t2 = t1 + settle;
@@ -214,22 +270,60 @@ impl Stimulus {
         [t0, t1, t2, t3, t3 + settle]
     }
 
-    pub fn pincap_deck(&self, header: &str, arcs: &[Arc]) -> Result<String, String> {
-        let [t0, t1, t2, t3, stop] = self.pincap_times();
+    // Node of an output of copy k: the first output's is qK, another's qK_PIN.
+    fn output_node(&self, k: usize, output: &str) -> String {
+        if output == self.outputs[0] { format!("q{}", k) } else { format!("q{}_{}", k, output) }
+    }
+
+    // Instance line of copy k: outputs on their nodes, the pin on its
+    // ramp, side inputs tied to the rails.
+    fn instance(&self, k: usize, probe: &PinProbe) -> Result<String, String> {
+        let mut nodes = Vec::new();
+        for port in self.ports {
+            let node = if port == &probe.pin { format!("p{}", k) }
+                else if self.outputs.contains(&port.as_str()) { self.output_node(k, port) }
+                else if port == "VDD" { "vdd".to_string() }
+                else if port == "VSS" { "0".to_string() }
+                else if let Some((_, high)) = probe.side.iter().find(|(name, _)| name == port) {
+                    if *high { "vdd".to_string() } else { "0".to_string() }
+                }
+                else { return Err(format!("{}: port {} has no connection in the deck", self.name, port)); };
+            nodes.push(node);
+        }
+        Ok(format!("Xp{} {} {}", k, nodes.join(" "), self.name))
+    }
+
+    // Lines of copy k with its pin on node pK: the instance, a load on
+    // every output, and the starting levels of its inner nets.
+    pub fn copy(&self, k: usize, probe: &PinProbe) -> Result<Vec<String>, String> {
+        let volts = |high: bool| spice_num(if high { self.vdd } else { 0.0 });
+        let mut lines = vec![self.instance(k, probe)?];
+        for output in &self.outputs {
+            let name = if *output == self.outputs[0] { format!("Cp{}", k) } else { format!("Cp{}_{}", k, output) };
+            lines.push(format!("{} {} 0 {}", name, self.output_node(k, output), spice_num(f_from_ff(PINCAP_LOAD_FF))));
+        }
+        if !probe.guesses.is_empty() {
+            let terms: Vec<String> = probe.guesses.iter()
+                .map(|(net, high)| format!("v(xp{}.{})={}", k, net.to_ascii_lowercase(), volts(*high))).collect();
+            lines.push(format!(".nodeset {}", terms.join(" ")));
+        }
+        Ok(lines)
+    }
+
+    pub fn deck(&self, header: &str, probes: &[PinProbe]) -> Result<String, String> {
+        let [t0, t1, t2, t3, stop] = self.times();
         let ramp = t1 - t0;
         let mut instances = Vec::new();
         let mut measures = Vec::new();
-        for (k, arc) in arcs.iter().enumerate() {
-            let side = arc.sides.first().ok_or_else(|| format!("{}: pin {} has no side state", self.cell.name, arc.pin))?;
+        for (k, probe) in probes.iter().enumerate() {
             let pwl = [(0.0, 0.0), (t0, 0.0), (t1, self.vdd), (t2, self.vdd), (t3, 0.0)].iter()
                 .map(|(time, volts)| format!("{} {}", spice_num(s_from_ps(*time)), spice_num(*volts)))
                 .collect::<Vec<_>>().join(" ");
             instances.push(format!("Vp{k} p{k} 0 pwl({pwl})"));
-            instances.push(self.instance(&format!("Xp{}", k), &format!("q{}", k), &arc.pin, &format!("p{}", k), side)?);
-            instances.push(format!("Cp{k} q{k} 0 {}", spice_num(f_from_ff(PINCAP_LOAD_FF))));
+            instances.extend(self.copy(k, probe)?);
             measures.push(format!("meas tran qrise{k} integ i(vp{k}) from={} to={}", spice_num(s_from_ps(t0)), spice_num(s_from_ps(t1))));
             measures.push(format!("meas tran qfall{k} integ i(vp{k}) from={} to={}", spice_num(s_from_ps(t2)), spice_num(s_from_ps(t3))));
-            measures.push(format!("echo \"OVX pincap k={k} pin={} q_rise=$&qrise{k} q_fall=$&qfall{k}\"", arc.pin));
+            measures.push(format!("echo \"OVX pincap k={k} pin={} q_rise=$&qrise{k} q_fall=$&qfall{k}\"", probe.pin));
         }
         let values = [
             ("models",    header.to_string()),
@@ -242,16 +336,16 @@ impl Stimulus {
         render(PINCAP_TEMPLATE, "char_pincap.sp", &values)
     }
 
-    // Rise and fall capacitance in fF of each arc's pin, in arc order.
-    pub fn pincap_values(&self, records: &Records, arcs: &[Arc]) -> Result<Vec<(String, f64, f64)>, String> {
+    // Rise and fall capacitance in fF of each probe's pin, in probe order.
+    pub fn values(&self, records: &Records, probes: &[PinProbe]) -> Result<Vec<(String, f64, f64)>, String> {
         let found: Vec<_> = records.all("pincap").collect();
-        if found.len() != arcs.len() {
-            return Err(format!("{}: {} pins reported, {} run", records.deck.display(), found.len(), arcs.len()));
+        if found.len() != probes.len() {
+            return Err(format!("{}: {} pins reported, {} run", records.deck.display(), found.len(), probes.len()));
         }
         let mut out = Vec::new();
-        for (arc, record) in arcs.iter().zip(found) {
-            if !record.fields.iter().any(|field| *field == format!("pin={}", arc.pin)) {
-                return Err(format!("{}: expected pin {} in '{}'", records.deck.display(), arc.pin, record.line));
+        for (probe, record) in probes.iter().zip(found) {
+            if !record.fields.iter().any(|field| *field == format!("pin={}", probe.pin)) {
+                return Err(format!("{}: expected pin {} in '{}'", records.deck.display(), probe.pin, record.line));
             }
             let charge = records.values(record, &["q_rise", "q_fall"])?;
             // The source delivers the rising charge, so its current is negative.
@@ -259,19 +353,18 @@ impl Stimulus {
             let fall = ff_from_f(charge[1] / self.vdd);
             if !(rise > 0.0 && fall > 0.0) {
                 return Err(format!("{}: pin {} capacitance is not positive (rise {} fF, fall {} fF)",
-                    records.deck.display(), arc.pin, rise, fall));
+                    records.deck.display(), probe.pin, rise, fall));
             }
-            out.push((arc.pin.clone(), rise, fall));
+            out.push((probe.pin.clone(), rise, fall));
         }
         Ok(out)
     }
 
-    pub fn run_pincap(&self, runner: &Runner, job: &str, arcs: &[Arc], progress: &(dyn Fn(&str) + Sync))
-                      -> Result<Vec<(String, f64, f64)>, String> {
-        let header = runner.models.header(&[self.cell.name])?;
-        let deck = self.pincap_deck(&header, arcs)?;
+    pub fn run(&self, runner: &Runner, job: &str, header: &str, probes: &[PinProbe], progress: &(dyn Fn(&str) + Sync))
+               -> Result<Vec<(String, f64, f64)>, String> {
+        let deck = self.deck(header, probes)?;
         let records = runner.run(job, "pincap", &deck, progress)?;
-        self.pincap_values(&records, arcs)
+        self.values(&records, probes)
     }
 }
 
