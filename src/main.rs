@@ -71,6 +71,15 @@ enum Command {
         #[arg(long, default_value = "sg13g2_nand3_1")]
         cells: String,
     },
+    /// Pin capacitance of every input pin of kit cells outside the library
+    Pincap {
+        /// Comma list of cells, or kit for every kit cell with an input outside the library
+        #[arg(long, default_value = cells::KIT_CELLS)]
+        cells: String,
+        /// Folder of committed files: every rebuilt value must lie within 0.5 % of its kit.pincap.csv
+        #[arg(long)]
+        against: Option<PathBuf>,
+    },
     /// Merge the committed Liberty fragments of a preset into one library
     Lib {
         /// Folder of committed fragments
@@ -240,6 +249,10 @@ fn run(cli: Cli) -> Result<(), String> {
         Command::Char { cells } => {
             let ctx = context(&cli)?;
             nldm::run(&ctx, &CellSpec::list(cells)?)
+        }
+        Command::Pincap { cells, against } => {
+            let ctx = context(&cli)?;
+            nldm::pincap::run(&ctx, cells, against.as_deref())
         }
         Command::Lib { fragments, fresh } => {
             let ctx = context(&cli)?;

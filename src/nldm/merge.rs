@@ -11,6 +11,7 @@ use crate::liberty::write::{GENERATOR_CHAR, GENERATOR_LIB};
 use crate::preset::Preset;
 use crate::context::Context;
 
+use super::pincap::{kit_cells, KitCell, KIT_FILE};
 use super::{library_name, PINCAP_HEADER};
 use crate::files::write_file;
 
@@ -19,6 +20,7 @@ pub fn lib_dir(build: &Path, preset: &str) -> PathBuf { build.join("lib").join(p
 // ---------------------------------------------------------------- Command
 
 pub fn run(ctx: &Context, fragments: &Path, fresh: Option<&Path>) -> Result<(), String> {
+    let (kit, _) = kit_cells(&ctx.kit)?;
     for preset in &ctx.presets {
         let dir = fragments.join(preset.name);
         let fresh_dir = fresh.map(|f| f.join(preset.name));
@@ -29,7 +31,7 @@ pub fn run(ctx: &Context, fragments: &Path, fresh: Option<&Path>) -> Result<(), 
         }
         let texts = read_all(&libs)?;
         let (merged, cells) = merge_fragments(preset, &texts)?;
-        let table = merge_pincaps(preset, &read_all(&pincaps)?, &cells)?;
+        let (table, pincap_cells, pins) = merge_pincaps(preset, &read_all(&pincaps)?, &cells, &kit)?;
 
         let out = lib_dir(&ctx.build, preset.name);
         let lib = out.join(format!("{}.lib", library_name(preset.name)));
@@ -38,6 +40,8 @@ pub fn run(ctx: &Context, fragments: &Path, fresh: Option<&Path>) -> Result<(), 
         println!("lib {}: {} cell(s) from {} fragment(s) in {}: {}", preset.name, cells.len(), libs.len(), dir.display(), cells.join(" "));
         println!("  written: {}", lib.display());
         println!("  written: {}", out.join("pincap.csv").display());
+        println!("  pin capacitance: {} of the kit's {} input pins, {} of its {} cells with an input",
+            pins, kit.iter().map(|c| c.inputs.len()).sum::<usize>(), pincap_cells, kit.len());
     }
     Ok(())
 }
@@ -267,32 +271,86 @@ pub fn merge_fragments(preset: &Preset, fragments: &[(String, String)]) -> Resul
 
 // ---------------------------------------------------------------- Pin capacitance
 
-pub fn merge_pincaps(preset: &Preset, files: &[(String, String)], cells: &[String]) -> Result<String, String> {
-    let mut rows: BTreeMap<String, Vec<String>> = BTreeMap::new();
+// One row of a pin capacitance file. State and bias stay text, as the key
+// of an open three-state output's row.
+#[derive(Debug, Clone, PartialEq)]
+pub struct PincapRow {
+    pub preset:  String,
+    pub cell:    String,
+    pub pin:     String,
+    pub state:   String,
+    pub bias:    String,
+    pub rise_ff: f64,
+    pub fall_ff: f64,
+    pub place:   String,
+    pub line:    String,
+}
+
+// Rows of a pin capacitance file. A first line of # names the file's
+// generator. The header, seven fields a row, a bias with its state and
+// finite positive capacitances are required.
+pub fn pincap_rows(source: &str, text: &str) -> Result<Vec<PincapRow>, String> {
+    let mut lines = text.lines().enumerate().peekable();
+    if lines.peek().is_some_and(|(_, l)| l.starts_with('#')) { lines.next(); }
+    match lines.next() {
+        Some((_, h)) if h.trim() == PINCAP_HEADER => {}
+        Some((n, _)) => return Err(format!("{}:{}: header is not '{}' (make models writes this form)", source, n + 1, PINCAP_HEADER)),
+        None => return Err(format!("{}:1: header is not '{}' (make models writes this form)", source, PINCAP_HEADER)),
+    }
+    let mut out = Vec::new();
+    for (n, line) in lines {
+        if line.trim().is_empty() { continue; }
+        let bad = |what: &str| format!("{}:{}: {}: {}", source, n + 1, what, line);
+        let f: Vec<&str> = line.trim().split(',').collect();
+        if f.len() != 7 { return Err(bad("expected 7 fields")); }
+        if f[3].is_empty() != f[4].is_empty() { return Err(bad("state and bias go together")); }
+        if !f[4].is_empty() {
+            f[4].parse::<f64>().ok().filter(|v| v.is_finite()).ok_or_else(|| bad("bias is not a number"))?;
+        }
+        let mut values = [0.0; 2];
+        for (k, x) in f[5..7].iter().enumerate() {
+            let v: f64 = x.parse().map_err(|_| bad("capacitance is not a number"))?;
+            if !(v.is_finite() && v > 0.0) { return Err(bad("capacitance is not positive")); }
+            values[k] = v;
+        }
+        out.push(PincapRow {
+            preset: f[0].into(), cell: f[1].into(), pin: f[2].into(), state: f[3].into(), bias: f[4].into(),
+            rise_ff: values[0], fall_ff: values[1], place: format!("{}:{}", source, n + 1), line: line.trim().to_string(),
+        });
+    }
+    Ok(out)
+}
+
+// The pin capacitance files of a preset merged into one, with the number
+// of cells and input pins it holds. Every cell comes from one file, every
+// row names a kit cell and one of its inputs, or an output with a state
+// for an open three-state output. Where a kit file is among the files, every
+// input pin of every kit cell must be there.
+pub fn merge_pincaps(preset: &Preset, files: &[(String, String)], cells: &[String], kit: &[KitCell])
+                     -> Result<(String, usize, usize), String> {
+    let mut rows: BTreeMap<String, Vec<PincapRow>> = BTreeMap::new();
+    let mut owner: BTreeMap<String, String> = BTreeMap::new();
     let mut seen = std::collections::BTreeSet::new();
     for (source, text) in files {
-        let mut lines = text.lines().enumerate();
-        match lines.next() {
-            Some((_, h)) if h.trim() == PINCAP_HEADER => {}
-            _ => return Err(format!("{}:1: header is not '{}' (make models writes this form)", source, PINCAP_HEADER)),
-        }
-        for (n, line) in lines {
-            if line.trim().is_empty() { continue; }
-            let bad = |what: &str| format!("{}:{}: {}: {}", source, n + 1, what, line);
-            let f: Vec<&str> = line.split(',').collect();
-            if f.len() != 7 { return Err(bad("expected 7 fields")); }
-            if f[0] != preset.name { return Err(bad(&format!("preset is not {}", preset.name))); }
-            CellSpec::by_name(f[1]).map_err(|e| bad(&e))?;
-            if f[3].is_empty() != f[4].is_empty() { return Err(bad("state and bias go together")); }
-            if !f[4].is_empty() {
-                f[4].parse::<f64>().ok().filter(|v| v.is_finite()).ok_or_else(|| bad("bias is not a number"))?;
+        for row in pincap_rows(source, text)? {
+            let bad = |what: &str| format!("{}: {}", row.place, what);
+            if row.preset != preset.name { return Err(bad(&format!("preset {} is not {}", row.preset, preset.name))); }
+            let cell = kit.iter().find(|c| c.name == row.cell)
+                .ok_or_else(|| bad(&format!("{} is not a kit cell with an input pin", row.cell)))?;
+            if row.state.is_empty() && !cell.inputs.contains(&row.pin) {
+                return Err(bad(&format!("{} is not an input of {}", row.pin, row.cell)));
             }
-            for x in &f[5..7] {
-                let v: f64 = x.parse().map_err(|_| bad("capacitance is not a number"))?;
-                if !(v.is_finite() && v > 0.0) { return Err(bad("capacitance is not positive")); }
+            if !row.state.is_empty() && !cell.outputs.iter().any(|o| o.output == row.pin && o.three_state.is_some()) {
+                return Err(bad(&format!("{} is not a three-state output of {}", row.pin, row.cell)));
             }
-            if !seen.insert((f[1].to_string(), f[2].to_string(), f[3].to_string(), f[4].to_string())) { return Err(bad("pin listed twice")); }
-            rows.entry(f[1].to_string()).or_default().push(line.trim().to_string());
+            match owner.get(&row.cell) {
+                Some(other) if other != source => return Err(bad(&format!("cell {} is also given in {}", row.cell, other))),
+                _ => { owner.insert(row.cell.clone(), source.clone()); }
+            }
+            if !seen.insert((row.cell.clone(), row.pin.clone(), row.state.clone(), row.bias.clone())) {
+                return Err(bad("pin listed twice"));
+            }
+            rows.entry(row.cell.clone()).or_default().push(row);
         }
     }
     for c in cells {
@@ -300,9 +358,23 @@ pub fn merge_pincaps(preset: &Preset, files: &[(String, String)], cells: &[Strin
             return Err(format!("cell {} has a Liberty fragment but no pin capacitance file", c));
         }
     }
+
+    // Every input pin of the kit where a kit file is given
+    let pins = seen.iter().filter(|(_, _, state, _)| state.is_empty()).count();
+    if let Some((source, _)) = files.iter().find(|(source, _)| Path::new(source).file_name().is_some_and(|n| n == KIT_FILE)) {
+        let missing: Vec<String> = kit.iter()
+            .flat_map(|c| c.inputs.iter().map(move |pin| (c.name.clone(), pin.clone())))
+            .filter(|(cell, pin)| !seen.contains(&(cell.clone(), pin.clone(), String::new(), String::new())))
+            .map(|(cell, pin)| format!("{} {}", cell, pin)).collect();
+        if !missing.is_empty() {
+            return Err(format!("{} is given, and {} input pins of the kit have no row: {}", source, missing.len(), missing.join(", ")));
+        }
+    }
     let mut out = format!("{}\n", PINCAP_HEADER);
-    for r in rows.values().flatten() { out += &format!("{}\n", r); }
-    Ok(out)
+    for r in rows.values().flatten() {
+        out += &format!("{}\n", r.line);
+    }
+    Ok((out, rows.len(), pins))
 }
 
 #[cfg(test)]
@@ -495,25 +567,116 @@ mod tests {
         let _ = std::fs::remove_dir_all(&dir);
     }
 
+    // ------------------------------------------------------------ Pin capacitance
+
+    fn kit() -> Vec<KitCell> { kit_cells(&crate::kit::Kit::open(crate::kit::KIT).unwrap()).unwrap().0 }
+
+    fn csv(name: &str, rows: &str) -> (String, String) { (name.to_string(), format!("{}\n{}", PINCAP_HEADER, rows)) }
+
+    // A kit file of every input pin of every kit cell outside the listed ones.
+    fn kit_file(kit: &[KitCell], without: &[&str]) -> (String, String) {
+        let mut rows = String::new();
+        for c in kit.iter().filter(|c| !without.contains(&c.name.as_str())) {
+            for pin in &c.inputs { rows += &format!("hot-slow,{},{},,,2.5,2.4\n", c.name, pin); }
+        }
+        (format!("lib/hot-slow/{}", KIT_FILE), format!("{}\n{}\n{}", super::super::pincap::GENERATOR_PINCAP, PINCAP_HEADER, rows))
+    }
+
     #[test]
     fn pincaps_merge_and_refuse_garble() {
-        let a = ("a.pincap.csv".to_string(), format!("{}\nhot-slow,sg13g2_nand3_1,A,,,3.5,3.2\nhot-slow,sg13g2_nand3_1,B,,,3.4,3.1\n", PINCAP_HEADER));
-        let b = ("b.pincap.csv".to_string(), format!("{}\nhot-slow,sg13g2_buf_8,A,,,2.0,2.1\n", PINCAP_HEADER));
+        let kit = kit();
+        let a = csv("a.pincap.csv", "hot-slow,sg13g2_nand3_1,A,,,3.5,3.2\nhot-slow,sg13g2_nand3_1,B,,,3.4,3.1\n");
+        let b = csv("b.pincap.csv", "hot-slow,sg13g2_buf_8,A,,,2.0,2.1\n");
         let cells = vec!["sg13g2_nand3_1".to_string()];
-        let out = merge_pincaps(&preset(), &[a.clone(), b.clone()], &cells).unwrap();
-        assert_eq!(out.lines().count(), 4);
+        let (out, count, pins) = merge_pincaps(&preset(), &[a.clone(), b.clone()], &cells, &kit).unwrap();
+        assert_eq!((out.lines().count(), count, pins), (4, 2, 3));
         assert!(out.lines().nth(1).unwrap().contains("sg13g2_buf_8"));
         for body in [
             "preset,cell\n".to_string(),
-            format!("{}\ntypical,sg13g2_buf_8,A,2.0,2.1\n", PINCAP_HEADER),
-            format!("{}\nhot-slow,sg13g2_nocell_1,A,2.0,2.1\n", PINCAP_HEADER),
-            format!("{}\nhot-slow,sg13g2_buf_8,A,x,2.1\n", PINCAP_HEADER),
-            format!("{}\nhot-slow,sg13g2_buf_8,A,-2,2.1\n", PINCAP_HEADER),
-            format!("{}\nhot-slow,sg13g2_buf_8,A,2.0\n", PINCAP_HEADER),
+            format!("{}\ntypical,sg13g2_buf_8,A,,,2.0,2.1\n", PINCAP_HEADER),
+            format!("{}\nhot-slow,sg13g2_buf_8,A,2.0,2.1\n", PINCAP_HEADER),
+            format!("{}\nhot-slow,sg13g2_buf_8,A,,,x,2.1\n", PINCAP_HEADER),
+            format!("{}\nhot-slow,sg13g2_buf_8,A,,,-2,2.1\n", PINCAP_HEADER),
+            format!("{}\nhot-slow,sg13g2_buf_8,A,,,0,2.1\n", PINCAP_HEADER),
+            format!("{}\nhot-slow,sg13g2_buf_8,A,,,2.0,inf\n", PINCAP_HEADER),
+            format!("{}\nhot-slow,sg13g2_buf_8,A,,,2.0\n", PINCAP_HEADER),
+            format!("{}\nhot-slow,sg13g2_buf_8,A,A=1,,2.0,2.1\n", PINCAP_HEADER),
+            format!("{}\n# note\nhot-slow,sg13g2_buf_8,A,,,2.0,2.1\n", PINCAP_HEADER),
         ] {
-            assert!(merge_pincaps(&preset(), &[("x.csv".into(), body.clone())], &[]).is_err(), "accepted {body}");
+            assert!(merge_pincaps(&preset(), &[("x.csv".into(), body.clone())], &[], &kit).is_err(), "accepted {body}");
         }
-        assert!(merge_pincaps(&preset(), &[a.clone(), a], &cells).is_err());
-        assert!(merge_pincaps(&preset(), &[b], &cells).unwrap_err().contains("sg13g2_nand3_1"));
+        assert!(merge_pincaps(&preset(), &[a.clone(), a], &cells, &kit).unwrap_err().contains("listed twice"));
+        assert!(merge_pincaps(&preset(), &[b], &cells, &kit).unwrap_err().contains("sg13g2_nand3_1"));
+    }
+
+    #[test]
+    fn pincap_cell_outside_the_kit_refused() {
+        let kit = kit();
+        for (row, says) in [
+            ("hot-slow,sg13g2_nocell_1,A,,,2.0,2.1", "not a kit cell"),
+            ("hot-slow,sg13g2_fill_1,A,,,2.0,2.1",   "not a kit cell"),
+            ("hot-slow,sg13g2_nand3_1,D,,,2.0,2.1",  "not an input"),
+            ("hot-slow,sg13g2_nand3_1,Y,,,2.0,2.1",  "not an input"),
+            ("hot-slow,sg13g2_nand3_1,Y,A=1,0.5,2.0,2.1", "not a three-state output"),
+        ] {
+            let e = merge_pincaps(&preset(), &[csv("x.csv", &format!("{}\n", row))], &[], &kit).unwrap_err();
+            assert!(e.contains(says) && e.starts_with("x.csv:2"), "{row}: {e}");
+        }
+        let open = "hot-slow,sg13g2_ebufn_2,A,,,2.7,2.6\nhot-slow,sg13g2_ebufn_2,Z,A=0 TE_B=1,0.054000,5.9,5.9\n";
+        merge_pincaps(&preset(), &[csv("e.csv", open)], &[], &kit).unwrap();
+    }
+
+    // A cell in a fragment and in the kit file, in both orders.
+    #[test]
+    fn pincap_cell_given_twice_refused() {
+        let kit = kit();
+        let fragment = csv("lib/hot-slow/sg13g2_buf_1.pincap.csv", "hot-slow,sg13g2_buf_1,A,,,2.0,2.1\n");
+        let whole = kit_file(&kit, &[]);
+        for files in [[fragment.clone(), whole.clone()], [whole, fragment]] {
+            let e = merge_pincaps(&preset(), &files, &[], &kit).unwrap_err();
+            assert!(e.contains("sg13g2_buf_1 is also given in"), "{e}");
+        }
+    }
+
+    #[test]
+    fn two_output_cells_accepted() {
+        let kit = kit();
+        let rows = "hot-slow,sg13g2_dfrbp_1,CLK,,,2.0,2.1\nhot-slow,sg13g2_dfrbp_1,D,,,2.0,2.1\nhot-slow,sg13g2_dfrbp_1,RESET_B,,,2.0,2.1\n";
+        let (out, count, pins) = merge_pincaps(&preset(), &[csv("d.csv", rows)], &[], &kit).unwrap();
+        assert_eq!((out.lines().count(), count, pins), (4, 1, 3));
+    }
+
+    // A kit file with every pin, with every pin but one, and with the
+    // library's pins left to their fragments.
+    #[test]
+    fn kit_file_covers_every_input_pin() {
+        let kit = kit();
+        let total: usize = kit.iter().map(|c| c.inputs.len()).sum();
+        let (_, count, pins) = merge_pincaps(&preset(), &[kit_file(&kit, &[])], &[], &kit).unwrap();
+        assert_eq!((count, pins), (kit.len(), total));
+
+        let mut short = kit_file(&kit, &[]);
+        short.1 = short.1.replace("hot-slow,sg13g2_dfrbpq_1,D,,,2.5,2.4\n", "");
+        let e = merge_pincaps(&preset(), &[short], &[], &kit).unwrap_err();
+        assert!(e.contains("1 input pins") && e.contains("sg13g2_dfrbpq_1 D"), "{e}");
+
+        let split = [kit_file(&kit, &["sg13g2_buf_8"]), csv("lib/hot-slow/sg13g2_buf_8.pincap.csv", "hot-slow,sg13g2_buf_8,A,,,8.1,7.8\n")];
+        assert_eq!(merge_pincaps(&preset(), &split, &[], &kit).unwrap().2, total);
+        assert!(merge_pincaps(&preset(), &split[..1], &[], &kit).unwrap_err().contains("sg13g2_buf_8 A"));
+    }
+
+    // The committed files of every preset give every input pin of every
+    // kit cell once.
+    #[test]
+    fn committed_files_cover_the_kit() {
+        let kit = kit();
+        let total: usize = kit.iter().map(|c| c.inputs.len()).sum();
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("lib");
+        for p in crate::preset::PRESETS {
+            let paths = files(&root.join(p.name), ".pincap.csv").unwrap();
+            assert!(paths.iter().any(|f| f.ends_with(KIT_FILE)), "{}: no {}", p.name, KIT_FILE);
+            let (_, count, pins) = merge_pincaps(&p, &read_all(&paths).unwrap(), &[], &kit).unwrap();
+            assert_eq!((count, pins), (kit.len(), total), "{}", p.name);
+        }
     }
 }

@@ -5,6 +5,7 @@
 pub mod arcs;
 pub mod grid;
 pub mod merge;
+pub mod pincap;
 pub mod session;
 pub mod table;
 pub mod three_state;
