@@ -14,11 +14,15 @@ LIB_CELLS     := sg13g2_a21oi_1,sg13g2_nand3_1,sg13g2_mux2_1,sg13g2_xnor2_1,sg13
 SAMPLE_CELLS  := sg13g2_nand3_1,sg13g2_xnor2_1
 SAMPLE_PRESET := hot-slow
 PREDICT_SAMPLE := sg13g2_nand3_1
+# Pin capacitance of every kit cell outside the library; the CI sample
+# takes one cell of each side-state rule and of two outputs
+PINCAP_CELLS  := kit
+PINCAP_SAMPLE := sg13g2_a21o_1,sg13g2_mux4_1,sg13g2_einvn_2,sg13g2_dfrbp_1,sg13g2_sdfbbp_1,sg13g2_lgcp_1
 
 # Netlist replacements, as --netlist CELL=FILE
 NETLISTS      :=
 
-.PHONY: all setup build test misses hold sample predict-sample lib models validate check signoff clean
+.PHONY: all setup build test misses hold sample predict-sample pincap-sample lib models validate check signoff clean
 
 # ---------------------------------------------------------------- Main job
 
@@ -54,6 +58,15 @@ sample: hold
 	  test -f build/char/$(SAMPLE_PRESET)/$$c.lib || { echo "sample: $$c missed its tables at $(SAMPLE_PRESET), see build/char/$(SAMPLE_PRESET)/$$c.check.csv"; exit 1; }; \
 	done
 	$(MAKE) lib
+	$(MAKE) pincap-sample
+
+# The pin capacitance sample: the kit file's rows of a fixed set of cells
+# rebuilt at hot-slow and held to the committed ones within 0.5 %. It
+# reads the holding results of make hold, which make sample has run.
+pincap-sample: build
+	rm -rf build/pincap
+	$(OVNIX) pincap --cells $(PINCAP_SAMPLE) --use $(SAMPLE_PRESET) $(NETLISTS) --against lib > build/pincap-sample.out
+	grep '^pincap' build/pincap-sample.out
 
 # The glitch sample: the tables of one cell rebuilt and held to the
 # committed ones within 0.5 % or 0.5 mV. It reads the holding results of
@@ -69,10 +82,14 @@ lib: build
 
 # Full characterisation, committed under lib/. A cell that missed its tables
 # is left out of lib/ and must be listed in signoff/pending with its error.
+# The pin capacitance of every other kit cell goes to lib/<preset>/kit.pincap.csv.
 models: hold
 	$(OVNIX) char --cells $(LIB_CELLS) --use $(ALL_PRESETS) $(NETLISTS)
+	$(OVNIX) pincap --cells $(PINCAP_CELLS) --use $(ALL_PRESETS) $(NETLISTS) > build/pincap.out
+	grep "^pincap" build/pincap.out
 	for p in $(PRESETS); do \
 	  mkdir -p lib/$$p && \
+	  cp build/pincap/$$p/kit.pincap.csv lib/$$p/ || exit 1; \
 	  for c in $$(echo $(LIB_CELLS) | tr , ' '); do \
 	    cp build/char/$$p/$$c.pincap.csv lib/$$p/ || exit 1; \
 	    if [ -f build/char/$$p/$$c.lib ]; then cp build/char/$$p/$$c.lib lib/$$p/; \
