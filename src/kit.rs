@@ -100,13 +100,19 @@ impl Kit {
 
 // The subcircuit of a cell, its continuation lines (+) joined to the
 // statement they continue, so that every device and the port list stand on
-// one line each.
+// one line each. As in ngspice, comment and blank lines between a statement
+// and its continuation are passed over.
 pub fn find_subckt(text: &str, name: &str, source: &Path) -> Result<Option<Subckt>, String> {
     let mut statements: Vec<(usize, String)> = Vec::new();
+    let mut card: Option<usize> = None;
     for (n, line) in text.lines().enumerate() {
-        match (line.trim_start().strip_prefix('+'), statements.last_mut()) {
-            (Some(rest), Some((_, last))) => { last.push(' '); last.push_str(rest.trim()); }
-            _ => statements.push((n, line.to_string())),
+        let trimmed = line.trim_start();
+        match (trimmed.strip_prefix('+'), card) {
+            (Some(rest), Some(k)) => { statements[k].1.push(' '); statements[k].1.push_str(rest.trim()); }
+            _ => {
+                if !(trimmed.is_empty() || trimmed.starts_with('*')) { card = Some(statements.len()); }
+                statements.push((n, line.to_string()));
+            }
         }
     }
     let mut lines = statements.into_iter();
@@ -168,10 +174,10 @@ mod tests {
         assert!(find_subckt(".subckt inv Y\nXN0\n", "inv", Path::new("t.sp")).is_err());
 
         // Continuation lines join their statement
-        let split = "* x\n.subckt inv Y A\n+ VDD VSS\nXN0 Y A VSS VSS\n+ nmos w=1u\n.ends\n";
+        let split = "* x\n.subckt inv Y A\n+ VDD VSS\nXN0 Y A VSS VSS\n* the model\n\n+ nmos w=1u\n.ends\n";
         let s = find_subckt(split, "inv", Path::new("t.sp")).unwrap().unwrap();
         assert_eq!(s.ports, vec!["Y", "A", "VDD", "VSS"]);
-        assert!(s.text.contains("XN0 Y A VSS VSS nmos w=1u"), "{}", s.text);
+        assert!(s.text.contains("XN0 Y A VSS VSS nmos w=1u\n* the model\n"), "{}", s.text);
     }
 
     #[test]

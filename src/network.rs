@@ -49,6 +49,9 @@ pub struct Drive {
 pub enum AggressorDrive {
     Driven(Drive),
     Ideal,
+    // A net that never switches, such as a tie cell's: its couplings to the
+    // victim are ground capacitance of the victim.
+    Quiet,
 }
 
 // How one aggressor was driven, for the report.
@@ -372,7 +375,13 @@ pub fn assemble(spef: &Spef, couplings: &Couplings, victim: &str, setup: &Setup)
             }
         }
     }
-    b.nets.extend(aggressor_nets.iter().cloned());
+    // Quiet neighbours leave the network
+    let mut quiet = BTreeSet::new();
+    for name in &aggressor_nets {
+        let net = spef.net(name).unwrap();
+        if (setup.aggressor)(net, driving(net)?)? == AggressorDrive::Quiet { quiet.insert(name.clone()); }
+    }
+    b.nets.extend(aggressor_nets.iter().filter(|n| !quiet.contains(*n)).cloned());
 
     // Drivers, held rail for the victim and a drive for each aggressor.
     // A net without resistors is one node, named after its driver.
@@ -400,7 +409,7 @@ pub fn assemble(spef: &Spef, couplings: &Couplings, victim: &str, setup: &Setup)
                 b.add(Kind::Resistor, Role::AggressorDriver, t, Terminal::Source, d.r_kohm);
                 b.add(Kind::Capacitor, Role::DriverOutput, t, Terminal::Ground, d.cout_ff);
             }
-            Some(AggressorDrive::Ideal) => {}
+            Some(AggressorDrive::Ideal) | Some(AggressorDrive::Quiet) => {}
         }
         if let Some(drive) = drive {
             aggressors.push(Aggressor { net: name.clone(), driver: conn.node.clone(), drive: Some(drive) });
@@ -445,9 +454,13 @@ pub fn assemble(spef: &Spef, couplings: &Couplings, victim: &str, setup: &Setup)
             [(Some(i), _), (None, described)] | [(None, described), (Some(i), _)] => {
                 let (mine, theirs) = if terminals[0].0.is_some() { (&p.a, &p.b) } else { (&p.b, &p.a) };
                 let t = b.node(i, mine);
+                let owner = if terminals[0].0.is_some() { &p.owner_b } else { &p.owner_a };
                 if i == 0 && !described {
                     undescribed.insert(theirs.clone());
                     (t, Terminal::Source)
+                } else if i == 0 && owner.as_ref().is_some_and(|o| quiet.contains(o)) {
+                    b.add(Kind::Capacitor, Role::Ground, t, Terminal::Ground, p.ff);
+                    continue;
                 } else {
                     (t, Terminal::Ground)
                 }
@@ -457,6 +470,10 @@ pub fn assemble(spef: &Spef, couplings: &Couplings, victim: &str, setup: &Setup)
     }
     for node in undescribed {
         aggressors.push(Aggressor { net: String::new(), driver: node, drive: None });
+    }
+    for name in quiet {
+        let conn = driving(spef.net(&name).unwrap())?;
+        aggressors.push(Aggressor { net: name, driver: conn.node.clone(), drive: Some(AggressorDrive::Quiet) });
     }
 
     let network = Network { names: b.names, net_of: b.net_of, nets: b.nets, driver, elements: b.elements, aggressors };

@@ -10,7 +10,7 @@ use rayon::prelude::*;
 
 use super::glitch::{self, Choices, Inputs};
 use super::sheehan::Form;
-use super::NodeNoise;
+use super::{Detail, NodeNoise};
 use crate::console;
 use crate::context::Context;
 use crate::files::write_file;
@@ -142,7 +142,7 @@ pub fn net_rows(inputs: &Inputs, choices: &Choices, net: &Net) -> (Vec<Row>, Vec
     for mut held in helds {
         let level = held.level;
         let skip = |reason: String| Skip { net: name.clone(), level: Some(level), reason };
-        let (network, noise) = match glitch::level_noise(inputs, choices, net, &mut held) {
+        let (network, noise) = match glitch::level_noise(inputs, choices, net, &mut held, Detail::Peaks) {
             Ok(x) => x,
             Err(e) => { skipped.push(skip(e)); continue; }
         };
@@ -319,12 +319,12 @@ pub struct Request {
 // Key of the pending row of a net that design-wide glitch cannot analyse.
 pub fn pending_key(design: &str, net: &str) -> String { format!("plan:glitch-net/{}/{}", design, net) }
 
-// Nets without a row against the pending rows of the design: every net not
-// analysed must be listed, and a listed net that is analysed must leave the
-// list. Disabled three-state levels of an analysed net are not misses.
+// Nets not analysed whole against the pending rows of the design: a net
+// with no row, or with a driven level without its row, must be listed, and
+// a listed net that is analysed whole must leave the list. The open level of
+// a disabled three-state driver is no miss.
 pub fn compare(design: &Design, name: &str, rows: &[(String, String)]) -> Result<String, String> {
-    let analysed: BTreeSet<&str> = design.rows.iter().map(|r| r.net.as_str()).collect();
-    let missed: BTreeSet<&str> = design.skipped.iter().map(|k| k.net.as_str()).filter(|n| !analysed.contains(n)).collect();
+    let missed: BTreeSet<&str> = design.skipped.iter().filter(|k| k.level != Some(Level::Open)).map(|k| k.net.as_str()).collect();
     let prefix = pending_key(name, "");
     let listed: BTreeSet<&str> = rows.iter().filter_map(|(k, _)| k.strip_prefix(&prefix)).collect();
     let unlisted: Vec<String> = missed.iter().filter(|n| !listed.contains(*n)).map(|n| {
@@ -599,5 +599,10 @@ mod tests {
         assert!(e.contains("plan:glitch-net/top/b driver cell not held") && !e.contains("top/c"), "{e}");
         assert!(compare(&d, "top", &[row("b"), row("a")]).unwrap_err().contains("to be removed: a"));
         assert!(compare(&d, "other", &[row("b")]).is_err());
+
+        // A net with one driven level skipped is a miss too
+        let half = Design { coupled: 1, rows: vec![made("e", Level::Low, 0.1)], skipped: vec![skip("e", Some(Level::High))] };
+        assert!(compare(&half, "top", &[]).unwrap_err().contains("top/e"));
+        compare(&half, "top", &[row("e")]).unwrap();
     }
 }

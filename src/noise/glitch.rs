@@ -7,7 +7,7 @@ use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 use std::sync::{Mutex, OnceLock};
 
-use super::{analyse, sheehan::Form, NodeNoise};
+use super::{analyse, analyse_with, sheehan::Form, Detail, NodeNoise};
 use crate::cells::CellSpec;
 use crate::console;
 use crate::context::Context;
@@ -290,25 +290,28 @@ pub fn levels(inputs: &Inputs, cell: &CellSpec, state: Option<&str>) -> Result<V
     let all = &inputs.rows;
     let rows: Vec<&HoldRow> = all.iter().filter(|r| r.cell == cell.name && r.output == cell.output).collect();
     if let Some(text) = state {
-        let wanted = parse_state(text)?;
-        let row = rows.iter().find(|r| parse_state(&r.state).ok().as_ref() == Some(&wanted)).ok_or_else(|| {
+        // A constant output has one state, with no inputs and an empty label
+        let wanted = if text.trim().is_empty() { BTreeMap::new() } else { parse_state(text)? };
+        let values = |label: &str| if label.is_empty() { Ok(BTreeMap::new()) } else { parse_state(label) };
+        let row = rows.iter().find(|r| values(&r.state).ok().as_ref() == Some(&wanted)).ok_or_else(|| {
             let states: Vec<&str> = rows.iter().map(|r| r.state.as_str()).collect();
             format!("state '{}' is not a state of {}: the states are {}", text, cell.name, states.join(", "))
         })?;
         return Ok(vec![inputs.held(row)]);
     }
-    let mut out = Vec::new();
-    for level in [Level::Low, Level::High] {
-        let row = hold::weakest(all, cell.name, cell.output, level)
-            .ok_or_else(|| format!("{} output {} has no state held {}", cell.name, cell.output, level))?;
-        out.push(inputs.held(row));
+    // Each level the output holds: a constant output holds one
+    let out: Vec<Held> = [Level::Low, Level::High].into_iter()
+        .filter_map(|level| hold::weakest(all, cell.name, cell.output, level))
+        .map(|row| inputs.held(row)).collect();
+    if out.is_empty() {
+        return Err(format!("{} output {} has no state held low or high", cell.name, cell.output));
     }
     Ok(out)
 }
 
 // The network and estimates of one held level, the chord following the
 // driver's glitch. A victim with no coupling has no estimates.
-pub fn level_noise(inputs: &Inputs, choices: &Choices, victim: &Net, held: &mut Held) -> Result<(Network, Vec<NodeNoise>), String> {
+pub fn level_noise(inputs: &Inputs, choices: &Choices, victim: &Net, held: &mut Held, detail: Detail) -> Result<(Network, Vec<NodeNoise>), String> {
     let chords = held.chords.ok_or_else(|| format!("state {} is open, so the victim floats", held.state))?;
     let spef = inputs.spef;
 
@@ -317,6 +320,10 @@ pub fn level_noise(inputs: &Inputs, choices: &Choices, victim: &Net, held: &mut 
     let aggressor = |net: &Net, conn: &Conn| -> Result<AggressorDrive, String> {
         let Some(spec) = aggressor_cell(inputs, choices, net, conn)? else { return Ok(AggressorDrive::Ideal) };
         has_rows(&inputs.rows, &spec, &inputs.holding).map_err(|e| format!("aggressor net {}: {}", net.name, e))?;
+        // An output held at one level only, a tie cell's, never switches:
+        // its net is a quiet neighbour
+        let holds = |level: Level| hold::strongest(&inputs.rows, spec.name, spec.output, level).is_some();
+        if holds(Level::High) != holds(Level::Low) { return Ok(AggressorDrive::Quiet); }
         let row = hold::strongest(&inputs.rows, spec.name, spec.output, aggressor_level)
             .ok_or_else(|| format!("aggressor net {}: {} has no state held {}", net.name, spec.name, aggressor_level))?;
         Ok(AggressorDrive::Driven(drive_of(row)))
@@ -344,7 +351,7 @@ pub fn level_noise(inputs: &Inputs, choices: &Choices, victim: &Net, held: &mut 
     let mut noise = Vec::new();
     if coupled(&network) {
         let delta = choices.slew_ps / held.slew_span;
-        noise = chord_noise(&mut network, &chords, &mut held.point, held.swing, delta, inputs.preset.vdd)?;
+        noise = chord_noise(&mut network, &chords, &mut held.point, held.swing, delta, inputs.preset.vdd, detail)?;
     }
     Ok((network, noise))
 }
@@ -411,7 +418,7 @@ pub fn glitch(build: &Path, preset: &Preset, thresholds: &Thresholds, spef: &Spe
             levels_out.push((held, None, Vec::new()));
             continue;
         }
-        let (network, noise) = level_noise(&inputs, &choices, victim, &mut held)?;
+        let (network, noise) = level_noise(&inputs, &choices, victim, &mut held, Detail::Waveforms)?;
         let drive = Drive { r_kohm: held.chords.unwrap()[held.point], cout_ff: held.cout_ff };
 
         writeln!(text, "Held {}, state {}: chord at {:.2} of the supply {:.3} kOhm, Cout {:.3} fF. Aggressors {}, slew {} ps, ramp {:.2} ps",
@@ -420,6 +427,7 @@ pub fn glitch(build: &Path, preset: &Preset, thresholds: &Thresholds, spef: &Spe
             let how = match a.drive {
                 Some(AggressorDrive::Driven(d)) => format!("driven through {:.3} kOhm with {:.3} fF", d.r_kohm, d.cout_ff),
                 Some(AggressorDrive::Ideal) => "ideal ramp".to_string(),
+                Some(AggressorDrive::Quiet) => "quiet, held by a constant output: its coupling is ground capacitance of the victim".to_string(),
                 None => "ideal ramp, its net not described".to_string(),
             };
             if a.net.is_empty() {
@@ -461,16 +469,19 @@ pub fn glitch(build: &Path, preset: &Preset, thresholds: &Thresholds, spef: &Spe
 // point rises from its start until the three-moment peak at the driver, or
 // the two-moment one where no form matches, lies within it. At most one
 // pass a point.
-pub fn chord_noise(network: &mut Network, chords: &[f64; 4], point: &mut usize, swing: f64, delta: f64, vdd: f64)
+pub fn chord_noise(network: &mut Network, chords: &[f64; 4], point: &mut usize, swing: f64, delta: f64, vdd: f64, detail: Detail)
                    -> Result<Vec<NodeNoise>, String> {
     let mut noise = Vec::new();
     for _ in 0..DELTAS.len() {
         network.set_holding(chords[*point]);
-        noise = analyse(network, swing, delta)?;
+        noise = analyse_with(network, swing, delta, Detail::Peaks)?;
         let at_driver = noise.iter().find(|n| n.node == network.driver).expect("the driver is a victim node");
         let next = chord_point(at_driver.estimates.three.unwrap_or(at_driver.estimates.two), vdd).max(*point);
         if next == *point { break; }
         *point = next;
+    }
+    if detail == Detail::Waveforms && !noise.is_empty() {
+        noise = analyse(network, swing, delta)?;
     }
     Ok(noise)
 }
@@ -1078,5 +1089,44 @@ pub mod tests {
             assert!(read_pincaps(&p, "hot-slow").is_err(), "{body}");
         }
         assert!(read_pincaps(&dir.join("none.csv"), "hot-slow").is_err());
+    }
+
+    // ------------------------------------------------------------ Tie cells
+
+    // A tie cell holds one level, so its net has one row, and a net it
+    // drives never switches: its couplings are ground capacitance of the
+    // victim, as the same SPEF with them moved to ground gives.
+    #[test]
+    fn tie_cell_victim_and_quiet_aggressor() {
+        let mut rows = nand3_rows();
+        rows.push(row("sg13g2_tiehi", "L_HI", "", Level::High, 1.9, 1.2));
+        rows.push(row("sg13g2_tielo", "L_LO", "", Level::Low, 1.4, 1.1));
+        let dir = build("tie", &rows);
+        let text = read("tests/cases/bus3.spef");
+
+        let victim = text.replace("*I u7:Y O *D sg13g2_nand3_1", "*I u7:L_HI O *D sg13g2_tiehi").replace("u7:Y", "u7:L_HI");
+        let report = run(&dir, &victim, &request("bus3.spef", "n7")).unwrap();
+        assert_eq!(report.levels.iter().map(|(h, _, _)| h.level).collect::<Vec<_>>(), [Level::High]);
+        let one = run(&dir, &victim, &Request { state: Some(String::new()), ..request("bus3.spef", "n7") }).unwrap();
+        assert_eq!(one.levels.len(), 1);
+
+        let tie = text.replace("*I u6:Y O *D sg13g2_nand3_1", "*I u6:L_LO O *D sg13g2_tielo").replace("u6:Y", "u6:L_LO");
+        let mut moved = text.clone();
+        for (coupling, ground) in [("6 n7:1 n6:1 1.000", "6 n7:1 1.000"), ("7 n7:2 n6:2 1.200", "7 n7:2 1.200"),
+                                   ("8 n7:3 n6:3 1.200", "8 n7:3 1.200"), ("9 n7:4 n6:4 1.000", "9 n7:4 1.000")] {
+            moved = moved.replacen(coupling, ground, 1);
+        }
+        for line in ["5 n6:1 n7:1 1.000\n", "6 n6:2 n7:2 1.200\n", "7 n6:3 n7:3 1.200\n", "8 n6:4 n7:4 1.000\n"] {
+            moved = moved.replacen(line, "", 1);
+        }
+        let quiet = run(&dir, &tie, &request("bus3.spef", "n7")).unwrap();
+        let grounded = run(&dir, &moved, &request("bus3.spef", "n7")).unwrap();
+        assert!(quiet.text.contains("aggressor n6 from u6:L_LO: quiet"), "{}", quiet.text);
+        for level in [Level::Low, Level::High] {
+            let (a, b) = (node(&quiet, level, "r7:A"), node(&grounded, level, "r7:A"));
+            assert!(close(a.devgan, b.devgan, 1e-12) && close(a.estimates.two, b.estimates.two, 1e-12), "{level}: {} {}", a.devgan, b.devgan);
+        }
+        let driven = run(&dir, &text, &request("bus3.spef", "n7")).unwrap();
+        assert!(node(&driven, Level::Low, "r7:A").devgan > 1.5 * node(&quiet, Level::Low, "r7:A").devgan);
     }
 }

@@ -28,8 +28,19 @@ pub struct NodeNoise {
     pub notes:     Vec<String>,
 }
 
+// What an analysis computes: every estimate and the waveform, or the
+// estimates alone, which the design-wide mode needs.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Detail { Waveforms, Peaks }
+
 // The aggressors follow one saturated ramp of this swing and full time Δ.
 pub fn analyse(network: &Network, swing_v: f64, delta_ps: f64) -> Result<Vec<NodeNoise>, String> {
+    analyse_with(network, swing_v, delta_ps, Detail::Waveforms)
+}
+
+// With Detail::Peaks no Padé model is fitted, and each node's waveform is
+// empty, of order 0, with its peak and time not a number.
+pub fn analyse_with(network: &Network, swing_v: f64, delta_ps: f64, detail: Detail) -> Result<Vec<NodeNoise>, String> {
     let sign = swing_v.signum();
     let bound = devgan::bound(network, swing_v, delta_ps)?;
     let moments = moments::Moments::of(network, MOMENTS)?;
@@ -38,9 +49,19 @@ pub fn analyse(network: &Network, swing_v: f64, delta_ps: f64) -> Result<Vec<Nod
         let name = &network.names[node];
         let z = moments.at(node)[1..].to_vec();
         let estimates = sheehan::estimates(&z, swing_v, delta_ps).map_err(|e| format!("node {}: {}", name, e))?;
-        let model = pade::model(&z, pade::MAX_ORDER).map_err(|e| format!("node {}: {}", name, e))?;
-        fits.push((node, z, estimates, model));
+        fits.push((node, z, estimates));
     }
+    if detail == Detail::Peaks {
+        let none = pade::Waveform { q: 0, samples: Vec::new(), peak: f64::NAN, t_peak: f64::NAN };
+        return Ok(fits.into_iter().zip(bound).map(|((node, z, estimates), devgan)| {
+            NodeNoise { node, devgan: sign * devgan, z, estimates, wave: none.clone(), notes: Vec::new() }
+        }).collect());
+    }
+    let mut models = Vec::new();
+    for (node, z, _) in &fits {
+        models.push(pade::model(z, pade::MAX_ORDER).map_err(|e| format!("node {}: {}", network.names[*node], e))?);
+    }
+    let fits: Vec<_> = fits.into_iter().zip(models).map(|((node, z, estimates), model)| (node, z, estimates, model)).collect();
 
     // One time axis for every node, long enough for the largest coupling
     // time constant t12. A slow pole of small residue would stretch an axis

@@ -9,7 +9,7 @@ use super::table::{Table, Tables};
 
 use crate::hold::DELTAS;
 use crate::network::{Drive, Network};
-use crate::noise::glitch::chord_noise;
+use crate::noise::{glitch::chord_noise, Detail};
 use crate::spice::peak::allowance;
 
 pub const UNSEEN: &str = "tests/cases/predict/unseen.csv";
@@ -136,7 +136,7 @@ pub fn judge(tables: &Tables, table: &Table, unseen: &Unseen, transistor: f64) -
     let m = &table.model;
     let mut network = Network::one_node(Drive { r_kohm: m.r_kohm[0], cout_ff: m.cout_ff }, p.cg_ff, p.cc_ff);
     let mut chord = 0;
-    let noise = chord_noise(&mut network, &m.r_kohm, &mut chord, m.sign() * tables.vdd, tables.delta_ps(p.slew_ps), tables.vdd)?;
+    let noise = chord_noise(&mut network, &m.r_kohm, &mut chord, m.sign() * tables.vdd, tables.delta_ps(p.slew_ps), tables.vdd, Detail::Waveforms)?;
     let node = noise.first().ok_or("the one-node network gave no estimate")?;
     Ok(Judged { point: p, reason: unseen.reason.clone(), transistor, table: predicted, chord,
                 devgan: node.devgan, one: node.estimates.one, two: node.estimates.two, three: node.estimates.three })

@@ -230,6 +230,9 @@ pub fn plans(build: &Path, kit: &Kit, preset: &Preset, case: &Case, rows: &[Hold
                     AggressorCell::Cell { node, switch: switch_for(&cell, &ports, rows, target)? }
                 }
                 Some(AggressorDrive::Ideal) | None => AggressorCell::Ideal,
+                Some(AggressorDrive::Quiet) => {
+                    return Err(format!("{}: aggressor {} is quiet, which the transistor-level nets of verify glitch do not hold", what, a.net));
+                }
             };
             aggressors.push(PlannedAggressor { net: a.net.clone(), driver: a.driver.clone(), drive });
         }
