@@ -100,8 +100,9 @@ fn kit_cell(kit: &Kit, name: &str, liberty: &str, source: &str) -> Result<Result
     Ok(Ok(KitCell { name: name.to_string(), subckt, inputs, outputs: specs }))
 }
 
-// The listed cells, or for "kit" every kit cell outside the library, whose
-// rows char writes. Returns the cells in name order and the file's name.
+// The listed cells, or for "kit" every kit cell outside the library, as
+// char writes the library's rows. Returns the cells in name order and the
+// file's name.
 pub fn choose(cells: &[KitCell], left: &[(String, String)], text: &str) -> Result<(Vec<KitCell>, &'static str), String> {
     let mut out: Vec<KitCell>;
     let file;
@@ -146,9 +147,9 @@ impl Rule {
 
 // The probe of every input of a cell, in port order, and the rule that
 // tied its other inputs. A combinational pin takes the side state of char's
-// first arc to the first output it switches. A sequential
-// cell holds every other input at Storage::quiet, the clock included, and
-// starts its inner nets at a stored 0.
+// first arc to the first output it switches. A sequential cell holds every
+// other input at Storage::quiet, the clock included, and starts its inner
+// nets at a stored 0.
 pub fn probes(cell: &KitCell) -> Result<(Rule, Vec<PinProbe>), String> {
     let Some(first) = cell.outputs.first() else {
         let probes = cell.inputs.iter().map(|pin| PinProbe {
@@ -236,6 +237,7 @@ fn r_stop(ctx: &Context, preset: &Preset, cell: &KitCell) -> Result<[f64; 2], St
     Ok(out)
 }
 
+// The cell at a preset as the pin capacitance deck wires it.
 pub fn wiring<'a>(cell: &'a KitCell, preset: &Preset, thresholds: &'a crate::liberty::Thresholds, r_stop_kohm: [f64; 2]) -> PincapCell<'a> {
     PincapCell {
         name:    &cell.name,
@@ -325,7 +327,7 @@ pub fn run(ctx: &Context, text: &str, against: Option<&Path>) -> Result<(), Stri
         for (preset, path) in &written {
             let reference = committed.join(preset.name).join(KIT_FILE);
             let (worst, place) = compare(&read(&reference)?, &read(path)?)?;
-            println!("pincap check {}: {} against {}, worst {:.3} of {} %: {}",
+            println!("pincap check {}: {} against {}, worst {:.3} of the {} % allowance: {}",
                 preset.name, path.display(), reference.display(), worst, SAMPLE_SHARE * 100.0, place);
             if worst > 1.0 {
                 return Err(format!("{}: {} differs from the committed value by more than {} %", path.display(), place, SAMPLE_SHARE * 100.0));
@@ -511,6 +513,19 @@ mod tests {
         assert!(deck.contains(".nodeset v(xp1."), "{deck}");
     }
 
+    // A probe that leaves an input without a level is refused.
+    #[test]
+    fn unconnected_input_refused() {
+        let (cells, _) = kit_cells(&kit()).unwrap();
+        let o21ai = cell(&cells, "sg13g2_o21ai_1");
+        let preset = Preset::by_name("hot-slow").unwrap();
+        let thresholds = kit().thresholds(&preset).unwrap();
+        let (_, mut p) = probes(&o21ai).unwrap();
+        p[0].side.pop();
+        let e = wiring(&o21ai, &preset, &thresholds, [4.0, 8.0]).deck("* models", &p).unwrap_err();
+        assert!(e.contains("port B1 has no connection"), "{e}");
+    }
+
     // ------------------------------------------------------------ Check
 
     fn rows(text: &str) -> Vec<PincapRow> { pincap_rows("t.csv", &format!("{}\n{}", PINCAP_HEADER, text)).unwrap() }
@@ -616,5 +631,35 @@ mod tests {
             }
             assert!(mid > 2.0 * rise.max(fall), "{said}");
         }
+    }
+
+    // The deck's maximum step, a two-hundredth of the ramp, against half of
+    // it: every capacitance moves by less than 0.5 %.
+    #[test]
+    fn step_rule_holds_when_halved() {
+        let kit = kit();
+        let preset = Preset::by_name("hot-slow").unwrap();
+        let thresholds = kit.thresholds(&preset).unwrap();
+        let (cells, _) = kit_cells(&kit).unwrap();
+        let root = std::env::temp_dir().join(format!("ovnix-pincap-step-{}", std::process::id()));
+        let runner = Runner::new(&root, Models::Kit { kit: kit.clone(), preset });
+        for name in ["sg13g2_a21o_1", "sg13g2_dfrbpq_1"] {
+            let cell = cell(&cells, name);
+            let (_, probes) = probes(&cell).unwrap();
+            let wired = wiring(&cell, &preset, &thresholds, [TEST_R_STOP_KOHM; 2]);
+            let deck = wired.deck(&header(&kit, &runner, &preset, &cell).unwrap(), &probes).unwrap();
+            let line = deck.lines().find(|l| l.starts_with("tran ")).unwrap().to_string();
+            let step: f64 = line.split_whitespace().nth(1).unwrap().parse().unwrap();
+            let half = crate::spice::spice_num(step / 2.0);
+            let fine = deck.replace(&line, &format!("tran {} {} 0 {}", half, line.split_whitespace().nth(2).unwrap(), half));
+            assert_ne!(fine, deck);
+            let rule = wired.values(&runner.run("test", "rule", &deck, &|_| {}).unwrap(), &probes).unwrap();
+            let halved = wired.values(&runner.run("test", "half", &fine, &|_| {}).unwrap(), &probes).unwrap();
+            for ((pin, rise, fall), (_, rise_half, fall_half)) in rule.iter().zip(&halved) {
+                eprintln!("{name} {pin}: rise {rise:.6} and {rise_half:.6} fF, fall {fall:.6} and {fall_half:.6} fF");
+                assert!((rise / rise_half - 1.0).abs() < 0.005 && (fall / fall_half - 1.0).abs() < 0.005, "{name} {pin}");
+            }
+        }
+        let _ = std::fs::remove_dir_all(&root);
     }
 }
