@@ -12,7 +12,8 @@ This release builds the first part of the design.
 |---|---|
 | `ovnix hold` | holding resistance, DC current curve and output capacitance of every quiet state of the library's eight cells |
 | `ovnix char` | NLDM delay and slew tables, pin capacitance and a Liberty fragment per cell and preset |
-| `ovnix lib` | merges the committed Liberty fragments of a preset into one library for the tools |
+| `ovnix pincap` | rise and fall pin capacitance of every input pin of every kit cell outside the library |
+| `ovnix lib` | merges the committed Liberty fragments of a preset into one library for the tools, and the pin capacitance files into one file |
 | `ovnix glitch` | Devgan bound, one-, two- and three-moment peaks and the moment-matched waveform at every node of a victim net in a SPEF, or the worst node of every coupled net of a design with its noise-failure mark |
 | `ovnix predict` | a glitch table for every driven quiet state of each cell and preset, fitted to at most four transistor runs and judged at fixed unseen points |
 | `ovnix lookup` | the glitch peak of a cell's committed tables at one point |
@@ -144,6 +145,37 @@ The decks of `tests/cases/decks/` are hand-written cases of the reference docume
 
 Every table has a template of its own shape that carries its indices. Every timing group that drives a level carries `steady_state_resistance_high` and `_low`, the largest R0 from `hold` over the quiet states its `when` allows. The pin capacitance file holds one row per input pin, and for a three-state output one row per quiet state and bias with its driver off, at both rails and mid-supply. The Liberty gives the open output no capacitance, because OpenSTA would add it to the cell's own load, which the tables already hold (design review section 8). A cell or preset whose tables miss their limit is not written, and stands in `signoff/pending` with its error: sg13g2_ebufn_2 at hot-slow is the one such case.
 
+Pin capacitance is measured as charge over swing. Each input pin has a cell copy of its own with its other inputs tied to the rails, and every output of the copy carries 1 fF. The pin's source ramps from VSS to VDD at 100 ps slew between the kit's slew thresholds, holds, and ramps back. Its current is integrated over each ramp, and the charge over the supply gives the rise and the fall capacitance. The hold between the ramps and after the second follows the stop rule of an arc at 1 fF with no ramp, 5 R (1 fF + 20 fF) + 200 ps, with R the largest chord resistance from `hold` of the cell's outputs. All pins of a cell run in one ngspice session. The side state of a pin is that of its first arc: the first state, counting up in binary over the other inputs in port order, at which the pin switches the output.
+
+`ovnix pincap` measures every input pin of every kit cell outside the library by the same deck, one session a cell and preset. The sessions of a preset run side by side, the presets one after another, and a progress line on standard error marks every tenth of them. `--cells kit` takes every subcircuit of the kit's `sg13g2_stdcell.spice` that has an input pin in the kit's Liberty, less the library's eight cells, whose rows come from `char`. That is 67 cells with 182 input pins. The kit's other nine cells have no input pin: the four fill and two decap cells, sg13g2_tiehi, sg13g2_tielo, and sg13g2_sighold, whose one pin is inout. The example below builds the kit file at every preset. It reads the holding results of `ovnix hold --cells kit` at the same presets.
+
+```
+target/release/ovnix pincap --cells kit --use hot-slow,typical,cold-fast
+```
+
+The other inputs of each copy follow the rule of its cell in the table below. The command prints the rule and the side state of every pin before the first run.
+
+| Cell | Other inputs | Kit cells | Pins |
+|---|---|---|---|
+| combinational outputs | the side state of the pin's first arc to the first output it switches, as `char` takes it. The enable pin of a three-state output takes its first state that drives the output low | 50 | 124 |
+| sequential outputs | the quiet state of the cell's storage (`Storage::quiet`): clock at its quiet level, clear and preset inactive, data inputs low. A clock pin swings itself. The inner nets of the stored value start at a stored 0 by `.nodeset` | 16 | 57 |
+| no output | none to tie, sg13g2_antennanp | 1 | 1 |
+
+The rows go to `build/pincap/<preset>/kit.pincap.csv` in the form of `char`'s files, after a first line that names the generator. A list of cells, such as `--cells sg13g2_buf_1,sg13g2_dfrbpq_1`, writes `cells.pincap.csv` instead. `make models` copies the kit file to `lib/<preset>/kit.pincap.csv`, where it is committed beside the fragments. `--against DIR` holds every rebuilt row to the row of `DIR/<preset>/kit.pincap.csv` within 0.5 %. A rebuilt pin without a committed row and a committed pin of a rebuilt cell that was not rebuilt fail it. `make sample` ends with `make pincap-sample`, which rebuilds six cells at hot-slow against `lib/`, each rule and the cells of two outputs among them: sg13g2_a21o_1, sg13g2_mux4_1, sg13g2_einvn_2, sg13g2_dfrbp_1, sg13g2_sdfbbp_1 and sg13g2_lgcp_1.
+
+`ovnix lib` merges the committed files of each preset under `--fragments` into `build/lib/<preset>/`: the Liberty fragments into `ovnix_sg13g2_<preset>.lib`, and the pin capacitance files into `pincap.csv`. A file of the same name just rebuilt in the `--fresh` folder replaces the committed one. The merge stops on a pin capacitance row that is garbled, names another preset, a cell that is not a kit cell with an input pin, or a pin that is not an input of its cell. It stops on a capacitance that is not a finite positive number, and on a cell given in two files, such as a fragment of `char` and the kit file. Where the kit file is among the files, every input pin of every kit cell must have its row, and the merge prints the count against the kit's. `make lib` merges `lib/` at the three presets, 199 input pins of 75 cells each.
+
+A test holds the charge over swing to a second simulation, `nldm::pincap::tests::charge_over_swing_against_ac_points`. It measures Im(Y) / ω of the same pin at 10 MHz on one cell copy a bias, at 55 biases from VSS to VDD at hot-slow. The mean of those points over the swing is the charge of a swing slow enough for the cell to follow, and the charge over swing must lie within 25 % of it. The test's transients hold 620 ps between the ramps, from a stop resistance of 4 kΩ. The table below gives its figures in fF, from `cargo test --release -- --nocapture charge_over_swing_against_ac_points` on commit 3de58a6.
+
+| Pin at hot-slow | Rise | Fall | .ac at VSS | .ac at mid-supply | .ac at VDD | .ac mean over the swing |
+|---|---|---|---|---|---|---|
+| sg13g2_buf_1 A | 2.4427 | 2.3678 | 1.9866 | 13.5510 | 1.8626 | 2.6439 |
+| sg13g2_dfrbpq_1 D, CLK 0 and RESET_B 1 | 1.2407 | 1.2806 | 1.1648 | 7.9900 | 1.2083 | 1.6251 |
+
+The two methods differ for two reasons. The transient's window ends with its ramp, before the cell's inner nodes have finished, so it reads 8 to 24 % less than the mean. An .ac point holds one bias. At mid-supply the first stage sits at its switching point, where its gain multiplies its gate-drain capacitance, and the point is about seven times the rails'. At a rail the cell is at rest and takes no such charge, so each rail's point lies 3 to 24 % below the charge over swing. `glitch` takes the smaller of rise and fall for a receiver. That value holds the charge of the receiver's first stage switching, which a receiver at rest under a small glitch does not take: for sg13g2_buf_1 A at hot-slow it is 2.3678 fF, against 1.8626 and 1.9866 fF at the rails.
+
+sg13g2_antennanp is two diodes from A to the rails. Its netlist names the kit's dantenna and dpantenna, which `cornerMOSlv.lib` does not hold, so its deck also loads the kit's `cornerDIO.lib` of the preset's process section. The dantenna model charges its reverse current with a transit time of 700 ns. Under the trapezoidal rule its cold-fast run stops on a time step too small, so its deck integrates by Gear's method, which gives the trapezoidal charge within 0.002 % at hot-slow. Its fall reads less than half its rise at every preset, where a junction takes the same charge both ways. With no output, its hold between the ramps is the stop rule's 200 ps alone, short against the series resistance of its diode models, 0.12 and 0.36 MΩ. In a run of its hot-slow deck with the hold lengthened by hand to 2 ns, its fall rises from 0.3495 to 0.4554 fF, still below its rise of 0.7958 fF, and the rest of the difference is not explained here. Its session takes minutes, so the sample leaves it out.
+
 `ovnix predict` builds one glitch table for each cell, driven quiet state and preset. The canonical case is the cell's output loaded by Cg and coupled by Cc to an ideal ramp toward the other rail. The table's axes follow the steps below.
 
 | Axis | Points |
@@ -198,7 +230,7 @@ Ovnix needs Rust, ngspice 45, OpenSTA (`sta`), Yosys, the IHP SG13G2 kit under `
 
 ## 5. Results
 
-The files below are written on each run. Liberty fragments and pin capacitance files are committed under `lib/<preset>/`, and glitch tables with their histograms under `models/<preset>/`.
+The files below are written on each run. Liberty fragments and pin capacitance files, the kit file among them, are committed under `lib/<preset>/`, and glitch tables with their histograms under `models/<preset>/`.
 
 | File | Holds |
 |---|---|
@@ -210,6 +242,8 @@ The files below are written on each run. Liberty fragments and pin capacitance f
 | `build/glitch/<preset>/<net>.wave.csv` | moment-matched waveform of every victim node, 101 samples |
 | `build/glitch/<preset>/<design>.design.csv` | worst node of every coupled net and held level of a design, and the reasons of those not analysed |
 | `build/lib/<preset>/ovnix_sg13g2_<preset>.lib` | merged library that the tools read |
+| `build/lib/<preset>/pincap.csv` | merged pin capacitance of every input pin of every kit cell |
+| `build/pincap/<preset>/kit.pincap.csv` | pin capacitance of the kit cells outside the library, just built |
 | `build/solve/<deck>/` | the deck with its added measurements and the ngspice log of `solve` |
 | `build/verify/glitch/<preset>/` | transistor-level decks and logs of `verify glitch` |
 | `build/runs/<job>/<worker>/` | ngspice decks and logs, one folder a worker |

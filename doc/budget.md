@@ -45,6 +45,18 @@ Earlier runs of the same script took 727 s with the library of eight cells and n
 
 In all 20,332 transients ran, 3.3 times the 6,174 of a fixed grid. Each grid's first round also measures its 36 centres, and refinement adds the rest. sg13g2_ebufn_2 holds the largest tables, up to 18 by 18 for its enable rise at cold-fast.
 
+`ovnix pincap --cells kit --use hot-slow,typical,cold-fast` measured the 182 input pins of the 67 kit cells outside the library with `RAYON_NUM_THREADS=3`, on 3 of this machine's 8 cores shared with other work, on 2026-12-21 (commit 5d15cf9). Its files are the kit files committed under `lib/`. The whole command took 998 s and 1,406 s of processor time. `make models` runs it after `char`, so it adds this time there. The table gives each preset's time from the command's own clock, and from the run folders the time by which the sessions of the other 66 cells had ended and the length of the one session of sg13g2_antennanp.
+
+| Preset | Took | Other 66 cells ended at | sg13g2_antennanp session |
+|---|---|---|---|
+| hot-slow | 153.8 s | 90 s | 132 s |
+| typical | 655.9 s | 74 s | 638 s |
+| cold-fast | 188.1 s | 82 s | 166 s |
+
+The antenna cell sets each preset's time, because its kit diode model takes time steps of a few femtoseconds (README section 2). Every other session takes the maximum step of `char`'s deck, a two-hundredth of the 167 ps ramp, over its whole run of about 1.6 ns. `cargo test --release step_rule_holds_when_halved` on commit 3de58a6, whose deck is that of commit 5d15cf9, holds that step against half of it on sg13g2_a21o_1 and sg13g2_dfrbpq_1 at hot-slow: the largest move is 0.026 %, the fall of sg13g2_dfrbpq_1 CLK.
+
+The CI sample, `make pincap-sample` with `RAYON_NUM_THREADS=2`, rebuilt the 22 pins of its six cells at hot-slow in 30.9 s on the same machine and day, every value equal to the committed one. `make sample` runs it last. `ovnix lib` then merged 199 input pins of 75 cells at each preset, every input pin of the kit.
+
 ## 3. Glitch against ngspice
 
 `scripts/glitch_bench.sh` runs `ovnix glitch` and ngspice on the same linear networks. Its `prepare` step writes the decks with `--write-deck`, so both sides solve one network. Each side was timed as a whole process, with its start-up, on 2026-12-20 on a machine of 8 cores, and the median of paired runs is quoted. The networks were the two cases below.
