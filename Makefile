@@ -14,8 +14,8 @@ LIB_CELLS     := sg13g2_a21oi_1,sg13g2_nand3_1,sg13g2_mux2_1,sg13g2_xnor2_1,sg13
 SAMPLE_CELLS  := sg13g2_nand3_1,sg13g2_xnor2_1
 SAMPLE_PRESET := hot-slow
 PREDICT_SAMPLE := sg13g2_nand3_1
-# Pin capacitance of every kit cell outside the library; the CI sample
-# takes one cell of each side-state rule and of two outputs
+# Pin capacitance of every kit cell outside the library, and its CI
+# sample with a cell of each side-state rule and of two outputs
 PINCAP_CELLS  := kit
 PINCAP_SAMPLE := sg13g2_a21o_1,sg13g2_mux4_1,sg13g2_einvn_2,sg13g2_dfrbp_1,sg13g2_sdfbbp_1,sg13g2_lgcp_1
 
