@@ -467,7 +467,39 @@ pub fn parse_spef(text: &str, source: &str) -> Result<Spef, String> {
         return Err(format!("{}: the last *D_NET has no *END", source));
     }
     r.units()?;
-    Ok(Spef { source: source.to_string(), design: r.design, delimiter: r.delimiter, ports: r.ports, nets: r.nets, index: r.index })
+    let spef = Spef { source: source.to_string(), design: r.design, delimiter: r.delimiter, ports: r.ports, nets: r.nets, index: r.index };
+    check_ownership(&spef)?;
+    Ok(spef)
+}
+
+// Every connection stands in one *CONN section, and the resistors and
+// ground capacitors of a net join only its own nodes: its connections and
+// its NET:INDEX nodes, never another net's.
+fn check_ownership(spef: &Spef) -> Result<(), String> {
+    let mut conns: BTreeMap<&str, (&str, usize)> = BTreeMap::new();
+    for net in &spef.nets {
+        for c in &net.conns {
+            if let Some((other, line)) = conns.insert(&c.node, (&net.name, c.line)) {
+                return Err(format!("{}:{}: connection {} of net {} is in the *CONN of net {} as well (line {})",
+                    spef.source, c.line, c.node, net.name, other, line));
+            }
+        }
+    }
+    for net in &spef.nets {
+        let foreign = |node: &str| -> Option<String> {
+            if let Some((owner, _)) = conns.get(node) { return (*owner != net.name).then(|| owner.to_string()); }
+            let (prefix, _) = node.rsplit_once(spef.delimiter)?;
+            (prefix != net.name && spef.index.contains_key(prefix)).then(|| prefix.to_string())
+        };
+        let entries = net.res.iter().flat_map(|r| [(&r.a, r.line, "*RES"), (&r.b, r.line, "*RES")])
+            .chain(net.caps.iter().filter(|c| c.other.is_none()).map(|c| (&c.node, c.line, "ground *CAP")));
+        for (node, line, section) in entries {
+            if let Some(other) = foreign(node) {
+                return Err(format!("{}:{}: {} node {} of net {} belongs to net {}", spef.source, line, section, node, net.name, other));
+            }
+        }
+    }
+    Ok(())
 }
 
 pub fn read_spef(path: &Path) -> Result<Spef, String> {
@@ -565,6 +597,25 @@ in1 I
             let e = parse_spef(&text, "g.spef").unwrap_err();
             let number = text.lines().position(|l| l.starts_with(line)).unwrap() + 1;
             assert!(e.starts_with(&format!("g.spef:{}:", number)), "{line}: {e}");
+        }
+    }
+
+    // A resistor or ground capacitor on another net's node, and a pin in two
+    // *CONN sections, are refused with their line.
+    #[test]
+    fn nodes_of_another_net_refused() {
+        let two = format!("{}\n*D_NET *3 0.001\n*CONN\n*I *4:Y O\n*CAP\n1 *3:1 0.001\n*RES\n1 *4:Y *3:1 10\n*END\n",
+                          SMALL.replace("*3 n6\n", "*3 n6\n*4 u6\n"));
+        parse_spef(&two, "o.spef").unwrap();
+        for (from, to, says) in [
+            ("2 *1:1 r7:A 30", "2 *1:1 *3:1 30", "*RES node n6:1 of net n7 belongs to net n6"),
+            ("1 *1:1 0.002", "1 *3:1 0.002", "ground *CAP node n6:1 of net n7 belongs to net n6"),
+            ("*I *4:Y O", "*I r7:A I", "connection r7:A of net n6 is in the *CONN of net n7"),
+            ("1 *4:Y *3:1 10", "1 r7:A *3:1 10", "*RES node r7:A of net n6 belongs to net n7"),
+        ] {
+            let text = two.replacen(from, to, 1);
+            let e = parse_spef(&text, "o.spef").unwrap_err();
+            assert!(e.contains(says) && e.starts_with("o.spef:"), "{to}: {e}");
         }
     }
 
