@@ -132,8 +132,15 @@ validate: hold
 
 # Every written library: OpenSTA, Yosys linking and ABC mapping of
 # synth/map.v. The project's SPEF is read against the hot-slow library.
+# Routed designs whose every coupled net design-wide glitch must analyse at
+# hot-slow, or name in signoff/pending. Input ports are driven by
+# sg13g2_buf_1, output ports loaded by 5 fF.
+DESIGNS       := tests/fixtures/routed_core/routed_core.spef tests/fixtures/openrcx/xtalk_small.spef
+DESIGN_FLAGS  := --aggr-slew 40ps --port-driver sg13g2_buf_1:X --port-load 5fF
+
 check: lib
 	$(OVNIX) check benches
+	for s in $(DESIGNS); do $(OVNIX) --use hot-slow check nets --spef $$s $(DESIGN_FLAGS) || exit 1; done
 	OVNIX_LIB=build/lib/hot-slow/ovnix_sg13g2_hot-slow.lib OVNIX_VERILOG=tests/cases/bus3.v OVNIX_TOP=bus3 \
 	  OVNIX_SPEF=tests/cases/bus3.spef OVNIX_NET=n7 sta -no_init -exit sta/read_spef.tcl
 	for p in $(PRESETS); do \

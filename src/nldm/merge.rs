@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------------
 
 use std::collections::BTreeMap;
+use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
 use crate::cells::CellSpec;
@@ -37,11 +38,13 @@ pub fn run(ctx: &Context, fragments: &Path, fresh: Option<&Path>) -> Result<(), 
         let lib = out.join(format!("{}.lib", library_name(preset.name)));
         write_file(&lib, &merged)?;
         write_file(&out.join("pincap.csv"), &table)?;
-        println!("lib {}: {} cell(s) from {} fragment(s) in {}: {}", preset.name, cells.len(), libs.len(), dir.display(), cells.join(" "));
-        println!("  written: {}", lib.display());
-        println!("  written: {}", out.join("pincap.csv").display());
-        println!("  pin capacitance: {} of the kit's {} input pins, {} of its {} cells with an input",
-            pins, kit.iter().map(|c| c.inputs.len()).sum::<usize>(), pincap_cells, kit.len());
+        let mut said = String::new();
+        writeln!(said, "lib {}: {} cell(s) from {} fragment(s) in {}: {}", preset.name, cells.len(), libs.len(), dir.display(), cells.join(" ")).unwrap();
+        writeln!(said, "  written: {}", lib.display()).unwrap();
+        writeln!(said, "  written: {}", out.join("pincap.csv").display()).unwrap();
+        writeln!(said, "  pin capacitance: {} of the kit's {} input pins, {} of its {} cells with an input",
+            pins, kit.iter().map(|c| c.inputs.len()).sum::<usize>(), pincap_cells, kit.len()).unwrap();
+        crate::console::out(&said)?;
     }
     Ok(())
 }
@@ -54,7 +57,7 @@ fn prefer_fresh(committed: &[PathBuf], fresh: Option<&Path>) -> Vec<PathBuf> {
         let candidate = fresh.and_then(|f| c.file_name().map(|n| f.join(n)));
         match candidate {
             Some(p) if p.is_file() => {
-                println!("lib: {} taken from {}", c.display(), p.display());
+                eprintln!("lib: {} taken from {}", c.display(), p.display());
                 p
             }
             _ => c.clone(),

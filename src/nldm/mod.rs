@@ -10,6 +10,7 @@ pub mod session;
 pub mod table;
 pub mod three_state;
 
+use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
@@ -307,6 +308,7 @@ pub fn run(ctx: &Context, cells: &[CellSpec]) -> Result<(), String> {
 
 fn report(build: &Path, plan: &Plan, tasks: &[&Task]) -> Result<(), String> {
     let dir = char_dir(build, plan.preset.name);
+    let mut said = String::new();
     let (preset, cell) = (plan.preset.name, plan.spec.name);
 
     // Pin capacitance is written whether or not the arcs pass
@@ -320,20 +322,20 @@ fn report(build: &Path, plan: &Plan, tasks: &[&Task]) -> Result<(), String> {
 
     // Arcs and side states
     let transients = tasks.iter().map(|task| task.refiner.measured).sum::<usize>() + 1 + plan.three.is_some() as usize;
-    println!("char {} {}: {} transients in {} sessions, pin capacitance in {}",
-        preset, cell, transients, plan.sessions, pincap_path.display());
+    writeln!(said, "char {} {}: {} transients in {} sessions, pin capacitance in {}",
+        preset, cell, transients, plan.sessions, pincap_path.display()).unwrap();
     for arc in &plan.arcs {
         let sides: Vec<String> = arc.sides.iter().map(|side| arcs::side_label(side)).collect();
         let when = arc.when.as_ref().map(|w| format!(" when {}", w)).unwrap_or_default();
-        println!("  arc {} -> {} {}{}, side states: {}", arc.pin, plan.spec.output, arc.sense.liberty(), when, sides.join(", "));
+        writeln!(said, "  arc {} -> {} {}{}, side states: {}", arc.pin, plan.spec.output, arc.sense.liberty(), when, sides.join(", ")).unwrap();
     }
 
     // Measured points and worst centre check of every table
     let mut points = format!("{}\n", POINTS_HEADER);
     let mut checks = format!("{}\n", CHECK_HEADER);
     let mut missed = Vec::new();
-    println!("  {:<4} {:<7} {:<4} {:<5} {:>6} {:>6} {:>5} {:>9} {:>9} {:>9} {:>9} {:>6}  {}",
-        "pin", "when", "edge", "table", "grid", "rounds", "added", "slew_ps", "load_ff", "error_ps", "allow_ps", "ratio", "status");
+    writeln!(said, "  {:<4} {:<7} {:<4} {:<5} {:>6} {:>6} {:>5} {:>9} {:>9} {:>9} {:>9} {:>6}  {}",
+        "pin", "when", "edge", "table", "grid", "rounds", "added", "slew_ps", "load_ff", "error_ps", "allow_ps", "ratio", "status").unwrap();
     for task in tasks {
         let arc = &plan.arcs[task.arc];
         let (pin, when) = (&arc.pin, arc.when_label());
@@ -348,11 +350,11 @@ fn report(build: &Path, plan: &Plan, tasks: &[&Task]) -> Result<(), String> {
             checks += &format!("{},{},{},{},{},{},{},{},{},{},{:.6},{:.6},{:.6},{:.6},{:.6},{:.6},{}\n",
                 preset, cell, pin, when, task.edge, kind.name(), refiner.slews.len(), refiner.loads.len(), refiner.rounds,
                 refiner.added, worst.slew, worst.load, worst.measured, worst.table, worst.error_ps(), worst.ratio, status);
-            println!("  {:<4} {:<7} {:<4} {:<5} {:>6} {:>6} {:>5} {:>9.2} {:>9.2} {:>9.3} {:>9.3} {:>6.3}  {}",
+            writeln!(said, "  {:<4} {:<7} {:<4} {:<5} {:>6} {:>6} {:>5} {:>9.2} {:>9.2} {:>9.3} {:>9.3} {:>6.3}  {}",
                 pin, if when.is_empty() { "-" } else { when }, task.edge, kind.name(),
                 format!("{}x{}", refiner.slews.len(), refiner.loads.len()),
                 refiner.rounds, refiner.added, worst.slew, worst.load, worst.error_ps(),
-                table::allowance_ps(worst.measured), worst.ratio, status);
+                table::allowance_ps(worst.measured), worst.ratio, status).unwrap();
         }
     }
     write_file(&dir.join(format!("{}.points.csv", cell)), &points)?;
@@ -366,19 +368,19 @@ fn report(build: &Path, plan: &Plan, tasks: &[&Task]) -> Result<(), String> {
         }
         for (arc, edge, kind, worst) in &missed {
             let when = arc.when.as_ref().map(|w| format!(" when {}", w)).unwrap_or_default();
-            println!("  missed: {} {} {} -> {}{} {} {}: worst error {:.3} ps, {:.3} of its allowance, at {:.2} ps and {:.2} fF",
-                preset, cell, arc.pin, plan.spec.output, when, edge, kind.name(), worst.error_ps(), worst.ratio, worst.slew, worst.load);
+            writeln!(said, "  missed: {} {} {} -> {}{} {} {}: worst error {:.3} ps, {:.3} of its allowance, at {:.2} ps and {:.2} fF",
+                preset, cell, arc.pin, plan.spec.output, when, edge, kind.name(), worst.error_ps(), worst.ratio, worst.slew, worst.load).unwrap();
         }
-        println!("  {} at {} is NOT written to Liberty: {} table(s) miss their limit", cell, preset, missed.len());
-        return Ok(());
+        writeln!(said, "  {} at {} is NOT written to Liberty: {} table(s) miss their limit", cell, preset, missed.len()).unwrap();
+        return crate::console::out(&said);
     }
     let mut text = write::fragment(&header(plan), &liberty_cell(plan, tasks)?);
     if let Some(three) = &plan.three {
         text = text.replacen('\n', &format!("\n{}\n", three_state::disable_comment(&plan.stimulus.thresholds, three)), 1);
     }
     write_file(&lib, &text)?;
-    println!("  written: {}", lib.display());
-    Ok(())
+    writeln!(said, "  written: {}", lib.display()).unwrap();
+    crate::console::out(&said)
 }
 
 fn header(plan: &Plan) -> Header {

@@ -290,12 +290,13 @@ pub fn run(ctx: &Context, text: &str, against: Option<&Path>) -> Result<(), Stri
     let pins: usize = plans.iter().map(|(_, p)| p.len()).sum();
     eprintln!("pincap: {} cell(s), {} input pins at {} preset(s), one session a cell, {} rayon threads",
         chosen.len(), pins, ctx.presets.len(), rayon::current_num_threads());
-    println!("pincap: side states of {} cell(s)", chosen.len());
-    println!("  {:<22} {:<9}  {}", "cell", "rule", "pin: other inputs");
+    let mut said = format!("pincap: side states of {} cell(s)\n", chosen.len());
+    said += &format!("  {:<22} {:<9}  {}\n", "cell", "rule", "pin: other inputs");
     for (cell, (rule, probes)) in chosen.iter().zip(&plans) {
         let sides: Vec<String> = probes.iter().map(|p| format!("{}: {}", p.pin, arcs::side_label(&p.side))).collect();
-        println!("  {:<22} {:<9}  {}", cell.name, rule.label(), sides.join(" | "));
+        said += &format!("  {:<22} {:<9}  {}\n", cell.name, rule.label(), sides.join(" | "));
     }
+    crate::console::out(&said)?;
 
     // Presets one after another, cells side by side
     let mut written = Vec::new();
@@ -316,8 +317,8 @@ pub fn run(ctx: &Context, text: &str, against: Option<&Path>) -> Result<(), Stri
         let rows: Vec<(String, Vec<(String, f64, f64)>)> = chosen.iter().map(|c| c.name.clone()).zip(values).collect();
         let path = pincap_dir(&ctx.build, preset.name).join(file);
         write_file(&path, &file_text(preset.name, &rows))?;
-        println!("pincap {}: {} cell(s), {} pins in {} sessions, {:.1} s, written: {}",
-            preset.name, chosen.len(), pins, chosen.len(), begun.elapsed().as_secs_f64(), path.display());
+        crate::console::line(&format!("pincap {}: {} cell(s), {} pins in {} sessions, {:.1} s, written: {}",
+            preset.name, chosen.len(), pins, chosen.len(), begun.elapsed().as_secs_f64(), path.display()))?;
         written.push((*preset, path));
     }
     eprintln!("pincap: {:.0} s", start.elapsed().as_secs_f64());
@@ -327,8 +328,8 @@ pub fn run(ctx: &Context, text: &str, against: Option<&Path>) -> Result<(), Stri
         for (preset, path) in &written {
             let reference = committed.join(preset.name).join(KIT_FILE);
             let (worst, place) = compare(&read(&reference)?, &read(path)?)?;
-            println!("pincap check {}: {} against {}, worst {:.3} of the {} % allowance: {}",
-                preset.name, path.display(), reference.display(), worst, SAMPLE_SHARE * 100.0, place);
+            crate::console::line(&format!("pincap check {}: {} against {}, worst {:.3} of the {} % allowance: {}",
+                preset.name, path.display(), reference.display(), worst, SAMPLE_SHARE * 100.0, place))?;
             if worst > 1.0 {
                 return Err(format!("{}: {} differs from the committed value by more than {} %", path.display(), place, SAMPLE_SHARE * 100.0));
             }

@@ -121,7 +121,9 @@ A net or held level that cannot be analysed is listed after the rows with its re
 | aggressor net | an aggressor whose driver is not named or not held, or whose receivers lack a capacitance |
 | floating | level `open`: the disabled states of a three-state driver leave the net with no resistive path to a rail and no bound |
 
-The last line counts the nets: `N nets with coupling, M analysed, K not analysed, F noise failures`. A net is analysed when at least one held level has a row, and F counts the nets with a noise failure at either level. Missing or garbled holding results or pin capacitance stop the run. The rows and the reasons are also written to `build/glitch/<preset>/<design>.design.csv`, named after the SPEF's `*DESIGN`, or `design.design.csv` where it names none. The file has the header below, one line per row, then one line per reason with its status `not analysed`. Voltages are in V there.
+A tie cell holds one level, so a net it drives has one row. A net that a tie cell drives never switches, so as a neighbour of a victim it is quiet: its couplings to the victim count as ground capacitance of the victim, and the report names it. `--state ""` names the one state of a tie cell.
+
+The last line counts the nets: `N nets with a nonzero coupling, M analysed, K not analysed, F noise failures`. A net is analysed when at least one held level has a row, and F counts the nets with a noise failure at either level. Missing or garbled holding results or pin capacitance stop the run. The rows and the reasons are also written to `build/glitch/<preset>/<design>.design.csv`, named after the SPEF's `*DESIGN`, or `design.design.csv` where it names none. The file has the header below, one line per row, then one line per reason with its status `not analysed`. Voltages are in V there.
 
 ```
 net,level,status,cell,pin,driver,state,chord,r_kohm,node,devgan_v,peak_v,moments,form,threshold_v,noise_failure,reason
@@ -136,7 +138,7 @@ Values on the command line carry their unit and must lie in a physical range. A 
 
 The SPEF reader stops the run with the file and line at a `*L` that is negative, zero or not a finite number, at a `*D_NET` total or capacitor value that is negative or not a finite number, at a resistance that is not positive, and at two entries with one index in one `*CAP` or `*RES` section.
 
-`--jobs N` is an option of every command. It sets the number of worker threads, and without it rayon takes `RAYON_NUM_THREADS` or every core. The Makefile passes `--jobs $(JOBS)` to every command it runs, with `JOBS` from `RAYON_NUM_THREADS` where that is set and `nproc` otherwise. `glitch`, `solve`, `lookup`, `coverage` and the `verify` commands write their standard output through one writer, so that a closed pipe or a full disk ends them with an error rather than a panic. `hold`, `char`, `lib`, `predict` and `check` do not yet, and panic there.
+`--jobs N` is an option of every command. It sets the number of worker threads, and without it rayon takes `RAYON_NUM_THREADS` or every core. The Makefile passes `--jobs $(JOBS)` to every command it runs, with `JOBS` from `RAYON_NUM_THREADS` where that is set and `nproc` otherwise. Every command writes its standard output through one writer, so that a closed pipe or a full disk ends it with an error rather than a panic. Progress lines go to standard error.
 
 `ovnix solve DECK` reads a linear deck of R, C and V elements with DC, PULSE or PWL sources and one `.tran` line. Its printed nodes are those of `.print tran` and `.meas tran NAME max|min` lines, or every node where the deck names none. The solver starts from the deck's operating point and halves its step until every peak moves less than 0.1 % or 0.1 mV. ngspice then runs the same deck with three measurements added per printed node. A peak is the largest |v(t) - v(0)| with its sign, the larger of the highest and the lowest excursion. Each excursion must agree with ngspice's within 2 % of the ngspice value or 1 mV, so that a node whose rise and dip are near equal is not judged by its sign. The command fails on a node outside its allowance, on a peak that has not settled after eight halvings, on work past about a minute of one core, and on any line it cannot read. `--own` runs the own solver alone.
 
