@@ -6,7 +6,7 @@ use std::collections::BTreeMap;
 use std::sync::{Mutex, OnceLock};
 
 use crate::kit::{Kit, KIT};
-use crate::liberty::parse::{parse_cell, Group};
+use crate::liberty::parse::{cell_starts, parse_cell_at, Group};
 use crate::preset::Preset;
 
 #[derive(Debug, Clone, Copy)]
@@ -189,16 +189,23 @@ fn short_reason(error: &str, name: &str) -> String {
 static CATALOGUE: Mutex<BTreeMap<String, Vec<CellSpec>>> = Mutex::new(BTreeMap::new());
 
 // The kit's typical Liberty, read once a run.
-static KIT_LIBERTY: OnceLock<Result<(String, String), String>> = OnceLock::new();
+static KIT_LIBERTY: OnceLock<Result<KitLiberty, String>> = OnceLock::new();
+
+struct KitLiberty {
+    text:   String,
+    source: String,
+    cells:  std::collections::HashMap<String, usize>,
+}
 
 fn lasting(text: &str) -> &'static str { Box::leak(text.to_string().into_boxed_str()) }
 
-fn kit_liberty(kit: &Kit) -> Result<&'static (String, String), String> {
+fn kit_liberty(kit: &Kit) -> Result<&'static KitLiberty, String> {
     KIT_LIBERTY.get_or_init(|| {
         let path = kit.kit_liberty(&Preset::by_name("typical")?);
         let source = path.display().to_string();
         let text = std::fs::read_to_string(&path).map_err(|e| format!("{}: cannot read Liberty: {}", source, e))?;
-        Ok((text, source))
+        let cells = cell_starts(&text);
+        Ok(KitLiberty { text, source, cells })
     }).as_ref().map_err(|e| e.clone())
 }
 
@@ -245,9 +252,11 @@ impl CellSpec {
     // Logic is the same at every corner, so the typical Liberty serves.
     pub fn outputs_from_kit(kit: &Kit, name: &str) -> Result<Vec<CellSpec>, String> {
         let subckt = kit.cell(name)?;
-        let (text, source) = kit_liberty(kit)?;
-        let group = parse_cell(text, name, source)?
+        let liberty = kit_liberty(kit)?;
+        let source = &liberty.source;
+        let start = *liberty.cells.get(name)
             .ok_or_else(|| format!("{}: the kit's Liberty holds no cell {}", source, name))?;
+        let group = parse_cell_at(&liberty.text, start, name, source)?;
         CellSpec::from_liberty(&subckt.name, &group, &subckt.ports, source)
             .map_err(|e| format!("{} (ports from {})", e, subckt.source.display()))
     }
@@ -469,6 +478,7 @@ impl Expr<'_> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::liberty::parse::parse_cell;
 
     fn ports(list: &str) -> Vec<String> { list.split_whitespace().map(|s| s.to_string()).collect() }
 

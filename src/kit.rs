@@ -68,11 +68,11 @@ impl Kit {
         Ok(())
     }
 
-    // The cell's subcircuit, from its override or from the kit.
+    // The cell's subcircuit, from its override or from the kit. Each file
+    // is read once a run.
     pub fn cell(&self, name: &str) -> Result<Subckt, String> {
         let path = self.overrides.get(name).cloned().unwrap_or_else(|| self.cell_spice());
-        let text = std::fs::read_to_string(&path)
-            .map_err(|e| format!("{}: cannot read: {}", path.display(), e))?;
+        let text = netlist_text(&path)?;
         find_subckt(&text, name, &path)?.ok_or_else(|| {
             format!("cell '{}' is not in {}", name, path.display())
         })
@@ -98,14 +98,34 @@ impl Kit {
 
 // ---------------------------------------------------------------- Netlists
 
+// Netlist files already read in this run, by path, size and time of change,
+// so that a file written anew is read anew.
+type Stamp = (PathBuf, u64, Option<std::time::SystemTime>);
+static NETLISTS: std::sync::Mutex<BTreeMap<Stamp, std::sync::Arc<String>>> = std::sync::Mutex::new(BTreeMap::new());
+
+fn netlist_text(path: &Path) -> Result<std::sync::Arc<String>, String> {
+    let meta = std::fs::metadata(path).map_err(|e| format!("{}: cannot read: {}", path.display(), e))?;
+    let stamp = (path.to_path_buf(), meta.len(), meta.modified().ok());
+    if let Some(text) = NETLISTS.lock().unwrap().get(&stamp) { return Ok(text.clone()); }
+    let text = std::sync::Arc::new(std::fs::read_to_string(path).map_err(|e| format!("{}: cannot read: {}", path.display(), e))?);
+    NETLISTS.lock().unwrap().insert(stamp, text.clone());
+    Ok(text)
+}
+
 // The subcircuit of a cell, its continuation lines (+) joined to the
 // statement they continue, so that every device and the port list stand on
 // one line each. As in ngspice, comment and blank lines between a statement
 // and its continuation are passed over.
 pub fn find_subckt(text: &str, name: &str, source: &Path) -> Result<Option<Subckt>, String> {
+    let header = |line: &str| {
+        let mut f = line.split_whitespace();
+        f.next().is_some_and(|w| w.eq_ignore_ascii_case(".subckt")) && f.next() == Some(name)
+    };
+    let Some(first) = text.lines().position(|l| l.trim_start().starts_with('.') && header(l)) else { return Ok(None) };
     let mut statements: Vec<(usize, String)> = Vec::new();
     let mut card: Option<usize> = None;
-    for (n, line) in text.lines().enumerate() {
+    for (n, line) in text.lines().enumerate().skip(first) {
+        if statements.last().is_some_and(|(_, l): &(usize, String)| l.trim_start().to_ascii_lowercase().starts_with(".ends")) { break; }
         let trimmed = line.trim_start();
         match (trimmed.strip_prefix('+'), card) {
             (Some(rest), Some(k)) => { statements[k].1.push(' '); statements[k].1.push_str(rest.trim()); }

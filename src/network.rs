@@ -2,7 +2,7 @@
 // network.rs    Coupled linear network of a victim net
 // ----------------------------------------------------------------------------
 
-use std::collections::{BTreeMap, BTreeSet, VecDeque};
+use std::collections::{BTreeMap, BTreeSet, HashMap, VecDeque};
 
 use crate::factor::Symmetric;
 use crate::spef::{Conn, ConnKind, Direction, Net, Spef};
@@ -260,7 +260,7 @@ pub struct Pair {
 // victims of a run. Each net that lists a pair must give the same sum.
 #[derive(Debug, Clone)]
 pub struct Couplings {
-    pub owners: BTreeMap<String, String>,
+    pub owners: HashMap<String, String>,
     pub pairs:  Vec<Pair>,
     by_net:     BTreeMap<String, Vec<usize>>,
 }
@@ -320,10 +320,10 @@ impl Couplings {
 
 struct Builder<'s> {
     spef:     &'s Spef,
-    owners:   &'s BTreeMap<String, String>,
+    owners:   &'s HashMap<String, String>,
     nets:     Vec<String>,
-    index:    BTreeMap<String, usize>,
-    alias:    BTreeMap<String, Terminal>,
+    index:    HashMap<String, usize>,
+    alias:    HashMap<String, Terminal>,
     names:    Vec<String>,
     net_of:   Vec<usize>,
     elements: Vec<Element>,
@@ -360,7 +360,7 @@ pub fn assemble(spef: &Spef, couplings: &Couplings, victim: &str, setup: &Setup)
         .ok_or_else(|| format!("{}: net {} has no *D_NET", spef.source, victim))?;
     let victim = victim_net.name.as_str();
     let mut b = Builder {
-        spef, owners: &couplings.owners, nets: vec![victim.to_string()], index: BTreeMap::new(), alias: BTreeMap::new(),
+        spef, owners: &couplings.owners, nets: vec![victim.to_string()], index: HashMap::new(), alias: HashMap::new(),
         names: Vec::new(), net_of: Vec::new(), elements: Vec::new(),
     };
 
@@ -390,7 +390,6 @@ pub fn assemble(spef: &Spef, couplings: &Couplings, victim: &str, setup: &Setup)
     for (k, name) in b.nets.clone().iter().enumerate() {
         let net = spef.net(name).unwrap();
         let conn = driving(net)?;
-        let own: Vec<String> = net_nodes(net).into_iter().filter(|n| b.owner(n).as_deref() == Some(name.as_str())).collect();
         let drive = if k == 0 { None } else { Some((setup.aggressor)(net, conn)?) };
         let t = match drive {
             Some(AggressorDrive::Ideal) => Terminal::Source,
@@ -398,6 +397,7 @@ pub fn assemble(spef: &Spef, couplings: &Couplings, victim: &str, setup: &Setup)
         };
         b.alias.insert(conn.node.clone(), t);
         if net.res.is_empty() {
+            let own: Vec<String> = net_nodes(net).into_iter().filter(|n| b.owner(n).as_deref() == Some(name.as_str())).collect();
             for n in own { b.alias.insert(n, t); }
         }
         match drive {

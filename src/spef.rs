@@ -2,7 +2,7 @@
 // spef.rs    SPEF reader with nom
 // ----------------------------------------------------------------------------
 
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, HashMap};
 use std::path::Path;
 
 use nom::{
@@ -84,8 +84,8 @@ impl Spef {
 
     // The net a node belongs to: NET:INDEX nodes by their prefix, others by
     // the *CONN, *RES and ground *CAP entries that name them.
-    pub fn owners(&self) -> BTreeMap<String, String> {
-        let mut out = BTreeMap::new();
+    pub fn owners(&self) -> HashMap<String, String> {
+        let mut out = HashMap::new();
         for net in &self.nets {
             let mut add = |node: &str| { out.entry(node.to_string()).or_insert_with(|| net.name.clone()); };
             for c in &net.conns { add(&c.node); }
@@ -95,7 +95,7 @@ impl Spef {
         out
     }
 
-    pub fn owner(&self, owners: &BTreeMap<String, String>, node: &str) -> Option<String> {
+    pub fn owner(&self, owners: &HashMap<String, String>, node: &str) -> Option<String> {
         if let Some(net) = owners.get(node) { return Some(net.clone()); }
         let (prefix, _) = node.rsplit_once(self.delimiter)?;
         self.net(prefix).map(|n| n.name.clone())

@@ -168,12 +168,31 @@ pub fn parse_cell(text: &str, name: &str, source: &str) -> Result<Option<Group>,
             .find(|&k| text[k + head.len()..].trim_start().starts_with('{')))
         .min();
     let Some(start) = start else { return Ok(None) };
+    parse_cell_at(text, start, name, source).map(Some)
+}
+
+// Where each cell group of a library starts, by cell name, from one pass
+// over the text.
+pub fn cell_starts(text: &str) -> std::collections::HashMap<String, usize> {
+    let mut out = std::collections::HashMap::new();
+    for (k, _) in text.match_indices("cell (") {
+        let rest = &text[k + "cell (".len()..];
+        let Some(close) = rest.find(')') else { continue };
+        let name = rest[..close].trim().trim_matches('"');
+        if !rest[close + 1..].trim_start().starts_with('{') { continue; }
+        out.entry(name.to_string()).or_insert(k);
+    }
+    out
+}
+
+// The cell group that starts at a known place of the text.
+pub fn parse_cell_at(text: &str, start: usize, name: &str, source: &str) -> Result<Group, String> {
     let (_, it) = item(&text[start..]).map_err(|e| match e {
         nom::Err::Error(e) | nom::Err::Failure(e) => failure(text, source, e.input),
         nom::Err::Incomplete(_) => format!("{}: Liberty ends early", source),
     })?;
     match it {
-        Item::Group(g) if g.kind == "cell" => Ok(Some(g)),
+        Item::Group(g) if g.kind == "cell" && g.name() == name => Ok(g),
         _ => Err(format!("{}: cell {} is not a group", source, name)),
     }
 }

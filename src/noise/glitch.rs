@@ -134,15 +134,26 @@ pub struct Inputs<'a> {
 impl<'a> Inputs<'a> {
     pub fn read(build: &Path, preset: &'a Preset, thresholds: &'a Thresholds, spef: &'a Spef) -> Result<Inputs<'a>, String> {
         let holding = hold::holding_path(build, preset.name);
-        let rows = hold::read_holding(&holding)?;
+        let mut rows = hold::read_holding(&holding)?;
         if let Some(r) = rows.iter().find(|r| r.preset != preset.name) {
             return Err(format!("{}: row of {} names preset {}, not {}", holding.display(), r.cell, r.preset, preset.name));
         }
+
+        // Rows of one output together, each output's in file order
+        rows.sort_by(|a, b| (&a.cell, &a.output).cmp(&(&b.cell, &b.output)));
         Ok(Inputs {
             preset, thresholds, spef, couplings: Couplings::of(spef)?, rows, holding,
             pincap: build.join("lib").join(preset.name).join("pincap.csv"),
             pincaps: OnceLock::new(), cells: Mutex::new(BTreeMap::new()),
         })
+    }
+
+    // The rows of one output, in file order.
+    pub fn rows_of(&self, cell: &str, output: &str) -> &[HoldRow] {
+        let key = (cell, output);
+        let start = self.rows.partition_point(|r| (r.cell.as_str(), r.output.as_str()) < key);
+        let end = self.rows.partition_point(|r| (r.cell.as_str(), r.output.as_str()) <= key);
+        &self.rows[start..end]
     }
 
     pub fn pincaps(&self) -> Result<&Pincaps, String> {
@@ -287,8 +298,8 @@ pub fn chord_point(peak_v: f64, vdd: f64) -> usize {
 
 // The given state, or the weakest state at each level.
 pub fn levels(inputs: &Inputs, cell: &CellSpec, state: Option<&str>) -> Result<Vec<Held>, String> {
-    let all = &inputs.rows;
-    let rows: Vec<&HoldRow> = all.iter().filter(|r| r.cell == cell.name && r.output == cell.output).collect();
+    let all = inputs.rows_of(cell.name, cell.output);
+    let rows: Vec<&HoldRow> = all.iter().collect();
     if let Some(text) = state {
         // A constant output has one state, with no inputs and an empty label
         let wanted = if text.trim().is_empty() { BTreeMap::new() } else { parse_state(text)? };
@@ -319,12 +330,13 @@ pub fn level_noise(inputs: &Inputs, choices: &Choices, victim: &Net, held: &mut 
     let aggressor_level = if held.swing > 0.0 { Level::High } else { Level::Low };
     let aggressor = |net: &Net, conn: &Conn| -> Result<AggressorDrive, String> {
         let Some(spec) = aggressor_cell(inputs, choices, net, conn)? else { return Ok(AggressorDrive::Ideal) };
-        has_rows(&inputs.rows, &spec, &inputs.holding).map_err(|e| format!("aggressor net {}: {}", net.name, e))?;
+        has_rows(inputs.rows_of(spec.name, spec.output), &spec, &inputs.holding).map_err(|e| format!("aggressor net {}: {}", net.name, e))?;
         // An output held at one level only, a tie cell's, never switches:
         // its net is a quiet neighbour
-        let holds = |level: Level| hold::strongest(&inputs.rows, spec.name, spec.output, level).is_some();
+        let rows = inputs.rows_of(spec.name, spec.output);
+        let holds = |level: Level| hold::strongest(rows, spec.name, spec.output, level).is_some();
         if holds(Level::High) != holds(Level::Low) { return Ok(AggressorDrive::Quiet); }
-        let row = hold::strongest(&inputs.rows, spec.name, spec.output, aggressor_level)
+        let row = hold::strongest(rows, spec.name, spec.output, aggressor_level)
             .ok_or_else(|| format!("aggressor net {}: {} has no state held {}", net.name, spec.name, aggressor_level))?;
         Ok(AggressorDrive::Driven(drive_of(row)))
     };

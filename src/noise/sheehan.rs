@@ -123,6 +123,8 @@ pub fn ramp_peak(form: Form, d: f64) -> Result<f64, String> {
     if rise(lo)? > 0.0 {
         for _ in 0..BISECTIONS {
             let mid = 0.5 * (lo + hi);
+            // Adjacent numbers: no later step moves either end
+            if mid <= lo || mid >= hi { break; }
             if rise(mid)? > 0.0 { lo = mid; } else { hi = mid; }
         }
     } else {
