@@ -28,7 +28,7 @@ Earlier runs of the same script took 727 s with the library of eight cells and n
 
 ## 2. Models
 
-`ovnix hold` runs one ngspice session per preset. In the CI run of section 1, the three presets took 17 s on 2 cores. On all 8 cores they took 10.6 s.
+`ovnix hold --cells kit` runs one ngspice session per preset, which loads circuits of about 600 transistors one after another. It holds 498 states of 89 kit outputs in 12,408 transistors a preset. On 2026-12-21 at commit b5158d8 it took 45.8 s at hot-slow alone, and 47.6 s for the three presets side by side on 3 of this machine's 8 cores, 134 s of processor time. One circuit of the whole kit, before the split, had not reached its operating point after 20 minutes (design review 11.1, finding 1). The eight library cells alone took 17 s for three presets on 2 cores in the CI run of commit 10f4d39.
 
 `make models` characterised the library's eight cells at three presets on this machine's 8 cores on 2026-12-20, after the three-state history of design review 8.2 (commit 101d0d7). It took 8 min 46 s in all, under the 15-minute target, with 503 s in `char`. It wrote every fragment of the commit again unchanged, and left sg13g2_ebufn_2 out at hot-slow (design review 8.4). The table below gives the transients of each cell and preset, beside the 49 points a timing group and edge that a fixed 7 by 7 grid would take.
 
@@ -59,16 +59,25 @@ The CI sample, `make pincap-sample` with `RAYON_NUM_THREADS=2`, rebuilt the 22 p
 
 ## 3. Glitch against ngspice
 
-`scripts/glitch_bench.sh` runs `ovnix glitch` and ngspice on the same linear networks. Its `prepare` step writes the decks with `--write-deck`, so both sides solve one network. Each side was timed as a whole process, with its start-up, on 2026-12-20 on a machine of 8 cores, and the median of paired runs is quoted. The networks were the two cases below.
+`scripts/glitch_bench.sh` runs `ovnix glitch` and ngspice on the same linear networks. Its `prepare` step writes the decks with `--write-deck`, so both sides solve one network. Each side was timed as a whole process, with its start-up, and the median of paired runs is quoted. The fixture and tree cases ran on 2026-12-20 on a machine of 8 cores. The networks were the cases below.
 
 | Case | Network | glitch | ngspice | Ratio |
 |---|---|---|---|---|
 | fixture | the 5 nets of the OpenRCX fixture that `glitch` runs today (parity, y[0] to y[3]) at both held levels, 10 decks | 0.086 s | 0.177 s | 0.48, median of 10 pairs |
 | tree | a victim of 1,000 nodes and three aggressor chains of 200 nodes from `scripts/tree_spef.py` (seed 1000), held low | 0.459 s | 615 s | 0.0007, median of 2 pairs |
 
-The other 34 nets of the fixture stop on receivers without pin capacitance or on sg13g2_inv_1 drivers (row `plan:glitch/receivers`), so they were not timed. On the small nets both sides spend most of their time starting. On the tree, ngspice integrates 1,627 nodes through 7.13 ns with its step bounded by the 1.33 ps print step, where `glitch` factors the conductance matrix once, without fill, and solves seven times.
+In the runs of 2026-12-20 the other 34 nets of the fixture stopped on receivers without pin capacitance or on sg13g2_inv_1 drivers, so they were not timed. Design-wide `glitch` now analyses all 36. On the small nets both sides spend most of their time starting. On the tree, ngspice integrates 1,627 nodes through 7.13 ns with its step bounded by the 1.33 ps print step, where `glitch` factors the conductance matrix once, without fill, and solves seven times.
 
 The two sides agree where they were compared. On the fixture net y[0] held low, ngspice gives 14.95, 18.15 and 20.54 mV at its three nodes and the waveform of `glitch` 14.99, 18.18 and 20.56 mV. On the tree with the victim's R0 of 4.586 kΩ, in a run before the chord rule of design review 5.2, ngspice gave 148.06 mV at the driver and `glitch` 148.05 mV. The tree deck of the timed runs was not compared, because each of its runs takes 10 minutes.
+
+The design case is the whole routed design of `tests/fixtures/routed_core/` at hot-slow: design-wide `glitch` with `--aggr-slew 40ps --port-driver sg13g2_buf_1:X --port-load 5fF`, against ngspice on the 730 decks that `--write-deck` writes for its 365 coupled nets at both held levels, one ngspice process a deck, one after another. Both sides were run pinned to one core with one worker (`RAYON_NUM_THREADS=1`), in three paired runs on 2026-12-21 at commit 86c4668.
+
+| Case | Network | glitch | ngspice | Ratio |
+|---|---|---|---|---|
+| design | 365 nets of routed_core, 730 linear networks | 0.407 s | 22.58 s | 0.018, median of 3 pairs |
+
+The goal of the issue, a hundredth of the ngspice time, is not met: the ratio is 0.018. Of the 22.6 s of ngspice, about 11 s is the start of 730 processes (15 ms each, measured on a deck of one resistor). Of the time of `glitch`, a profile of the same run gives about 36 % to the estimates (factorisation, moments and the three-moment peak), 30 % to building each net's network, 11 % to reading the SPEF and 7 % to the kit's cells. With two workers the whole run took 0.25 s. The first design-wide run of this change took 1.06 s on one core, before it skipped the waveforms, which the design-wide rows do not print, and before the kit's netlists and Liberty cells were read once and indexed.
+
 
 ## 4. Own solver against ngspice
 
