@@ -1107,3 +1107,126 @@ The findings below are in the order they were met.
      - Low
      - Both are refused with their file and line.
      - Test ``spef::tests::garbled_lines_fail_with_place``.
+   * - 7
+     - A receiver's pin capacitance is charge over swing, the method of
+       ``char``, which is 19 to 27 % above the small-signal capacitance of
+       an input at rest at its rail: sg13g2_buf_1 A reads 2.37 fF against
+       1.87 to 1.99 fF from 10 MHz ``.ac`` points at the rails, at
+       hot-slow. A quiet victim's receivers sit at a rail, so a small
+       glitch sees less capacitance than the file gives and the peak reads
+       low (found by the helper that built ``ovnix pincap``).
+     - Medium
+     - None in this change: the issue asks for the method of ``char``, and
+       a glitch large enough to matter moves the receiver's first stage,
+       whose capacitance then rises to 7 times the rail value at
+       mid-supply. A capacitance that follows the receiver's voltage is
+       the fix to try.
+     - Test ``nldm::pincap::tests`` second simulation, which holds the
+       charge over swing within 25 % of the ``.ac`` mean over the swing
+       and records the rail values.
+   * - 8
+     - sg13g2_antennanp reads a fall capacitance of less than half its
+       rise at every preset (0.350 against 0.796 fF at hot-slow), and its
+       diode model needs Gear integration at cold-fast, where the default
+       stopped on "Timestep too small".
+     - Low
+     - The antenna cell's deck uses Gear integration, which gives the same
+       charge within 0.002 % at hot-slow and typical. The fall is not
+       explained, and the glitch rows take the smaller value.
+     - The committed kit files, and ``make pincap-sample``, which leaves
+       the antenna cell out.
+
+11.2 Findings of the fresh reviewer
+-----------------------------------
+
+A fresh reviewer read the change at commit 0bd36fa in three passes
+(ordinary operation, limits and errors, budgets), ran ``make hold lib``,
+the tests, design-wide ``glitch`` on the routed fixture and probes of its
+own, and reported eight findings. The findings below give its figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Tie cells were held but ``glitch`` wanted both levels of a driver,
+       so a tie net was refused as a victim, and a tie net as a neighbour
+       was ramped like an aggressor: net49 held low read 52.13 mV with a
+       2 fF coupling to the tiehi net, against 4.48 mV without it.
+     - High
+     - A driver yields the levels it holds, one for a tie cell. A
+       neighbour whose driver holds one level only is quiet: its
+       couplings to the victim are ground capacitance of the victim, and
+       the report names it. ``--state ""`` names a tie cell's state.
+     - Test ``noise::glitch::tests::tie_cell_victim_and_quiet_aggressor``:
+       a tiehi victim has one row, and a tielo neighbour gives the same
+       Devgan bound and two-moment peak as the SPEF with those couplings
+       moved to ground.
+   * - 2
+     - The routed fixture reached no CI step, and ``check nets`` listed
+       353 of 365 nets not analysed, before the pin capacitance of every
+       kit cell was merged.
+     - Medium
+     - ``make check`` runs ``check nets`` at hot-slow on the routed
+       fixture and the OpenRCX fixture. With the kit's pin capacitance
+       all 365 and all 36 coupled nets are analysed. No cargo test reads
+       the routed fixture, because it needs the holding results of every
+       kit cell, an ngspice run of about a minute.
+     - ``make check`` in ``.ci/run``.
+   * - 3
+     - ``check nets`` counted a net with one driven level skipped as
+       analysed.
+     - Medium
+     - Every skipped level other than a three-state driver's open one
+       makes the net a miss that must be listed.
+     - Test ``noise::design::tests::nets_not_analysed_against_the_pending_list``.
+   * - 4
+     - A ``+`` line after a comment was joined to the comment: an inv_1
+       override with a comment between its NMOS line and the line with
+       its width held low at 6.402 kΩ against 1.531 kΩ, with no error.
+     - Medium
+     - Comment and blank lines are passed over, as ngspice does, and a
+       continuation joins the last statement.
+     - Test ``kit::tests::subckt_found_with_ports``.
+   * - 5
+     - The SPEF reader accepted a resistor from one net's node to another
+       net's node, and a pin in the ``*CONN`` of two nets.
+     - Low to medium
+     - Both are refused with their file and line, as is a ground
+       capacitor on another net's node.
+     - Test ``spef::tests::nodes_of_another_net_refused``.
+   * - 6
+     - Holding every kit cell makes ``make hold`` 118 s at three presets
+       on 2 cores, where the library took 17 s, and the two faults that
+       rebuild with ``make hold`` and ``make sample`` hold the whole kit
+       too. The budget document had not been measured again.
+     - Medium to low
+     - The kit stays in ``make hold``, so that every CI run holds every
+       kit cell that ``glitch`` may meet. The CI time is measured again in
+       ``doc/budget.md`` section 1, within the 45-minute limit.
+     - ``doc/budget.md`` section 1.
+   * - 7
+     - Stale text: the README's console note and summary line, a missing
+       tie-cell note, and a pending row that called the noise-failure band
+       unbuilt. The fixture's own inputs stand under ``tests/fixtures``.
+     - Low
+     - The README and the row are reworded. The fixture stays whole under
+       ``tests/fixtures/routed_core``, where the issue places it, its
+       inputs beside the flow's outputs that they generate.
+     - Reading.
+   * - 8
+     - The new ``verify hold`` benches play no fast glitch: at a 13.3 ps
+       ramp, Cc 50 fF and Cg 2 fF, sg13g2_o21ai_1 held high reaches 0.90
+       of its allowance, the other new cells 0.48 or less.
+     - Low
+     - None: the benches judge the holding model at the glitches of
+       ``verify::hold::GLITCHES``, and a fast aggressor is judged by the
+       corrected glitch tables at their 8 and 10 ps points. The
+       uncorrected model misses on sg13g2_buf_8 at a fast ramp, which
+       stands as ``plan:case/hold-fast-buf8``.
+     - The reviewer's probe, recorded here.
