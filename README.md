@@ -191,7 +191,7 @@ A test holds the charge over swing to a second simulation, `nldm::pincap::tests:
 
 The two methods differ for two reasons. The transient's window ends with its ramp, before the cell's inner nodes have finished, so it reads 8 to 24 % less than the mean. An .ac point holds one bias. At mid-supply the first stage sits at its switching point, where its gain multiplies its gate-drain capacitance, and the point is about seven times the rails'. At a rail the cell is at rest and takes no such charge, so each rail's point lies 3 to 24 % below the charge over swing. `glitch` takes the smaller of rise and fall for a receiver. That value holds the charge of the receiver's first stage switching, which a receiver at rest under a small glitch does not take: for sg13g2_buf_1 A at hot-slow it is 2.3678 fF, against 1.8626 and 1.9866 fF at the rails.
 
-sg13g2_antennanp is two diodes from A to the rails. Its netlist names the kit's dantenna and dpantenna, which `cornerMOSlv.lib` does not hold, so its deck also loads the kit's `cornerDIO.lib` of the preset's process section. The dantenna model charges its reverse current with a transit time of 700 ns. Under the trapezoidal rule its cold-fast run stops on a time step too small, so its deck integrates by Gear's method, which gives the trapezoidal charge within 0.002 % at hot-slow. Its fall reads less than half its rise at every preset, where a junction takes the same charge both ways. With no output, its hold between the ramps is the stop rule's 200 ps alone, short against the series resistance of its diode models, 0.12 and 0.36 MΩ. In a run of its hot-slow deck with the hold lengthened by hand to 2 ns, its fall rises from 0.3495 to 0.4554 fF, still below its rise of 0.7958 fF, and the rest of the difference is not explained here. Its session takes minutes, so the sample leaves it out.
+sg13g2_antennanp is two diodes from A to the rails. Its netlist names the kit's dantenna and dpantenna, which `cornerMOSlv.lib` does not hold, so its deck also loads the kit's `cornerDIO.lib` of the preset's process section. The dantenna model charges its reverse current with a transit time of 700 ns. Under the trapezoidal rule its cold-fast run stops on a time step too small, so its deck integrates by Gear's method, which gives the trapezoidal charge within 0.002 % at hot-slow. Its fall reads less than half its rise at every preset, where a junction takes the same charge both ways. With no output, its hold between the ramps is the stop rule's 200 ps alone, short against the series resistance of its diode models, 0.12 and 0.36 MΩ. In a run of its hot-slow deck with the hold lengthened to 2 ns, its fall rises from 0.3495 to 0.4554 fF, still below its rise of 0.7958 fF, and the rest of the difference is not explained here. Its session takes minutes, so the sample leaves it out.
 
 `ovnix predict` builds one glitch table for each cell, driven quiet state and preset. The canonical case is the cell's output loaded by Cg and coupled by Cc to an ideal ramp toward the other rail. The table's axes follow the steps below.
 
