@@ -202,6 +202,33 @@ impl ThreeState {
 
 // ---------------------------------------------------------------- Enumeration
 
+// The side states at which a pin switches the output, each with its sense,
+// counting up in binary over the other inputs in port order. The open
+// states of a three-state output are left out.
+pub fn switching_sides(cell: &CellSpec, inputs: &[String], pin: &str) -> Result<Vec<(Sense, Side)>, String> {
+    let others: Vec<&String> = inputs.iter().filter(|n| *n != pin).collect();
+    let mut out = Vec::new();
+    for code in 0..(1u32 << others.len()) {
+        let side: Side = others.iter().enumerate()
+            .map(|(k, n)| ((*n).clone(), (code >> (others.len() - 1 - k)) & 1 == 1))
+            .collect();
+        let mut values: BTreeMap<String, bool> = side.iter().cloned().collect();
+        if let Some(condition) = cell.three_state {
+            if eval(condition, &values)? { continue; }
+        }
+        values.insert(pin.to_string(), false);
+        let low = eval(cell.function, &values)?;
+        values.insert(pin.to_string(), true);
+        let high = eval(cell.function, &values)?;
+        match (low, high) {
+            (false, true) => out.push((Sense::Positive, side)),
+            (true, false) => out.push((Sense::Negative, side)),
+            _ => {}
+        }
+    }
+    Ok(out)
+}
+
 // Every arc of a cell, in the order of its inputs. A non-unate pin gives
 // one arc per side state, in side-state order. A three-state output's data
 // arcs take only the side states that drive it, and its enable pin gives an
@@ -214,28 +241,9 @@ pub fn arcs(cell: &CellSpec, inputs: &[String]) -> Result<Vec<Arc>, String> {
     let mut out = Vec::new();
     for pin in inputs {
         if three_state.as_ref().is_some_and(|t| &t.pin == pin) { continue; }
-        let others: Vec<&String> = inputs.iter().filter(|n| *n != pin).collect();
-        let mut positive = Vec::new();
-        let mut negative = Vec::new();
-        let mut switching = Vec::new();
-        for code in 0..(1u32 << others.len()) {
-            let side: Vec<(String, bool)> = others.iter().enumerate()
-                .map(|(k, n)| ((*n).clone(), (code >> (others.len() - 1 - k)) & 1 == 1))
-                .collect();
-            let mut values: BTreeMap<String, bool> = side.iter().cloned().collect();
-            if let Some(condition) = cell.three_state {
-                if eval(condition, &values)? { continue; }
-            }
-            values.insert(pin.clone(), false);
-            let low = eval(cell.function, &values)?;
-            values.insert(pin.clone(), true);
-            let high = eval(cell.function, &values)?;
-            match (low, high) {
-                (false, true) => { positive.push(side.clone()); switching.push((Sense::Positive, side)); }
-                (true, false) => { negative.push(side.clone()); switching.push((Sense::Negative, side)); }
-                _ => {}
-            }
-        }
+        let switching = switching_sides(cell, inputs, pin)?;
+        let of = |sense: Sense| -> Vec<Side> { switching.iter().filter(|(s, _)| *s == sense).map(|(_, side)| side.clone()).collect() };
+        let (positive, negative) = (of(Sense::Positive), of(Sense::Negative));
         match (positive.is_empty(), negative.is_empty()) {
             (true, true) => return Err(format!("{}: input {} never switches output {}", cell.name, pin, cell.output)),
             (false, true) => out.push(Arc { pin: pin.clone(), sense: Sense::Positive, when: None, sides: positive, role: Role::Logic }),

@@ -205,20 +205,7 @@ pub fn first_side(spec: &CellSpec, inputs: &[String], pin: &str) -> Result<Optio
         let three = arcs::ThreeState::of(spec, inputs)?;
         if three.pin == pin { return Ok(three.low.first().cloned()); }
     }
-    let others: Vec<&String> = inputs.iter().filter(|n| *n != pin).collect();
-    for code in 0..(1u32 << others.len()) {
-        let side: arcs::Side = others.iter().enumerate()
-            .map(|(k, n)| ((*n).clone(), (code >> (others.len() - 1 - k)) & 1 == 1)).collect();
-        let mut values: BTreeMap<String, bool> = side.iter().cloned().collect();
-        if let Some(condition) = spec.three_state {
-            if eval(condition, &values)? { continue; }
-        }
-        values.insert(pin.to_string(), false);
-        let low = eval(spec.function, &values)?;
-        values.insert(pin.to_string(), true);
-        if eval(spec.function, &values)? != low { return Ok(Some(side)); }
-    }
-    Ok(None)
+    Ok(arcs::switching_sides(spec, inputs, pin)?.into_iter().next().map(|(_, side)| side))
 }
 
 // ---------------------------------------------------------------- Sessions
