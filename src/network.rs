@@ -375,12 +375,13 @@ pub fn assemble(spef: &Spef, couplings: &Couplings, victim: &str, setup: &Setup)
             }
         }
     }
-    // Quiet neighbours leave the network
-    let mut quiet = BTreeSet::new();
+    // Each aggressor's drive, and quiet neighbours out of the network
+    let mut drives = BTreeMap::new();
     for name in &aggressor_nets {
         let net = spef.net(name).unwrap();
-        if (setup.aggressor)(net, driving(net)?)? == AggressorDrive::Quiet { quiet.insert(name.clone()); }
+        drives.insert(name.clone(), (setup.aggressor)(net, driving(net)?)?);
     }
+    let quiet: BTreeSet<String> = drives.iter().filter(|(_, d)| **d == AggressorDrive::Quiet).map(|(n, _)| n.clone()).collect();
     b.nets.extend(aggressor_nets.iter().filter(|n| !quiet.contains(*n)).cloned());
 
     // Drivers, held rail for the victim and a drive for each aggressor.
@@ -390,7 +391,7 @@ pub fn assemble(spef: &Spef, couplings: &Couplings, victim: &str, setup: &Setup)
     for (k, name) in b.nets.clone().iter().enumerate() {
         let net = spef.net(name).unwrap();
         let conn = driving(net)?;
-        let drive = if k == 0 { None } else { Some((setup.aggressor)(net, conn)?) };
+        let drive = if k == 0 { None } else { Some(drives[name]) };
         let t = match drive {
             Some(AggressorDrive::Ideal) => Terminal::Source,
             _ => b.node(k, &conn.node),
