@@ -253,6 +253,8 @@ The files below are written on each run. Liberty fragments and pin capacitance f
 |---|---|
 | `build/hold/<preset>/holding.csv` | chord resistance at 0.02, 0.10, 0.20 and 0.35 of the supply, and output capacitance |
 | `build/hold/<preset>/curves.csv` | DC current curve of every quiet state, 49 points |
+| `build/hold/<preset>/netlists.csv` | the SHA-256 of the netlist each cell was held on |
+| `build/hold/<preset>/not_held.csv` | kit cells that `hold` cannot serve, each with its reason |
 | `build/char/<preset>/<cell>.lib` | Liberty fragment just built |
 | `build/predict/<preset>/<cell>.glitch.csv` | glitch tables just built, with `.glitch.histogram.csv` and `.glitch.report.txt` beside |
 | `build/glitch/<preset>/<net>.csv` | every estimate at every victim node and held level |
