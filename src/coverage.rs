@@ -340,13 +340,15 @@ pub struct Hold {
     pub resistance: Option<String>,
 }
 
-// The log of one verify hold run, as sign-off captured it. Figures are
-// kept as printed, since sign-off takes them so.
+// The log of one verify hold run, as sign-off captured it, titled
+// "verify hold CELL OUTPUT at PRESET". Figures are kept as printed, since
+// sign-off takes them so.
 pub fn read_hold_log(text: &str) -> Option<Hold> {
     let head = text.lines().find_map(|l| {
-        let (cell, rest) = l.strip_prefix("verify hold ")?.split_once(" at ")?;
+        let (named, rest) = l.strip_prefix("verify hold ")?.split_once(" at ")?;
         let corner = rest.split_whitespace().next()?;
-        (!cell.contains(':')).then(|| (cell.trim().to_string(), corner.to_string()))
+        let cell = named.split_whitespace().next()?;
+        (!named.contains(':')).then(|| (cell.to_string(), corner.to_string()))
     })?;
     let figure = |name: &str| text.lines().find_map(|l| {
         let (k, v) = l.split_once('=')?;
@@ -1076,6 +1078,8 @@ mod tests {
         assert_eq!(h, Hold { cell: "sg13g2_nand3_1".into(), corner: "hot-slow".into(), playback: Some("0.3508".into()), resistance: Some("0.0310".into()) });
         assert_eq!(read_hold_log("verify glitch hot-slow: bus3 n7 held low done, 1/12\nexceedance_ratio = 1.5\n"), None);
         let cut = read_hold_log("verify hold sg13g2_buf_8 at typical (mos_tt, 27 C, 1.2 V)\nplayback_ratio = 0.3\n").unwrap();
+        let titled = read_hold_log("verify hold sg13g2_buf_8 X at typical (mos_tt, 27 C, 1.2 V)\nplayback_ratio = 0.3\n").unwrap();
+        assert_eq!((titled.cell.as_str(), titled.corner.as_str()), ("sg13g2_buf_8", "typical"));
         assert_eq!(cut.resistance, None);
 
         // verify predict

@@ -24,7 +24,7 @@ The sign-off checks took the times below in the same run. The checks before the 
 | spec | 217 s | thirteen `verify hold` and eight `verify predict` benches, `verify glitch` and `verify solve` at three corners, 35 rows |
 | faults | 1,015 s | `hold_swapped_nand3`, `nand3_xn2_long`, `predict_lookup_cg`, `devgan_parents_first`, `devgan_slope_unit` and `solve_coupling_half`, each in a copy |
 
-The earlier run of the same script at commit 10f4d39 took 1,034 s, with the holding models of the library's eight cells only. The kit's holding models added about 90 s to `make sample` and, through the two faults that rebuild with `make hold` and `make sample`, most of the 579 s that the faults grew by. Five new `verify hold` benches added about 50 s of spec.
+The earlier run of the same script at commit 10f4d39 took 1,034 s, with the holding models of the library's eight cells only. The kit's holding models added about 90 s to `make sample`, the pin capacitance sample about 30 s, and, through the two faults that rebuild with `make hold` and `make sample`, most of the 579 s that the faults grew by. Five new `verify hold` benches added about 50 s of spec.
 
 ## 2. Models
 
