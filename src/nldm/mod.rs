@@ -6,6 +6,7 @@ pub mod arcs;
 pub mod grid;
 pub mod merge;
 pub mod pincap;
+pub mod pinfile;
 pub mod session;
 pub mod table;
 pub mod three_state;

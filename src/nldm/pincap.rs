@@ -19,7 +19,7 @@ use crate::progress::Progress;
 use crate::spice::{Models, Runner};
 
 use super::arcs;
-use super::merge::{pincap_rows, PincapRow};
+use super::pinfile::{pincap_rows, PincapRow};
 use super::session::{PinProbe, PincapCell};
 use super::PINCAP_HEADER;
 

@@ -15,7 +15,7 @@ use crate::files::write_file;
 use crate::hold::{self, HoldRow, Level, DELTAS};
 use crate::liberty::Thresholds;
 use crate::network::{self, AggressorDrive, Couplings, Drive, Kind, Network, Role, Setup, Terminal};
-use crate::nldm::PINCAP_HEADER;
+use crate::nldm::pinfile::pincap_rows;
 use crate::preset::Preset;
 use crate::spef::{self, Conn, ConnKind, Net, Spef};
 
@@ -194,20 +194,17 @@ fn drive_of(row: &HoldRow) -> Drive {
 // and fall the smaller is taken, which errs toward more noise. Rows of an
 // open three-state output, with a state, are no receiver's.
 pub fn read_pincaps(path: &Path, preset: &str) -> Result<Pincaps, String> {
+    let text = std::fs::read_to_string(path)
+        .map_err(|e| format!("{}: cannot read pin capacitance (run ovnix lib): {}", path.display(), e))?;
+    let rows = pincap_rows(&path.display().to_string(), &text)?;
+    if rows.is_empty() { return Err(format!("{}: no rows", path.display())); }
     let mut out = BTreeMap::new();
-    for line in hold::csv_lines(path, PINCAP_HEADER, 7, "pin capacitance (run ovnix lib)")? {
-        let f = line.fields();
-        let value = |text: &str| -> Result<f64, String> {
-            let v: f64 = text.parse().map_err(|_| line.bad(path, "capacitance is not a number"))?;
-            if !v.is_finite() { return Err(line.bad(path, "capacitance is not a finite number")); }
-            if v <= 0.0 { return Err(line.bad(path, "capacitance is not positive")); }
-            Ok(v)
-        };
-        if f[0] != preset { return Err(line.bad(path, &format!("row of preset {}, not {}", f[0], preset))); }
-        let (rise, fall) = (value(f[5])?, value(f[6])?);
-        if !f[3].is_empty() { continue; }
-        if out.insert((f[1].to_string(), f[2].to_string()), rise.min(fall)).is_some() {
-            return Err(line.bad(path, &format!("{} pin {} is given twice", f[1], f[2])));
+    for r in rows {
+        let bad = |what: &str| format!("{}: {}: {}", r.place, what, r.line);
+        if r.preset != preset { return Err(bad(&format!("row of preset {}, not {}", r.preset, preset))); }
+        if !r.state.is_empty() { continue; }
+        if out.insert((r.cell.clone(), r.pin.clone()), r.rise_ff.min(r.fall_ff)).is_some() {
+            return Err(bad(&format!("{} pin {} is given twice", r.cell, r.pin)));
         }
     }
     Ok(out)
@@ -621,6 +618,7 @@ pub fn file_stem(net: &str) -> String {
 #[cfg(test)]
 pub mod tests {
     use super::*;
+    use crate::nldm::PINCAP_HEADER;
 
     fn close(a: f64, b: f64, tol: f64) -> bool { (a - b).abs() <= tol * b.abs().max(1e-30) }
 
