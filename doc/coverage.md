@@ -14,8 +14,8 @@ The figures of this datasheet come from the sign-off run below.
 
 | Item             | Value                                |
 | ---------------- | ------------------------------------ |
-| Date             | 2026-12-20 22:43 UTC                 |
-| Commit           | 10f4d39                              |
+| Date             | 2026-12-21 06:48 UTC                 |
+| Commit           | d12de1d                              |
 | Sign-off version | 1.6c                                 |
 | Verdict          | SIGNOFF OPEN                         |
 | Checks read      | arcs pass, reference pass, spec pass |
@@ -44,32 +44,47 @@ A ratio of 1 is the edge of its allowance. Playback, resistance and glitch table
 
 The table gives one row per cell and preset.
 
-| Cell             | Preset    | Arc types                                                                                                          | Delay                           | Slew                            | Kit median   | Playback | Resistance | Glitch table |
-| ---------------- | --------- | ------------------------------------------------------------------------------------------------------------------ | ------------------------------- | ------------------------------- | ------------ | -------- | ---------- | ------------ |
-| `sg13g2_a21oi_1` | hot-slow  | 3 combinational negative_unate                                                                                     | 0.428 `B1-Y/fall/between`       | 0.095 `A2-Y/fall`               | 2.50 % plain | 0.3404   | 0.0412     | 0.4594       |
-| `sg13g2_a21oi_1` | typical   | 3 combinational negative_unate                                                                                     | 0.743 `A1-Y/rise/between`       | 0.483 `A1-Y/rise/between`       | 3.18 % plain | 0.2463   | 0.0378     | 0.5313       |
-| `sg13g2_a21oi_1` | cold-fast | 3 combinational negative_unate                                                                                     | 0.173 `A2-Y/fall/between`       | 0.172 `A2-Y/fall/between`       | 3.43 % plain | 0.3538   | 0.0307     | 0.5194       |
-| `sg13g2_buf_8`   | hot-slow  | 1 combinational positive_unate                                                                                     | 0.325 `A-X/rise/between`        | 0.147 `A-X/fall/between`        | 2.50 % plain | 0.4619   | 0.0411     | 0.2270       |
-| `sg13g2_buf_8`   | typical   | 1 combinational positive_unate                                                                                     | 0.439 `A-X/rise/between`        | 0.427 `A-X/rise/between`        | 3.18 % plain | 0.3018   | 0.0376     | 0.1760       |
-| `sg13g2_buf_8`   | cold-fast | 1 combinational positive_unate                                                                                     | 0.369 `A-X/fall/between`        | 0.192 `A-X/fall/between`        | 3.43 % plain | 0.1651   | 0.0303     | 0.0956       |
-| `sg13g2_ebufn_2` | hot-slow  | left out, section 4                                                                                                | left out                        | left out                        | left out     | 0.1930   | 0.0323     | 0.2210       |
-| `sg13g2_ebufn_2` | typical   | 1 combinational positive_unate, 1 three_state_enable negative_unate, 1 three_state_disable positive_unate          | 0.767 `A-Z/fall/between`        | 0.297 `TE_B-Z~neg/fall/between` | 3.18 % plain | 0.2049   | 0.0307     | 0.3102       |
-| `sg13g2_ebufn_2` | cold-fast | 1 combinational positive_unate, 1 three_state_enable negative_unate, 1 three_state_disable positive_unate          | 0.349 `TE_B-Z~neg/fall`         | 0.946 `TE_B-Z~neg/fall`         | 3.43 % plain | 0.1581   | 0.0307     | 0.1385       |
-| `sg13g2_inv_1`   | hot-slow  | 1 combinational negative_unate                                                                                     | 0.157 `A-Y/fall/between`        | 0.278 `A-Y/fall/between`        | 2.50 % plain | 0.0662   | 0.0412     | 0.0877       |
-| `sg13g2_inv_1`   | typical   | 1 combinational negative_unate                                                                                     | 0.121 `A-Y/fall/between`        | 0.236 `A-Y/fall/between`        | 3.18 % plain | 0.0530   | 0.0369     | 0.0393       |
-| `sg13g2_inv_1`   | cold-fast | 1 combinational negative_unate                                                                                     | 0.196 `A-Y/fall/between`        | 0.194 `A-Y/fall/between`        | 3.43 % plain | 0.0382   | 0.0302     | 0.0782       |
-| `sg13g2_mux2_1`  | hot-slow  | 2 combinational positive_unate, 1 combinational positive_unate with when, 1 combinational negative_unate with when | 0.543 `S-X@A0&!A1/fall/between` | 0.251 `S-X@A0&!A1/fall/between` | 2.50 % plain | 0.4631   | 0.0412     | 0.2444       |
-| `sg13g2_mux2_1`  | typical   | 2 combinational positive_unate, 1 combinational positive_unate with when, 1 combinational negative_unate with when | 0.545 `S-X@A0&!A1/fall/between` | 0.352 `S-X@A0&!A1/fall/between` | 3.18 % plain | 0.4453   | 0.0369     | 0.5523       |
-| `sg13g2_mux2_1`  | cold-fast | 2 combinational positive_unate, 1 combinational positive_unate with when, 1 combinational negative_unate with when | 0.675 `A1-X/fall/between`       | 0.201 `A1-X/rise`               | 3.43 % plain | 0.3351   | 0.0303     | 0.2439       |
-| `sg13g2_nand2_1` | hot-slow  | 2 combinational negative_unate                                                                                     | 0.301 `A-Y/rise/between`        | 0.177 `A-Y/rise/between`        | 2.50 % plain | 0.1680   | 0.0323     | 0.2775       |
-| `sg13g2_nand2_1` | typical   | 2 combinational negative_unate                                                                                     | 0.218 `A-Y/rise/between`        | 0.233 `A-Y/rise/between`        | 3.18 % plain | 0.2113   | 0.0305     | 0.2644       |
-| `sg13g2_nand2_1` | cold-fast | 2 combinational negative_unate                                                                                     | 0.280 `B-Y/rise/between`        | 0.286 `B-Y/rise/between`        | 3.43 % plain | 0.1759   | 0.0307     | 0.2009       |
-| `sg13g2_nand3_1` | hot-slow  | 3 combinational negative_unate                                                                                     | 0.515 `C-Y/rise/between`        | 0.356 `C-Y/rise/between`        | 2.50 % plain | 0.3508   | 0.0310     | 0.2334       |
-| `sg13g2_nand3_1` | typical   | 3 combinational negative_unate                                                                                     | 0.721 `A-Y/rise/between`        | 0.515 `A-Y/rise/between`        | 3.18 % plain | 0.2302   | 0.0330     | 0.2223       |
-| `sg13g2_nand3_1` | cold-fast | 3 combinational negative_unate                                                                                     | 0.340 `C-Y/rise/between`        | 0.444 `C-Y/rise/between`        | 3.43 % plain | 0.1962   | 0.0343     | 0.2048       |
-| `sg13g2_xnor2_1` | hot-slow  | 2 combinational negative_unate with when, 2 combinational positive_unate with when                                 | 0.731 `A-Y@!B/fall/between`     | 0.468 `A-Y@!B/fall/between`     | 2.50 % plain | 0.2677   | 0.0325     | 0.3734       |
-| `sg13g2_xnor2_1` | typical   | 2 combinational negative_unate with when, 2 combinational positive_unate with when                                 | 0.313 `B-Y@!A/fall/between`     | 0.270 `B-Y@!A/rise/between`     | 3.18 % plain | 0.3650   | 0.0306     | 0.4450       |
-| `sg13g2_xnor2_1` | cold-fast | 2 combinational negative_unate with when, 2 combinational positive_unate with when                                 | 0.369 `B-Y@!A/fall/between`     | 0.285 `B-Y@!A/rise/between`     | 3.43 % plain | 0.4297   | 0.0307     | 0.4693       |
+| Cell              | Preset    | Arc types                                                                                                          | Delay                           | Slew                            | Kit median   | Playback | Resistance | Glitch table |
+| ----------------- | --------- | ------------------------------------------------------------------------------------------------------------------ | ------------------------------- | ------------------------------- | ------------ | -------- | ---------- | ------------ |
+| `sg13g2_a21oi_1`  | hot-slow  | 3 combinational negative_unate                                                                                     | 0.428 `B1-Y/fall/between`       | 0.095 `A2-Y/fall`               | 2.50 % plain | 0.3398   | 0.0412     | 0.6313       |
+| `sg13g2_a21oi_1`  | typical   | 3 combinational negative_unate                                                                                     | 0.743 `A1-Y/rise/between`       | 0.483 `A1-Y/rise/between`       | 3.18 % plain | 0.2460   | 0.0378     | 0.4010       |
+| `sg13g2_a21oi_1`  | cold-fast | 3 combinational negative_unate                                                                                     | 0.173 `A2-Y/fall/between`       | 0.172 `A2-Y/fall/between`       | 3.43 % plain | 0.3530   | 0.0307     | 0.3757       |
+| `sg13g2_buf_1`    | hot-slow  | no Liberty                                                                                                         | no Liberty                      | no Liberty                      | no Liberty   | 0.2736   | 0.0412     | no bench     |
+| `sg13g2_buf_1`    | typical   | no Liberty                                                                                                         | no Liberty                      | no Liberty                      | no Liberty   | 0.2772   | 0.0369     | no bench     |
+| `sg13g2_buf_1`    | cold-fast | no Liberty                                                                                                         | no Liberty                      | no Liberty                      | no Liberty   | 0.1900   | 0.0303     | no bench     |
+| `sg13g2_buf_8`    | hot-slow  | 1 combinational positive_unate                                                                                     | 0.325 `A-X/rise/between`        | 0.147 `A-X/fall/between`        | 2.50 % plain | 0.4609   | 0.0411     | 0.6523       |
+| `sg13g2_buf_8`    | typical   | 1 combinational positive_unate                                                                                     | 0.439 `A-X/rise/between`        | 0.427 `A-X/rise/between`        | 3.18 % plain | 0.2995   | 0.0376     | 0.3344       |
+| `sg13g2_buf_8`    | cold-fast | 1 combinational positive_unate                                                                                     | 0.369 `A-X/fall/between`        | 0.192 `A-X/fall/between`        | 3.43 % plain | 0.1618   | 0.0303     | 0.2830       |
+| `sg13g2_dfrbpq_1` | hot-slow  | no Liberty                                                                                                         | no Liberty                      | no Liberty                      | no Liberty   | 0.2034   | 0.0413     | no bench     |
+| `sg13g2_dfrbpq_1` | typical   | no Liberty                                                                                                         | no Liberty                      | no Liberty                      | no Liberty   | 0.2071   | 0.0369     | no bench     |
+| `sg13g2_dfrbpq_1` | cold-fast | no Liberty                                                                                                         | no Liberty                      | no Liberty                      | no Liberty   | 0.1422   | 0.0302     | no bench     |
+| `sg13g2_ebufn_2`  | hot-slow  | left out, section 4                                                                                                | left out                        | left out                        | left out     | 0.1928   | 0.0323     | 0.7987       |
+| `sg13g2_ebufn_2`  | typical   | 1 combinational positive_unate, 1 three_state_enable negative_unate, 1 three_state_disable positive_unate          | 0.767 `A-Z/fall/between`        | 0.297 `TE_B-Z~neg/fall/between` | 3.18 % plain | 0.2050   | 0.0307     | 0.6014       |
+| `sg13g2_ebufn_2`  | cold-fast | 1 combinational positive_unate, 1 three_state_enable negative_unate, 1 three_state_disable positive_unate          | 0.349 `TE_B-Z~neg/fall`         | 0.946 `TE_B-Z~neg/fall`         | 3.43 % plain | 0.1566   | 0.0307     | 0.2946       |
+| `sg13g2_inv_1`    | hot-slow  | 1 combinational negative_unate                                                                                     | 0.157 `A-Y/fall/between`        | 0.278 `A-Y/fall/between`        | 2.50 % plain | 0.0658   | 0.0412     | 0.0612       |
+| `sg13g2_inv_1`    | typical   | 1 combinational negative_unate                                                                                     | 0.121 `A-Y/fall/between`        | 0.236 `A-Y/fall/between`        | 3.18 % plain | 0.0528   | 0.0369     | 0.0463       |
+| `sg13g2_inv_1`    | cold-fast | 1 combinational negative_unate                                                                                     | 0.196 `A-Y/fall/between`        | 0.194 `A-Y/fall/between`        | 3.43 % plain | 0.0387   | 0.0302     | 0.0749       |
+| `sg13g2_mux2_1`   | hot-slow  | 2 combinational positive_unate, 1 combinational positive_unate with when, 1 combinational negative_unate with when | 0.543 `S-X@A0&!A1/fall/between` | 0.251 `S-X@A0&!A1/fall/between` | 2.50 % plain | 0.4635   | 0.0412     | 0.4779       |
+| `sg13g2_mux2_1`   | typical   | 2 combinational positive_unate, 1 combinational positive_unate with when, 1 combinational negative_unate with when | 0.545 `S-X@A0&!A1/fall/between` | 0.352 `S-X@A0&!A1/fall/between` | 3.18 % plain | 0.4457   | 0.0369     | 0.5033       |
+| `sg13g2_mux2_1`   | cold-fast | 2 combinational positive_unate, 1 combinational positive_unate with when, 1 combinational negative_unate with when | 0.675 `A1-X/fall/between`       | 0.201 `A1-X/rise`               | 3.43 % plain | 0.3344   | 0.0303     | 0.3154       |
+| `sg13g2_nand2_1`  | hot-slow  | 2 combinational negative_unate                                                                                     | 0.301 `A-Y/rise/between`        | 0.177 `A-Y/rise/between`        | 2.50 % plain | 0.1681   | 0.0323     | 0.1862       |
+| `sg13g2_nand2_1`  | typical   | 2 combinational negative_unate                                                                                     | 0.218 `A-Y/rise/between`        | 0.233 `A-Y/rise/between`        | 3.18 % plain | 0.2114   | 0.0305     | 0.2297       |
+| `sg13g2_nand2_1`  | cold-fast | 2 combinational negative_unate                                                                                     | 0.280 `B-Y/rise/between`        | 0.286 `B-Y/rise/between`        | 3.43 % plain | 0.1763   | 0.0307     | 0.2458       |
+| `sg13g2_nand3_1`  | hot-slow  | 3 combinational negative_unate                                                                                     | 0.515 `C-Y/rise/between`        | 0.356 `C-Y/rise/between`        | 2.50 % plain | 0.3507   | 0.0320     | 0.3895       |
+| `sg13g2_nand3_1`  | typical   | 3 combinational negative_unate                                                                                     | 0.721 `A-Y/rise/between`        | 0.515 `A-Y/rise/between`        | 3.18 % plain | 0.2303   | 0.0336     | 0.1984       |
+| `sg13g2_nand3_1`  | cold-fast | 3 combinational negative_unate                                                                                     | 0.340 `C-Y/rise/between`        | 0.444 `C-Y/rise/between`        | 3.43 % plain | 0.1966   | 0.0343     | 0.2141       |
+| `sg13g2_nor2_1`   | hot-slow  | no Liberty                                                                                                         | no Liberty                      | no Liberty                      | no Liberty   | 0.2731   | 0.0575     | no bench     |
+| `sg13g2_nor2_1`   | typical   | no Liberty                                                                                                         | no Liberty                      | no Liberty                      | no Liberty   | 0.1915   | 0.0536     | no bench     |
+| `sg13g2_nor2_1`   | cold-fast | no Liberty                                                                                                         | no Liberty                      | no Liberty                      | no Liberty   | 0.1672   | 0.0509     | no bench     |
+| `sg13g2_o21ai_1`  | hot-slow  | no Liberty                                                                                                         | no Liberty                      | no Liberty                      | no Liberty   | 0.5512   | 0.0310     | no bench     |
+| `sg13g2_o21ai_1`  | typical   | no Liberty                                                                                                         | no Liberty                      | no Liberty                      | no Liberty   | 0.4093   | 0.0311     | no bench     |
+| `sg13g2_o21ai_1`  | cold-fast | no Liberty                                                                                                         | no Liberty                      | no Liberty                      | no Liberty   | 0.3945   | 0.0313     | no bench     |
+| `sg13g2_tiehi`    | hot-slow  | no Liberty                                                                                                         | no Liberty                      | no Liberty                      | no Liberty   | 0.0203   | 0.0246     | no bench     |
+| `sg13g2_tiehi`    | typical   | no Liberty                                                                                                         | no Liberty                      | no Liberty                      | no Liberty   | 0.0133   | 0.0242     | no bench     |
+| `sg13g2_tiehi`    | cold-fast | no Liberty                                                                                                         | no Liberty                      | no Liberty                      | no Liberty   | 0.0201   | 0.0241     | no bench     |
+| `sg13g2_xnor2_1`  | hot-slow  | 2 combinational negative_unate with when, 2 combinational positive_unate with when                                 | 0.731 `A-Y@!B/fall/between`     | 0.468 `A-Y@!B/fall/between`     | 2.50 % plain | 0.2668   | 0.0325     | 0.5282       |
+| `sg13g2_xnor2_1`  | typical   | 2 combinational negative_unate with when, 2 combinational positive_unate with when                                 | 0.313 `B-Y@!A/fall/between`     | 0.270 `B-Y@!A/rise/between`     | 3.18 % plain | 0.3643   | 0.0306     | 0.3307       |
+| `sg13g2_xnor2_1`  | cold-fast | 2 combinational negative_unate with when, 2 combinational positive_unate with when                                 | 0.369 `B-Y@!A/fall/between`     | 0.285 `B-Y@!A/rise/between`     | 3.43 % plain | 0.4289   | 0.0307     | 0.3075       |
 
 ## 4. Cells left out and cells without Liberty
 
@@ -78,3 +93,13 @@ The rows of `signoff/pending` below leave a cell out of sign-off's Liberty check
 | Cell             | Preset   | Row                                             | Reason                                                                                                                                                                                                                                  |
 | ---------------- | -------- | ----------------------------------------------- | --------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------- |
 | `sg13g2_ebufn_2` | hot-slow | `ovnix:liberty:sg13g2_ebufn_2/hot-slow/present` | left out at hot-slow: its three_state_enable rise delay table misses after six refinement rounds, worst error 2.349 ps at 2351.85 ps input slew and 1.70 fF, 1.468 of its allowance of 5 % or 1.6 ps. Typical and cold-fast are written |
+
+The cells below have a `verify hold` bench and no Liberty yet. Their rows in `signoff/pending` give what is still to be built.
+
+| Cell              | Row  |
+| ----------------- | ---- |
+| `sg13g2_buf_1`    | none |
+| `sg13g2_dfrbpq_1` | none |
+| `sg13g2_nor2_1`   | none |
+| `sg13g2_o21ai_1`  | none |
+| `sg13g2_tiehi`    | none |
