@@ -627,13 +627,15 @@ listed below, most severe first.
        its own load by OpenSTA, while its tables hold the load alone. At
        1 fF the A to Z rise read 121.5 ps against 83.7 ps in the table.
      - High
-     - The output pin carries no capacitance, against the statement of
-       work. The pin capacitance file keeps the six driver-off values of
-       Z. Tables net of Z's capacitance would serve OpenSTA, but sign-off's
-       arcs check simulates each load index as the external capacitor and
-       failed them in a trial. The miss is listed.
-     - Listed miss ``plan:case/ebufn-z-capacitance``, test
-       ``nldm::merge::tests::committed_three_state_pins_carry_driver_off_capacitance``.
+     - Z carries its driver-off capacitance, the largest full-swing charge
+       over swing of each edge over the data states, and its tables hold
+       the external load, as sign-off's arcs check simulates them. OpenSTA
+       reads a lone driver high by that capacitance's share, up to
+       185.1 ps at 1 fF in the enable rise at typical.
+     - Test
+       ``nldm::merge::tests::committed_three_state_pins_carry_driver_off_capacitance``,
+       sign-off's liberty and arcs checks, and one run of
+       ``sta/ebufn_z_load.tcl`` at typical.
    * - 4
      - sg13g2_ebufn_2's enable rise delay table at hot-slow did not meet
        its limit after four refinement rounds, near 2.35 ns input slew and

@@ -80,6 +80,8 @@ pub struct OutputPin {
     pub name:               String,
     pub function:           String,
     pub three_state:        Option<String>,
+    // Driver-off capacitance of a three-state output, rise and fall
+    pub open_ff:            Option<(f64, f64)>,
     pub max_capacitance_ff: f64,
     pub timings:            Vec<Timing>,
 }
@@ -209,6 +211,12 @@ fn table(s: &mut String, kind: &str, t: &TimingTable) {
     *s += &format!("{ind}}}\n");
 }
 
+// Capacitance is the mean of rise and fall, as the kit gives it.
+fn capacitance(rise_ff: f64, fall_ff: f64) -> String {
+    format!("      capacitance : {};\n      rise_capacitance : {};\n      fall_capacitance : {};\n",
+        number(pf_from_ff(0.5 * (rise_ff + fall_ff))), number(pf_from_ff(rise_ff)), number(pf_from_ff(fall_ff)))
+}
+
 // The cell group, indented to sit inside a library group.
 pub fn cell_group(c: &Cell) -> String {
     let mut s = format!("  cell ({}) {{\n", c.name);
@@ -221,10 +229,7 @@ pub fn cell_group(c: &Cell) -> String {
         s += "      direction : input;\n";
         s += "      related_power_pin : VDD;\n";
         s += "      related_ground_pin : VSS;\n";
-        // Capacitance is the mean of rise and fall, as the kit gives it.
-        s += &format!("      capacitance : {};\n", number(pf_from_ff(0.5 * (p.rise_ff + p.fall_ff))));
-        s += &format!("      rise_capacitance : {};\n", number(pf_from_ff(p.rise_ff)));
-        s += &format!("      fall_capacitance : {};\n", number(pf_from_ff(p.fall_ff)));
+        s += &capacitance(p.rise_ff, p.fall_ff);
         s += "    }\n";
     }
     let o = &c.output;
@@ -235,6 +240,9 @@ pub fn cell_group(c: &Cell) -> String {
     s += &format!("      function : \"{}\";\n", o.function);
     if let Some(enable) = &o.three_state {
         s += &format!("      three_state : \"{}\";\n", enable);
+    }
+    if let Some((rise, fall)) = o.open_ff {
+        s += &capacitance(rise, fall);
     }
 
     s += &format!("      max_capacitance : {};\n", number(pf_from_ff(o.max_capacitance_ff)));
@@ -304,7 +312,7 @@ mod tests {
             name: "sg13g2_nand3_1".into(), area_um2: 9.072,
             inputs: vec![InputPin { name: "A".into(), rise_ff: 30.0, fall_ff: 2.5 }],
             output: OutputPin {
-                name: "Y".into(), function: "!(A&B&C)".into(), three_state: None, max_capacitance_ff: 300.0,
+                name: "Y".into(), function: "!(A&B&C)".into(), three_state: None, open_ff: None, max_capacitance_ff: 300.0,
                 timings: vec![Timing {
                     related_pin: "A".into(), sense: "negative_unate".into(), timing_type: TimingType::Combinational,
                     when: None, sdf_cond: None, resistance_high_kohm: Some(6.123456), resistance_low_kohm: Some(4.59),
@@ -414,6 +422,13 @@ mod tests {
         let y = lib.group("cell", "sg13g2_nand3_1").unwrap().group("pin", "Y").unwrap();
         assert_eq!(y.attr("three_state"), Some("TE_B"));
         assert!(y.attr("capacitance").is_none() && y.attr("rise_capacitance").is_none(), "{text}");
+        // The driver-off capacitance, where given
+        c.output.open_ff = Some((5.3, 4.8));
+        let text = fragment(&header(), &c);
+        let lib = parse_liberty(&text, "fragment").unwrap();
+        let y = lib.group("cell", "sg13g2_nand3_1").unwrap().group("pin", "Y").unwrap();
+        assert_eq!((y.attr("capacitance"), y.attr("rise_capacitance"), y.attr("fall_capacitance")),
+                   (Some("0.00505"), Some("0.0053"), Some("0.0048")), "{text}");
         let timing = y.groups("timing").next().unwrap();
         assert_eq!(timing.attr("sdf_edges"), Some("start_edge"));
         assert_eq!(timing.attr("when"), Some("A0&!A1"));

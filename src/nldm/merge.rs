@@ -366,7 +366,7 @@ mod tests {
             name: name.into(), area_um2: 9.072,
             inputs: vec![InputPin { name: pin.into(), rise_ff: 3.0, fall_ff: 3.5 }],
             output: OutputPin {
-                name: "Y".into(), function: format!("!{}", pin), three_state: None, max_capacitance_ff: 300.0,
+                name: "Y".into(), function: format!("!{}", pin), three_state: None, open_ff: None, max_capacitance_ff: 300.0,
                 timings: vec![timing(pin, None, "negative_unate", &t)],
             },
         }
@@ -555,6 +555,7 @@ mod tests {
             format!("{}\nhot-slow,sg13g2_buf_8,A,,,2.0,inf\n", PINCAP_HEADER),
             format!("{}\nhot-slow,sg13g2_buf_8,A,,,2.0\n", PINCAP_HEADER),
             format!("{}\nhot-slow,sg13g2_buf_8,A,A=1,,2.0,2.1\n", PINCAP_HEADER),
+            format!("{}\nhot-slow,sg13g2_ebufn_2,Z,,0.054,5.9,5.9\n", PINCAP_HEADER),
             format!("{}\n# note\nhot-slow,sg13g2_buf_8,A,,,2.0,2.1\n", PINCAP_HEADER),
         ] {
             assert!(merge_pincaps(&preset(), &[("x.csv".into(), body.clone())], &[], &kit).is_err(), "accepted {body}");
@@ -576,8 +577,9 @@ mod tests {
             let e = merge_pincaps(&preset(), &[csv("x.csv", &format!("{}\n", row))], &[], &kit).unwrap_err();
             assert!(e.contains(says) && e.starts_with("x.csv:2"), "{row}: {e}");
         }
-        let open = "hot-slow,sg13g2_ebufn_2,A,,,2.7,2.6\nhot-slow,sg13g2_ebufn_2,Z,A=0 TE_B=1,0.054000,5.9,5.9\n";
-        merge_pincaps(&preset(), &[csv("e.csv", open)], &[], &kit).unwrap();
+        let open = "hot-slow,sg13g2_ebufn_2,A,,,2.7,2.6\nhot-slow,sg13g2_ebufn_2,Z,A=0 TE_B=1,0.054000,5.9,5.9\n\
+                    hot-slow,sg13g2_ebufn_2,Z,A=0 TE_B=1,,4.1,4.1\n";
+        assert_eq!(merge_pincaps(&preset(), &[csv("e.csv", open)], &[], &kit).unwrap().0.lines().count(), 4);
     }
 
     // A cell in a fragment and in the kit file, in both orders.
@@ -639,7 +641,6 @@ mod tests {
     // committed fragment's three-state pin must carry it, within the span
     // of its driver-off rows in the cell's pin capacitance file.
     #[test]
-    #[ignore = "listed miss plan:case/ebufn-z-capacitance"]
     fn committed_three_state_pins_carry_driver_off_capacitance() {
         let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("lib");
         let mut pins = 0;

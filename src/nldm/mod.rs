@@ -35,8 +35,9 @@ use session::Stimulus;
 use arcs::ThreeState;
 use three_state::ZCap;
 
-// Input pins leave state and bias empty. A three-state output carries one
-// row a quiet state and bias with its driver off.
+// Input pins leave state and bias empty. A three-state output carries,
+// with its driver off, one row a data state for the swing from VSS to VDD,
+// with no bias, and one row a data state and bias for a small swing.
 pub const PINCAP_HEADER: &str = "preset,cell,pin,state,bias_v,rise_ff,fall_ff";
 pub const CHECK_HEADER:  &str = "preset,cell,pin,when,edge,table,slews,loads,rounds,points_added,slew_ps,load_ff,measured_ps,table_ps,error_ps,ratio,status";
 pub const POINTS_HEADER: &str = "preset,cell,pin,when,edge,slew_ps,load_ff,on_grid,delay_ps,slew_out_ps";
@@ -242,7 +243,8 @@ pub fn run(ctx: &Context, cells: &[CellSpec]) -> Result<(), String> {
         }
         let total: usize = sessions.iter().map(|session| match session {
             Session::Arc { points, .. } => points.len(),
-            Session::Pincap { .. } | Session::Zcap { .. } => 1,
+            Session::Pincap { .. } => 1,
+            Session::Zcap { .. } => 2,
         }).sum();
         let progress = Progress::new(&format!("char round {}", round), total);
         let tick = |_: &str| progress.add(1);
@@ -322,7 +324,7 @@ fn report(build: &Path, plan: &Plan, tasks: &[&Task]) -> Result<(), String> {
     write_file(&pincap_path, &pincap)?;
 
     // Arcs and side states
-    let transients = tasks.iter().map(|task| task.refiner.measured).sum::<usize>() + 1 + plan.three.is_some() as usize;
+    let transients = tasks.iter().map(|task| task.refiner.measured).sum::<usize>() + 1 + 2 * plan.three.is_some() as usize;
     writeln!(said, "char {} {}: {} transients in {} sessions, pin capacitance in {}",
         preset, cell, transients, plan.sessions, pincap_path.display()).unwrap();
     for arc in &plan.arcs {
@@ -437,8 +439,12 @@ fn liberty_cell(plan: &Plan, tasks: &[&Task]) -> Result<write::Cell, String> {
         });
     }
     // Max capacitance is the top of the kit's load axis. A three-state
-    // output carries no capacitance: OpenSTA would add it to the cell's own
-    // load, whose tables hold the load alone (design review section 8).
+    // output carries its driver-off capacitance, and its tables hold the
+    // external load alone, as sign-off's arcs check simulates them.
+    let open_ff = match plan.three {
+        Some(_) => Some(three_state::open_capacitance(&plan.zcaps).map_err(|e| format!("{}: {}", plan.spec.name, e))?),
+        None => None,
+    };
     Ok(write::Cell {
         name:     plan.spec.name.to_string(),
         area_um2: plan.area_um2,
@@ -447,6 +453,7 @@ fn liberty_cell(plan: &Plan, tasks: &[&Task]) -> Result<write::Cell, String> {
             name:               plan.spec.output.to_string(),
             function:           plan.spec.function.to_string(),
             three_state:        plan.spec.three_state.map(String::from),
+            open_ff,
             max_capacitance_ff: *plan.loads.last().unwrap(),
             timings,
         },

@@ -20,7 +20,7 @@ pub struct PincapRow {
 }
 
 // Rows of a pin capacitance file. A first line of # names the file's
-// generator. The header, seven fields a row, a bias with its state and
+// generator. The header, seven fields a row, a state with every bias and
 // finite positive capacitances are required.
 pub fn pincap_rows(source: &str, text: &str) -> Result<Vec<PincapRow>, String> {
     let mut lines = text.lines().enumerate().peekable();
@@ -36,7 +36,7 @@ pub fn pincap_rows(source: &str, text: &str) -> Result<Vec<PincapRow>, String> {
         let bad = |what: &str| format!("{}:{}: {}: {}", source, n + 1, what, line);
         let f: Vec<&str> = line.trim().split(',').collect();
         if f.len() != 7 { return Err(bad("expected 7 fields")); }
-        if f[3].is_empty() != f[4].is_empty() { return Err(bad("state and bias go together")); }
+        if f[3].is_empty() && !f[4].is_empty() { return Err(bad("a bias needs a state")); }
         if !f[4].is_empty() {
             f[4].parse::<f64>().ok().filter(|v| v.is_finite()).ok_or_else(|| bad("bias is not a number"))?;
         }

@@ -12,7 +12,7 @@ use crate::units::{a_from_ma, f_from_ff, ff_from_f, ps_from_s, s_from_ps};
 
 use super::arcs::{Edge, Side, ThreeState};
 use super::grid::Value;
-use super::session::{column, input_threshold, point_records, Stimulus, PINCAP_SLEW_PS, START_PS, STEPS_PER_OUTPUT_EDGE, STEPS_PER_RAMP, STOP_CELL_CAP_FF};
+use super::session::{column, input_threshold, point_records, PinProbe, PincapCell, Stimulus, PINCAP_SLEW_PS, START_PS, STEPS_PER_OUTPUT_EDGE, STEPS_PER_RAMP, STOP_CELL_CAP_FF};
 
 const ENABLE_TEMPLATE:  &str = include_str!("../../templates/char_enable.sp");
 const DISABLE_TEMPLATE: &str = include_str!("../../templates/char_disable.sp");
@@ -325,11 +325,12 @@ pub fn disable_comment(thresholds: &Thresholds, ts: &ThreeState) -> String {
 
 // One open-output capacitance: the input state with the enable pin off,
 // the swing's centre, and the charge over the rising and the falling swing
-// less the leakage, over the swing.
+// less the leakage, over the swing. A row without a centre is the swing
+// from VSS to VDD by the input pins' definition.
 #[derive(Debug, Clone, PartialEq)]
 pub struct ZCap {
     pub state:   String,
-    pub bias_v:  f64,
+    pub bias_v:  Option<f64>,
     pub rise_ff: f64,
     pub fall_ff: f64,
 }
@@ -340,17 +341,25 @@ struct Probe {
     bias:  f64,
 }
 
-// Every data state in order of its inputs' code, at every bias.
-fn zcap_probes(stim: &Stimulus, ts: &ThreeState) -> Vec<Probe> {
+// Every data state with its label, the enable pin off, in order of its
+// inputs' code.
+fn off_states(stim: &Stimulus, ts: &ThreeState) -> Vec<(String, Side)> {
     let mut sides: Vec<Side> = [ts.low.clone(), ts.high.clone()].concat();
     sides.sort_by_key(|side| side.iter().map(|(_, v)| *v).collect::<Vec<bool>>());
     let inputs = stim.cell.inputs(&stim.ports);
-    let mut out = Vec::new();
-    for side in sides {
+    sides.into_iter().map(|side| {
         let state = inputs.iter().map(|name| {
             let level = if *name == ts.pin { ts.off } else { side.iter().find(|(n, _)| n == name).is_some_and(|(_, v)| *v) };
             format!("{}={}", name, level as u8)
         }).collect::<Vec<_>>().join(" ");
+        (state, side)
+    }).collect()
+}
+
+// Every data state at every bias.
+fn zcap_probes(stim: &Stimulus, ts: &ThreeState) -> Vec<Probe> {
+    let mut out = Vec::new();
+    for (state, side) in off_states(stim, ts) {
         for share in ZCAP_BIAS_SHARES {
             out.push(Probe { state: state.clone(), side: side.clone(), bias: share * stim.vdd });
         }
@@ -430,24 +439,71 @@ pub fn zcap_values(stim: &Stimulus, records: &Records, ts: &ThreeState) -> Resul
             return Err(format!("{}: open output capacitance is not positive (rise {} fF, fall {} fF) in '{}'",
                 records.deck.display(), rise, fall, record.line));
         }
-        out.push(ZCap { state: probe.state.clone(), bias_v: probe.bias, rise_ff: rise, fall_ff: fall });
+        out.push(ZCap { state: probe.state.clone(), bias_v: Some(probe.bias), rise_ff: rise, fall_ff: fall });
     }
     Ok(out)
 }
 
+// ---------------------------------------------------------------- Open output, full swing
+
+// Z swings as an input pin does, from VSS to VDD and back at the pin
+// capacitance slew, with the driver off. One cell copy a data state. Z is
+// the swinging pin, so the copies carry no load.
+fn swing_probes(stim: &Stimulus, ts: &ThreeState) -> Vec<(String, PinProbe)> {
+    off_states(stim, ts).into_iter().map(|(state, mut side)| {
+        side.push((ts.pin.clone(), ts.off));
+        (state, PinProbe { pin: stim.cell.output.to_string(), side, guesses: Vec::new() })
+    }).collect()
+}
+
+fn swing_cell(stim: &Stimulus) -> PincapCell<'_> {
+    PincapCell { outputs: Vec::new(), ..stim.pincap_cell() }
+}
+
+pub fn swing_deck(stim: &Stimulus, header: &str, ts: &ThreeState) -> Result<String, String> {
+    let probes: Vec<PinProbe> = swing_probes(stim, ts).into_iter().map(|(_, probe)| probe).collect();
+    swing_cell(stim).deck(header, &probes)
+}
+
+pub fn swing_values(stim: &Stimulus, records: &Records, ts: &ThreeState) -> Result<Vec<ZCap>, String> {
+    let (states, probes): (Vec<String>, Vec<PinProbe>) = swing_probes(stim, ts).into_iter().unzip();
+    let values = swing_cell(stim).values(records, &probes)?;
+    Ok(states.into_iter().zip(values)
+        .map(|(state, (_, rise, fall))| ZCap { state, bias_v: None, rise_ff: rise, fall_ff: fall })
+        .collect())
+}
+
+// ---------------------------------------------------------------- Open output, session
+
+// The rows at every bias, then the full-swing rows: two transients.
 pub fn z_capacitance(stim: &Stimulus, runner: &Runner, job: &str, ts: &ThreeState,
                      progress: &(dyn Fn(&str) + Sync)) -> Result<Vec<ZCap>, String> {
     let header = runner.models.header(&[stim.cell.name])?;
     let deck = zcap_deck(stim, &header, ts)?;
     let records = runner.run(job, "zcap", &deck, progress)?;
-    zcap_values(stim, &records, ts)
+    let mut rows = zcap_values(stim, &records, ts)?;
+    let deck = swing_deck(stim, &header, ts)?;
+    let records = runner.run(job, "zswing", &deck, progress)?;
+    rows.extend(swing_values(stim, &records, ts)?);
+    Ok(rows)
 }
 
+// The Liberty's driver-off capacitance, rise and fall: the largest
+// full-swing value of each edge over the data states, since the data
+// levels of the other drivers on a bus are not known.
+pub fn open_capacitance(rows: &[ZCap]) -> Result<(f64, f64), String> {
+    let swing: Vec<&ZCap> = rows.iter().filter(|row| row.bias_v.is_none()).collect();
+    if swing.is_empty() { return Err("no full-swing capacitance of the open output".into()); }
+    let most = |value: &dyn Fn(&ZCap) -> f64| swing.iter().map(|row| value(row)).fold(f64::NEG_INFINITY, f64::max);
+    Ok((most(&|row| row.rise_ff), most(&|row| row.fall_ff)))
+}
 
-// Rows of the open output in the proposed pin capacitance file.
+// Rows of the open output in the pin capacitance file.
 pub fn zcap_lines(preset: &str, cell: &str, pin: &str, rows: &[ZCap]) -> String {
-    rows.iter().map(|row| format!("{},{},{},{},{:.6},{:.6},{:.6}\n", preset, cell, pin, row.state, row.bias_v, row.rise_ff, row.fall_ff))
-        .collect()
+    rows.iter().map(|row| {
+        let bias = row.bias_v.map(|v| format!("{:.6}", v)).unwrap_or_default();
+        format!("{},{},{},{},{},{:.6},{:.6}\n", preset, cell, pin, row.state, bias, row.rise_ff, row.fall_ff)
+    }).collect()
 }
 
 #[cfg(test)]
@@ -597,6 +653,28 @@ mod tests {
         assert!(pwl(1).contains(" 4.860000000e-1 ") && pwl(1).contains(" 5.940000000e-1 "), "{}", pwl(1));
         assert!(pwl(2).contains(" 9.720000000e-1 ") && pwl(2).contains(" 1.080000000e0 "), "{}", pwl(2));
         assert_eq!(deck.matches("echo \"OVX zcap k=").count(), 6);
+
+        // Full swing: Z on the ramp, the driver off, no load
+        let deck = swing_deck(&s, "* models", &ts).unwrap();
+        assert!(has(&deck, "Xp0 p0 0 vdd vdd 0 sg13g2_ebufn_2"), "{deck}");
+        assert!(has(&deck, "Xp1 p1 vdd vdd vdd 0 sg13g2_ebufn_2"), "{deck}");
+        assert!(!deck.contains("Cp0") && !deck.contains("Xp2"), "{deck}");
+    }
+
+    // The Liberty takes the largest full-swing value of each edge, whichever
+    // state holds it, and never a row at a bias.
+    #[test]
+    fn open_capacitance_largest_full_swing() {
+        let row = |state: &str, bias_v: Option<f64>, rise_ff: f64, fall_ff: f64| ZCap { state: state.into(), bias_v, rise_ff, fall_ff };
+        let biased = row("A=1 TE_B=1", Some(0.054), 7.2, 7.3);
+        for (first, second) in [((4.1, 4.8), (5.3, 4.2)), ((5.3, 4.2), (4.1, 4.8))] {
+            let rows = [row("A=0 TE_B=1", None, first.0, first.1), biased.clone(), row("A=1 TE_B=1", None, second.0, second.1)];
+            assert_eq!(open_capacitance(&rows).unwrap(), (5.3, 4.8));
+        }
+        assert!(open_capacitance(&[biased]).unwrap_err().contains("no full-swing"));
+        assert!(open_capacitance(&[]).is_err());
+        let lines = zcap_lines("hot-slow", "sg13g2_ebufn_2", "Z", &[row("A=0 TE_B=1", None, 4.1, 4.2)]);
+        assert_eq!(lines, "hot-slow,sg13g2_ebufn_2,Z,A=0 TE_B=1,,4.100000,4.200000\n");
     }
 
     // ------------------------------------------------------------ Records
@@ -647,7 +725,7 @@ mod tests {
         assert!((rows[0].rise_ff - expect).abs() < 1e-6, "{rows:?}");
         assert!((rows[0].fall_ff - (5.5e-16 - 1e-10 * (166.666666667e-12 + 2e-9)) / 0.108 * 1e15).abs() < 1e-6, "{rows:?}");
         assert_eq!(rows[3].state, "A=1 TE_B=1");
-        assert!((rows[3].bias_v - 0.054).abs() < 1e-12);
+        assert!((rows[3].bias_v.unwrap() - 0.054).abs() < 1e-12);
         let empty: String = (0..6).map(|k| if k == 2 { row(k, "") } else { row(k, "-5.5e-16") }).collect();
         assert!(zcap_values(&s, &parse(&empty), &ts).unwrap_err().contains("empty"));
         let negative: String = (0..6).map(|k| if k == 4 { row(k, "5.5e-16") } else { row(k, "-5.5e-16") }).collect();
@@ -705,7 +783,8 @@ mod tests {
     #[test]
     fn z_capacitance_against_ac_points() {
         let (s, ts, runner, root) = setup("zcap");
-        let rows = z_capacitance(&s, &runner, "test", &ts, &|_| {}).unwrap();
+        let rows: Vec<ZCap> = z_capacitance(&s, &runner, "test", &ts, &|_| {}).unwrap().into_iter()
+            .filter(|row| row.bias_v.is_some()).collect();
         let probes = zcap_probes(&s, &ts);
 
         let mut lines = Vec::new();
@@ -733,9 +812,46 @@ mod tests {
             let c: Vec<f64> = (0..5).map(|j| ff_from_f(records.values(found[j * rows.len() + k], &["c"]).unwrap()[0])).collect();
             let mean = (c[0] + 4.0 * c[1] + 2.0 * c[2] + 4.0 * c[3] + c[4]) / 12.0;
             for charge in [row.rise_ff, row.fall_ff] {
-                assert!((charge / mean - 1.0).abs() < 0.01, "{} about {} V: charge over swing {} fF, ac {:?} fF", row.state, row.bias_v, charge, c);
+                assert!((charge / mean - 1.0).abs() < 0.01, "{} about {:?} V: charge over swing {} fF, ac {:?} fF", row.state, row.bias_v, charge, c);
             }
         }
+        let _ = std::fs::remove_dir_all(&root);
+    }
+
+    // The full-swing rows against a hand-written deck of the same swing.
+    // The data states stand apart by a fifth and A=1's edges by a tenth, so
+    // that a swapped state or edge falls outside the 2 %, as a factor of 2
+    // does. The fall must follow the rise and its hold: an inner net of the
+    // stack keeps charge from the rise for longer, and at A=0 a fall from
+    // the operating point at VDD reads 4.57 fF against 4.12 fF.
+    #[test]
+    fn z_swing_against_hand_deck() {
+        let (s, ts, runner, root) = setup("zswing");
+        let header = runner.models.header(&[s.cell.name]).unwrap();
+        let records = runner.run("test", "zswing", &swing_deck(&s, &header, &ts).unwrap(), &|_| {}).unwrap();
+        let rows = swing_values(&s, &records, &ts).unwrap();
+        let labels: Vec<&str> = rows.iter().map(|row| row.state.as_str()).collect();
+        assert_eq!(labels, ["A=0 TE_B=1", "A=1 TE_B=1"]);
+
+        // 100 ps over the kit's 20 % to 80 % is a 166.667 ps ramp, and the
+        // hold is 5 (3.85 kOhm) (1 fF + 20 fF) + 200 ps = 604.25 ps
+        let wave = "pwl(0 0 10p 0 176.667p 1.08 780.917p 1.08 947.583p 0)";
+        let deck = format!("* open output, full swing\n{header}Vdd vdd 0 1.08\n\
+            X0 z0 0 vdd vdd 0 sg13g2_ebufn_2\nV0 z0 0 {wave}\n\
+            X1 z1 vdd vdd vdd 0 sg13g2_ebufn_2\nV1 z1 0 {wave}\n\
+            .control\nset num_threads=1\ntran 0.1p 1600p 0 0.1p\n\
+            meas tran r0 integ i(v0) from=10p to=176.667p\nmeas tran f0 integ i(v0) from=780.917p to=947.583p\n\
+            meas tran r1 integ i(v1) from=10p to=176.667p\nmeas tran f1 integ i(v1) from=780.917p to=947.583p\n\
+            echo \"OVX swing r0=$&r0 f0=$&f0 r1=$&r1 f1=$&f1\"\necho \"OVX done\"\n.endc\n.end\n");
+        let records = runner.run("test", "hand", &deck, &|_| {}).unwrap();
+        let q = records.values(records.all("swing").next().unwrap(), &["r0", "f0", "r1", "f1"]).unwrap();
+        let hand = [(ff_from_f(-q[0] / 1.08), ff_from_f(q[1] / 1.08)), (ff_from_f(-q[2] / 1.08), ff_from_f(q[3] / 1.08))];
+        let said = format!("rows {rows:?}, hand deck {hand:?} fF");
+        eprintln!("{said}");
+        for (row, (rise, fall)) in rows.iter().zip(hand) {
+            assert!((row.rise_ff / rise - 1.0).abs() < 0.02 && (row.fall_ff / fall - 1.0).abs() < 0.02, "{said}");
+        }
+        assert!(hand[1].0 / hand[0].0 > 1.2 && hand[1].0 / hand[1].1 > 1.08, "{said}");
         let _ = std::fs::remove_dir_all(&root);
     }
 

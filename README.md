@@ -160,9 +160,9 @@ The decks of `tests/cases/decks/` are hand-written cases of the reference docume
 | three-state data, sg13g2_ebufn_2 A to Z | measured enabled |
 | enable pin of sg13g2_ebufn_2 | `three_state_enable` from a driven history: the cell drives its level, is disabled, and another driver pulls Z to the other rail through 1 kΩ and lets go 200 ps before the enable ramp. A driver whose inner nodes have settled while disabled enables later than these tables. `three_state_disable` follows the definition in the fragment's header comment |
 
-Every table has a template of its own shape that carries its indices. Every timing group that drives a level carries `steady_state_resistance_high` and `_low`, the largest R0 from `hold` over the quiet states its `when` allows. The pin capacitance file holds one row per input pin, and for a three-state output one row per quiet state and bias with its driver off, at both rails and mid-supply. The Liberty gives the open output no capacitance, against the statement of work, and `signoff/pending` lists it as `plan:case/ebufn-z-capacitance`. OpenSTA adds an output pin's capacitance to the load of its own driver, while the tables hold the external load alone, as sign-off's arcs check simulates them. On a net of several sg13g2_ebufn_2 drivers, STA with this Liberty leaves the disabled drivers' Z capacitance out of the load, so its delays there read low. A cell or preset whose tables miss their limit is not written, and stands in `signoff/pending` with its error: sg13g2_ebufn_2 at hot-slow is the one such case.
+Every table has a template of its own shape that carries its indices. Every timing group that drives a level carries `steady_state_resistance_high` and `_low`, the largest R0 from `hold` over the quiet states its `when` allows. The pin capacitance file holds one row per input pin. A three-state output has, with its driver off, one row per data state for the swing from VSS to VDD, with no bias, and one row per data state and bias for a swing of a tenth of the supply at both rails and mid-supply. The Liberty gives the open output its driver-off capacitance: for each edge the largest full-swing value over the data states, because the data levels of the other drivers on a bus are not known. The load index of every Z table is the external capacitor on Z, as sign-off's arcs check simulates it. OpenSTA adds Z's capacitance to the load of its own driver as well, so the delays it computes for an sg13g2_ebufn_2 are those of the external load plus that capacitance, up to 185.1 ps high at 1 fF. That figure is the enable rise at 2507.4 ps input slew. A to Z reads up to 29.7 ps high. Both come from one run of `sta/ebufn_z_load.tcl` on the typical library against char's ngspice runs at typical, of 2026-12-21, at the 40 grid points of 1 fF. A cell or preset whose tables miss their limit is not written, and stands in `signoff/pending` with its error: sg13g2_ebufn_2 at hot-slow is the one such case.
 
-Pin capacitance is measured as charge over swing. Each input pin has a cell copy of its own with its other inputs tied to the rails, and every output of the copy carries 1 fF. The pin's source ramps from VSS to VDD at 100 ps slew between the kit's slew thresholds, holds, and ramps back. Its current is integrated over each ramp, and the charge over the supply gives the rise and the fall capacitance. The hold between the ramps and after the second follows the stop rule of an arc at 1 fF with no ramp, 5 R (1 fF + 20 fF) + 200 ps, with R the largest chord resistance from `hold` of the cell's outputs. All pins of a cell run in one ngspice session. The side state of a pin is that of its first arc: the first state, counting up in binary over the other inputs in port order, at which the pin switches the output.
+Pin capacitance is measured as charge over swing. Each input pin has a cell copy of its own with its other inputs tied to the rails, and every output of the copy carries 1 fF. The pin's source ramps from VSS to VDD at 100 ps slew between the kit's slew thresholds, holds, and ramps back. Its current is integrated over each ramp, and the charge over the supply gives the rise and the fall capacitance. The hold between the ramps and after the second follows the stop rule of an arc at 1 fF with no ramp, 5 R (1 fF + 20 fF) + 200 ps, with R the largest chord resistance from `hold` of the cell's outputs. All pins of a cell run in one ngspice session. The side state of a pin is that of its first arc: the first state, counting up in binary over the other inputs in port order, at which the pin switches the output. The open output of a three-state cell takes the same deck with its enable pin off, Z on the ramp and no load, one copy a data state. An inner net of its stack keeps charge from the rise past the hold, so its fall depends on the rise before it: at hot-slow with A=0 a fall from the operating point at VDD reads 4.57 fF against 4.12 fF after the rise.
 
 `ovnix pincap` measures every input pin of every kit cell outside the library by the same deck, one session a cell and preset. The sessions of a preset run side by side, the presets one after another, and a progress line on standard error marks every tenth of them. `--cells kit` takes every subcircuit of the kit's `sg13g2_stdcell.spice` that has an input pin in the kit's Liberty, less the library's eight cells, whose rows come from `char`. That is 67 cells with 182 input pins. The kit's other nine cells have no input pin: the four fill and two decap cells, sg13g2_tiehi, sg13g2_tielo, and sg13g2_sighold, whose one pin is inout. The example below builds the kit file at every preset. It reads the holding results of `ovnix hold --cells kit` at the same presets.
 
