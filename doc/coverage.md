@@ -14,8 +14,8 @@ The figures of this datasheet come from the sign-off run below.
 
 | Item             | Value                                |
 | ---------------- | ------------------------------------ |
-| Date             | 2026-12-21 16:41 UTC                 |
-| Commit           | d49416a                              |
+| Date             | 2026-12-21 19:10 UTC                 |
+| Commit           | d121850                              |
 | Sign-off version | 1.6c                                 |
 | Verdict          | SIGNOFF OPEN                         |
 | Checks read      | arcs pass, reference pass, spec pass |
