@@ -1,9 +1,10 @@
 * ----------------------------------------------------------------------------
-* char_pincap.sp    Input pin capacitance as charge over swing
+* char_pincap.sp    Pin capacitance as charge over swing
 * ----------------------------------------------------------------------------
-* Rendered by ovnix char and ovnix pincap. Every input has its own instance
-* and ramp source, and every output a small load. The source current is
-* integrated over the rising and the falling ramp.
+* Rendered by ovnix char and ovnix pincap. Every swinging pin, an input or
+* an open three-state output, has its own instance and ramp source, and
+* every other output a small load. The source current is integrated over
+* the rising and the falling ramp.
 
 {{models}}
 Vdd vdd 0 {{vdd}}
