@@ -73,6 +73,7 @@ set worst {}
 set count 0
 puts [format "%-16s %10s %10s %12s %12s %10s" arc slew_ps total_ff opensta_ps ngspice_ps excess_ps]
 foreach {pin when edge title} $arcs {
+  set found 0
   foreach point $points {
     lassign $point p w e slew_ps ngspice_ps
     if {$p ne $pin || $w ne $when || $e ne $edge} continue
@@ -82,11 +83,12 @@ foreach {pin when edge title} $arcs {
     if {$worst eq {} || $excess > [lindex $worst 0]} {
       set worst [list $excess $title $slew_ps]
     }
-    incr count
+    incr found
   }
-  if {$count == 0} {
+  if {$found == 0} {
     fail "no point of $title at $load_ff fF in $::env(OVNIX_POINTS)"
   }
+  incr count $found
 }
 lassign $worst excess title slew_ps
 puts [format "ebufn_z_load.tcl: %d points, largest excess %.3f ps, %s at %.2f ps" $count $excess $title $slew_ps]

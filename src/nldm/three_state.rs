@@ -460,12 +460,12 @@ fn swing_cell(stim: &Stimulus) -> PincapCell<'_> {
     PincapCell { outputs: Vec::new(), ..stim.pincap_cell() }
 }
 
-pub fn swing_deck(stim: &Stimulus, header: &str, ts: &ThreeState) -> Result<String, String> {
+fn swing_deck(stim: &Stimulus, header: &str, ts: &ThreeState) -> Result<String, String> {
     let probes: Vec<PinProbe> = swing_probes(stim, ts).into_iter().map(|(_, probe)| probe).collect();
     swing_cell(stim).deck(header, &probes)
 }
 
-pub fn swing_values(stim: &Stimulus, records: &Records, ts: &ThreeState) -> Result<Vec<ZCap>, String> {
+fn swing_values(stim: &Stimulus, records: &Records, ts: &ThreeState) -> Result<Vec<ZCap>, String> {
     let (states, probes): (Vec<String>, Vec<PinProbe>) = swing_probes(stim, ts).into_iter().unzip();
     let values = swing_cell(stim).values(records, &probes)?;
     Ok(states.into_iter().zip(values)
@@ -783,8 +783,9 @@ mod tests {
     #[test]
     fn z_capacitance_against_ac_points() {
         let (s, ts, runner, root) = setup("zcap");
-        let rows: Vec<ZCap> = z_capacitance(&s, &runner, "test", &ts, &|_| {}).unwrap().into_iter()
-            .filter(|row| row.bias_v.is_some()).collect();
+        let header = runner.models.header(&[s.cell.name]).unwrap();
+        let records = runner.run("test", "zcap", &zcap_deck(&s, &header, &ts).unwrap(), &|_| {}).unwrap();
+        let rows = zcap_values(&s, &records, &ts).unwrap();
         let probes = zcap_probes(&s, &ts);
 
         let mut lines = Vec::new();
@@ -828,10 +829,10 @@ mod tests {
     fn z_swing_against_hand_deck() {
         let (s, ts, runner, root) = setup("zswing");
         let header = runner.models.header(&[s.cell.name]).unwrap();
-        let records = runner.run("test", "zswing", &swing_deck(&s, &header, &ts).unwrap(), &|_| {}).unwrap();
-        let rows = swing_values(&s, &records, &ts).unwrap();
+        let all = z_capacitance(&s, &runner, "test", &ts, &|_| {}).unwrap();
+        let rows: Vec<&ZCap> = all.iter().filter(|row| row.bias_v.is_none()).collect();
         let labels: Vec<&str> = rows.iter().map(|row| row.state.as_str()).collect();
-        assert_eq!(labels, ["A=0 TE_B=1", "A=1 TE_B=1"]);
+        assert_eq!((all.len(), labels), (8, vec!["A=0 TE_B=1", "A=1 TE_B=1"]));
 
         // 100 ps over the kit's 20 % to 80 % is a 166.667 ps ramp, and the
         // hold is 5 (3.85 kOhm) (1 fF + 20 fF) + 200 ps = 604.25 ps
